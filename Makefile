@@ -1,0 +1,64 @@
+# ----------------------------------------------------------------------------
+# Makefile   views, tests and sign-off of cliff-tiles
+# ----------------------------------------------------------------------------
+
+RUST_BIN                ?= /root/.cargo/bin
+export RUSTUP_HOME      ?= /root/.rustup
+export CARGO_HOME       ?= $(CURDIR)/build/cargo
+export CARGO_TARGET_DIR ?= $(CURDIR)/build/target
+export PATH             := $(RUST_BIN):$(PATH)
+
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+PYLIB  := build/pylib
+TILES  := $(CARGO_TARGET_DIR)/release/tiles
+
+.PHONY: all setup tiles views test signoff ci review clean
+
+all: views
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+
+setup: $(PYLIB)/.installed
+
+# pytest goes beside the interpreter that has the klayout module, so the GDS
+# read-back runs on the same KLayout as the rest of the flow.
+$(PYLIB)/.installed:
+	mkdir -p $(PYLIB)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --target $(PYLIB) pytest
+	$(PYTHON) -c 'import klayout.db' 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check --target $(PYLIB) klayout
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
+tiles:
+	cargo build --release --locked
+
+views: tiles
+	$(TILES) primitives --cells cells/primitives.toml --out build
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: setup views
+	cargo test --release --locked
+	PYTHONPATH=$(PYLIB) $(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: views
+	signoff run signoff/primitives.toml
+
+review:
+	for deck in benches/review/case*.sp; do \
+	  benches/review/run.sh $$deck build/review/$$(basename $$deck .sp) || exit 1; \
+	done
+
+ci:
+	bash .ci/run
+
+clean:
+	rm -rf build

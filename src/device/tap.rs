@@ -1,0 +1,102 @@
+// ----------------------------------------------------------------------------
+// tap.rs   closed tap rings contacted to metal 1
+// ----------------------------------------------------------------------------
+
+use crate::geom::{centered_row, Cell, Rect};
+use crate::tech::rules::*;
+use crate::tech::Layer;
+
+/// Tap polarity: p+ in p-substrate or p-well, n+ in n-well.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum TapKind {
+    Ptap,
+    Ntap,
+}
+
+/// Cross width of the ring: one licon and its tap enclosure on both sides.
+pub const RING_WIDTH: i64 = LICON_SIZE.nm + 2 * DIFF_ENCLOSE_LICON_ONE_WAY.nm;
+
+/// Drawn ring, for labels and the well around it.
+#[derive(Debug, Clone, Copy)]
+pub struct Ring {
+    pub outer: Rect,
+    pub inner: Rect,
+}
+
+impl Ring {
+    /// The four sides of the ring, bottom, top, left, right.
+    pub fn sides(&self) -> [Rect; 4] {
+        let (o, i) = (self.outer, self.inner);
+        [
+            Rect::new(o.x0, o.y0, o.x1, i.y0),
+            Rect::new(o.x0, i.y1, o.x1, o.y1),
+            Rect::new(o.x0, i.y0, i.x0, i.y1),
+            Rect::new(i.x1, i.y0, o.x1, i.y1),
+        ]
+    }
+}
+
+/// Draws a closed tap ring whose hole is `inner`.
+pub fn ring(cell: &mut Cell, kind: TapKind, inner: Rect) -> Ring {
+    let t = RING_WIDTH;
+    let ring = Ring {
+        outer: inner.grow(t),
+        inner,
+    };
+    let o = ring.outer;
+    let edge = DIFF_ENCLOSE_LICON_ONE_WAY.nm;
+    let lc = LICON_SIZE.nm;
+
+    // Tap, implant and metal 1 over the whole ring
+    let implant = match kind {
+        TapKind::Ptap => Layer::Psdm,
+        TapKind::Ntap => Layer::Nsdm,
+    };
+    for side in ring.sides() {
+        cell.add(Layer::Tap, side);
+        cell.add(Layer::Met1, side);
+        cell.add(implant, side.grow(PSDM_ENCLOSE.nm));
+    }
+
+    // Li over the licon lines
+    let li_rows = [
+        Rect::new(o.x0 + edge, o.y0 + edge, o.x1 - edge, o.y0 + edge + lc),
+        Rect::new(o.x0 + edge, o.y1 - edge - lc, o.x1 - edge, o.y1 - edge),
+        Rect::new(o.x0 + edge, o.y0 + edge, o.x0 + edge + lc, o.y1 - edge),
+        Rect::new(o.x1 - edge - lc, o.y0 + edge, o.x1 - edge, o.y1 - edge),
+    ];
+    for r in li_rows {
+        cell.add(Layer::Li, r);
+    }
+
+    // Licons: rows kept one li enclosure from the corners, columns clear of the rows
+    let row_lo = o.x0 + edge + LI_ENCLOSE_LICON_ONE_WAY.nm;
+    let row_hi = o.x1 - edge - LI_ENCLOSE_LICON_ONE_WAY.nm;
+    let col_lo = o.y0 + edge + lc + LICON_SPACE.nm;
+    let col_hi = o.y1 - edge - lc - LICON_SPACE.nm;
+    let pitch = lc + LICON_SPACE.nm;
+    for x in centered_row(row_lo, row_hi, lc, pitch) {
+        cell.add(Layer::Licon, Rect::at(x, o.y0 + edge, lc, lc));
+        cell.add(Layer::Licon, Rect::at(x, o.y1 - edge - lc, lc, lc));
+    }
+    for y in centered_row(col_lo, col_hi, lc, pitch) {
+        cell.add(Layer::Licon, Rect::at(o.x0 + edge, y, lc, lc));
+        cell.add(Layer::Licon, Rect::at(o.x1 - edge - lc, y, lc, lc));
+    }
+
+    // Mcons on the same lines
+    let mc = MCON_SIZE.nm;
+    let mpitch = mc + MCON_SPACE.nm;
+    for x in centered_row(o.x0 + edge, o.x1 - edge, mc, mpitch) {
+        cell.add(Layer::Mcon, Rect::at(x, o.y0 + edge, mc, mc));
+        cell.add(Layer::Mcon, Rect::at(x, o.y1 - edge - mc, mc, mc));
+    }
+    let mcol_lo = o.y0 + edge + mc + MCON_SPACE.nm;
+    let mcol_hi = o.y1 - edge - mc - MCON_SPACE.nm;
+    for y in centered_row(mcol_lo, mcol_hi, mc, mpitch) {
+        cell.add(Layer::Mcon, Rect::at(o.x0 + edge, y, mc, mc));
+        cell.add(Layer::Mcon, Rect::at(o.x1 - edge - mc, y, mc, mc));
+    }
+
+    ring
+}

@@ -1,0 +1,11 @@
+// ----------------------------------------------------------------------------
+// lib.rs   cliff-tiles, SKY130 analog layout primitives
+// ----------------------------------------------------------------------------
+
+pub mod device;
+pub mod geom;
+pub mod pin;
+pub mod prim;
+pub mod tech;
+pub mod units;
+pub mod view;

@@ -1,0 +1,214 @@
+// ----------------------------------------------------------------------------
+// desc.rs   readable descriptions of primitives
+// ----------------------------------------------------------------------------
+
+use std::fmt;
+use std::path::Path;
+
+use serde::Deserialize;
+
+use super::pair::Pair;
+use super::{BuildError, Tile};
+use crate::device::Flavour;
+use crate::tech::KIT;
+use crate::units::Nm;
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawFile {
+    kit: String,
+    #[serde(default)]
+    pair: Vec<RawPair>,
+}
+
+/// Lengths are in micrometres, as on a schematic.
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawPair {
+    name: String,
+    device: String,
+    w: f64,
+    l: f64,
+    fingers: u32,
+    #[serde(default = "yes")]
+    ring: bool,
+}
+
+fn yes() -> bool {
+    true
+}
+
+#[derive(Debug)]
+pub enum DescError {
+    Read { path: String, reason: String },
+    Parse { path: String, reason: String },
+    Cell { cell: String, error: BuildError },
+    Duplicate(String),
+    NoCells { path: String },
+}
+
+impl fmt::Display for DescError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self {
+            DescError::Read { path, reason } => write!(f, "{}: cannot read: {}", path, reason),
+            DescError::Parse { path, reason } => write!(f, "{}: {}", path, reason.trim_end()),
+            DescError::Cell { cell, error } => write!(f, "cell {}: {}", cell, error),
+            DescError::Duplicate(name) => write!(f, "cell {} is described twice", name),
+            DescError::NoCells { path } => write!(f, "{}: describes no cell", path),
+        }
+    }
+}
+
+impl std::error::Error for DescError {}
+
+/// Every primitive a description file lists, checked but not yet built.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Primitive {
+    Pair(Pair),
+}
+
+impl Primitive {
+    pub fn name(&self) -> &str {
+        match self {
+            Primitive::Pair(p) => &p.name,
+        }
+    }
+
+    pub fn build(&self) -> Result<Tile, BuildError> {
+        match self {
+            Primitive::Pair(p) => p.build(),
+        }
+    }
+}
+
+fn length(cell: &str, field: &str, um: f64) -> Result<Nm, DescError> {
+    Nm::from_um(um).map_err(|source| DescError::Cell {
+        cell: cell.to_string(),
+        error: BuildError::Unit {
+            field: field.to_string(),
+            source,
+        },
+    })
+}
+
+/// Parses description text; `path` only names it in messages.
+pub fn parse(text: &str, path: &str) -> Result<Vec<Primitive>, DescError> {
+    let raw: RawFile = toml::from_str(text).map_err(|e| DescError::Parse {
+        path: path.to_string(),
+        reason: e.to_string(),
+    })?;
+    if raw.kit != KIT {
+        return Err(DescError::Cell {
+            cell: "(file)".into(),
+            error: BuildError::UnknownKit(raw.kit),
+        });
+    }
+    let mut out = Vec::new();
+    for p in raw.pair {
+        let flavour = Flavour::from_name(&p.device).ok_or_else(|| DescError::Cell {
+            cell: p.name.clone(),
+            error: BuildError::UnknownFlavour(p.device.clone()),
+        })?;
+        let pair = Pair {
+            w: length(&p.name, "w", p.w)?,
+            l: length(&p.name, "l", p.l)?,
+            name: p.name,
+            flavour,
+            fingers: p.fingers,
+            ring: p.ring,
+        };
+        pair.check().map_err(|error| DescError::Cell {
+            cell: pair.name.clone(),
+            error,
+        })?;
+        out.push(Primitive::Pair(pair));
+    }
+    if out.is_empty() {
+        return Err(DescError::NoCells {
+            path: path.to_string(),
+        });
+    }
+    for (i, p) in out.iter().enumerate() {
+        if out[..i].iter().any(|q| q.name() == p.name()) {
+            return Err(DescError::Duplicate(p.name().to_string()));
+        }
+    }
+    Ok(out)
+}
+
+pub fn load(path: &Path) -> Result<Vec<Primitive>, DescError> {
+    let shown = path.display().to_string();
+    let text = std::fs::read_to_string(path).map_err(|e| DescError::Read {
+        path: shown.clone(),
+        reason: e.to_string(),
+    })?;
+    parse(&text, &shown)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const GOOD: &str = r#"
+kit = "sky130A"
+[[pair]]
+name = "p"
+device = "nfet_01v8_lvt"
+w = 1.0
+l = 0.5
+fingers = 4
+"#;
+
+    #[test]
+    fn good_file() {
+        let cells = parse(GOOD, "t").unwrap();
+        assert_eq!(cells.len(), 1);
+        assert_eq!(cells[0].name(), "p");
+    }
+
+    #[test]
+    fn wrong_kit() {
+        let text = GOOD.replace("sky130A", "nokit");
+        let err = parse(&text, "t").unwrap_err();
+        assert!(matches!(err, DescError::Cell { error: BuildError::UnknownKit(ref k), .. } if k == "nokit"));
+    }
+
+    #[test]
+    fn off_grid_length() {
+        let text = GOOD.replace("w = 1.0", "w = 1.001");
+        assert!(matches!(
+            parse(&text, "t"),
+            Err(DescError::Cell {
+                error: BuildError::Unit { .. },
+                ..
+            })
+        ));
+        let text = GOOD.replace("w = 1.0", "w = 1.005");
+        assert!(parse(&text, "t").is_ok());
+    }
+
+    #[test]
+    fn garbled_and_unknown_fields() {
+        assert!(matches!(parse("kit = [", "t"), Err(DescError::Parse { .. })));
+        let text = GOOD.replace("fingers = 4", "fingers = 4\ncolour = 1");
+        assert!(matches!(parse(&text, "t"), Err(DescError::Parse { .. })));
+        let text = GOOD.replace("nfet_01v8_lvt", "nfet_01v8");
+        assert!(matches!(
+            parse(&text, "t"),
+            Err(DescError::Cell {
+                error: BuildError::UnknownFlavour(_),
+                ..
+            })
+        ));
+    }
+
+    #[test]
+    fn duplicate_and_empty() {
+        let text = format!("{}{}", GOOD, GOOD.replace("kit = \"sky130A\"", ""));
+        assert!(matches!(parse(&text, "t"), Err(DescError::Duplicate(_))));
+        assert!(matches!(
+            parse("kit = \"sky130A\"", "t"),
+            Err(DescError::NoCells { .. })
+        ));
+    }
+}

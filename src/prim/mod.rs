@@ -1,0 +1,127 @@
+// ----------------------------------------------------------------------------
+// mod.rs   primitives, tiles and build errors
+// ----------------------------------------------------------------------------
+
+pub mod desc;
+pub mod pair;
+
+use std::fmt;
+
+use crate::device::Element;
+use crate::geom::{Cell, Rect};
+use crate::pin::Direction;
+use crate::tech::{Layer, Rule};
+use crate::units::UnitError;
+
+/// A port of a tile: its name, direction and the metal it is labelled on.
+/// A port with no shape is reached through a well, for example the body of
+/// a pair drawn without its own ring.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Port {
+    pub name: String,
+    pub direction: Direction,
+    pub shape: Option<(Layer, Rect)>,
+}
+
+/// SPICE subcircuit of a tile, one line per kit device.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Subckt {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub elements: Vec<Element>,
+}
+
+/// A built primitive: geometry, ports and subcircuit.
+#[derive(Debug, Clone)]
+pub struct Tile {
+    pub cell: Cell,
+    pub ports: Vec<Port>,
+    pub subckt: Subckt,
+}
+
+impl Tile {
+    /// Moves the cell so that its lower-left corner is the origin and labels
+    /// every port that has a shape.
+    pub fn new(mut cell: Cell, mut ports: Vec<Port>, subckt: Subckt) -> Result<Tile, BuildError> {
+        let bbox = cell.bbox().ok_or(BuildError::Empty)?;
+        let (dx, dy) = (-bbox.x0, -bbox.y0);
+        cell.translate(dx, dy);
+        for port in &mut ports {
+            if let Some((layer, rect)) = port.shape {
+                let moved = rect.translate(dx, dy);
+                port.shape = Some((layer, moved));
+                cell.label(layer, port.name.clone(), moved);
+            }
+        }
+        if let Some(s) = cell.shapes.iter().find(|s| !s.rect.on_grid()) {
+            return Err(BuildError::OffGrid {
+                layer: s.layer,
+                rect: s.rect,
+            });
+        }
+        Ok(Tile { cell, ports, subckt })
+    }
+
+    pub fn name(&self) -> &str {
+        &self.cell.name
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Errors
+// ----------------------------------------------------------------------------
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum BuildError {
+    Unit { field: String, source: UnitError },
+    BelowRule { what: &'static str, nm: i64, rule: Rule },
+    ZeroFingers,
+    Fingers { fingers: u32 },
+    UnknownFlavour(String),
+    UnknownKit(String),
+    BadName(String),
+    Empty,
+    OffGrid { layer: Layer, rect: Rect },
+}
+
+impl fmt::Display for BuildError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self {
+            BuildError::Unit { field, source } => write!(f, "{}: {}", field, source),
+            BuildError::BelowRule { what, nm, rule } => {
+                write!(f, "{} of {} nm is under {} nm ({})", what, nm, rule.nm, rule.name)
+            }
+            BuildError::ZeroFingers => write!(f, "a device needs at least one finger"),
+            BuildError::Fingers { fingers } => write!(
+                f,
+                "{} fingers per device cannot be placed common-centroid in one row; use an even number",
+                fingers
+            ),
+            BuildError::UnknownFlavour(s) => {
+                write!(f, "unknown device '{}'; use nfet_01v8_lvt or pfet_01v8_lvt", s)
+            }
+            BuildError::UnknownKit(s) => write!(f, "unknown kit '{}'; this library draws for sky130A", s),
+            BuildError::BadName(s) => write!(
+                f,
+                "cell name '{}' must start with a letter and hold only letters, digits and '_'",
+                s
+            ),
+            BuildError::Empty => write!(f, "the cell holds no shapes"),
+            BuildError::OffGrid { layer, rect } => {
+                write!(f, "internal error: {:?} shape {:?} is off the grid", layer, rect)
+            }
+        }
+    }
+}
+
+impl std::error::Error for BuildError {}
+
+/// Checks a cell name for SPICE, GDS and LEF alike.
+pub fn check_name(name: &str) -> Result<(), BuildError> {
+    let mut chars = name.chars();
+    let first_ok = chars.next().map(|c| c.is_ascii_alphabetic()).unwrap_or(false);
+    if !first_ok || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') || name.len() > 64 {
+        return Err(BuildError::BadName(name.to_string()));
+    }
+    Ok(())
+}

@@ -1,0 +1,390 @@
+// ----------------------------------------------------------------------------
+// pair.rs   common-centroid pair with dummies
+// ----------------------------------------------------------------------------
+
+use super::{check_name, BuildError, Port, Subckt, Tile};
+use crate::device::contact::{mcon_column, mcon_pad, npc_over, poly_licon, via1, M2_TRACK};
+use crate::device::mos::row;
+use crate::device::tap::{ring, TapKind};
+use crate::device::{Element, Flavour};
+use crate::geom::{snap_down, Cell, Rect};
+use crate::pin::Direction;
+use crate::tech::rules::*;
+use crate::tech::Layer;
+use crate::units::Nm;
+
+/// Description of a pair: two matched devices A and B in ABBA rows of
+/// two-finger units, a dummy gate at each end and one shared source.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Pair {
+    pub name: String,
+    pub flavour: Flavour,
+    pub w: Nm,
+    pub l: Nm,
+    /// Fingers of each device, an even number.
+    pub fingers: u32,
+    /// Draws a closed tap ring that is the body port.
+    pub ring: bool,
+}
+
+/// Port order of the pair's subcircuit.
+pub const PORTS: [&str; 6] = ["DA", "DB", "GA", "GB", "S", "B"];
+
+/// Clearance from the routed core to the tap ring.
+const RING_CLEARANCE: i64 = 400;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Role {
+    A,
+    B,
+    Dummy,
+}
+
+impl Pair {
+    pub fn check(&self) -> Result<(), BuildError> {
+        check_name(&self.name)?;
+        if self.fingers == 0 {
+            return Err(BuildError::ZeroFingers);
+        }
+        if !self.fingers.is_multiple_of(2) {
+            return Err(BuildError::Fingers {
+                fingers: self.fingers,
+            });
+        }
+        if self.fingers > 400 {
+            return Err(BuildError::Fingers {
+                fingers: self.fingers,
+            });
+        }
+        if self.l.nm() < LVT_GATE_LENGTH.nm {
+            return Err(BuildError::BelowRule {
+                what: "gate length",
+                nm: self.l.nm(),
+                rule: LVT_GATE_LENGTH,
+            });
+        }
+        if self.w.nm() < GATE_WIDTH_MIN.nm {
+            return Err(BuildError::BelowRule {
+                what: "finger width",
+                nm: self.w.nm(),
+                rule: GATE_WIDTH_MIN,
+            });
+        }
+        Ok(())
+    }
+
+    /// Gate roles left to right. Fingers i = 1..2f share a drain column in
+    /// groups i / 2, which alternate A, B, A and so on, so the row reads
+    /// A BB AA BB A between the two dummies. Every source column then lies
+    /// between one A and one B finger and carries equal current from both.
+    fn roles(&self) -> Vec<Role> {
+        let total = 2 * self.fingers as usize;
+        let mut roles = vec![Role::Dummy];
+        for i in 1..=total {
+            roles.push(if (i / 2) % 2 == 0 { Role::A } else { Role::B });
+        }
+        roles.push(Role::Dummy);
+        roles
+    }
+
+    pub fn build(&self) -> Result<Tile, BuildError> {
+        self.check()?;
+        let (w, l) = (self.w.nm(), self.l.nm());
+        let roles = self.roles();
+        let n = roles.len();
+        let mut cell = Cell::new(self.name.clone());
+        let r = row(&mut cell, self.flavour, w, l, n);
+
+        // Column nets: odd columns are drains, even ones source, and each end
+        // column joins its dummy to the drain beside it
+        let column_role = |j: usize| -> Option<Role> {
+            let j = j.clamp(1, n - 1);
+            if j.is_multiple_of(2) {
+                None
+            } else if j == 1 {
+                Some(roles[1])
+            } else {
+                Some(roles[j - 1])
+            }
+        };
+
+        // Vertical plan below and above the diffusion
+        let lc = LICON_SIZE.nm;
+        let pc_y0 = -(POLY_LICON_TO_PDIFF.nm + lc);
+        let bar_a_licon_y0 = pc_y0 - LI_SPACE.nm - lc;
+        let bar_a = (
+            bar_a_licon_y0 - POLY_ENCLOSE_LICON.nm,
+            bar_a_licon_y0 + lc + POLY_ENCLOSE_LICON.nm,
+        );
+        let bar_b_y0 = w + POLY_ENDCAP.nm + POLY_SPACE.nm;
+        let bar_b_licon_y0 = bar_b_y0 + POLY_ENCLOSE_LICON.nm;
+        let bar_b = (bar_b_y0, bar_b_licon_y0 + lc + POLY_ENCLOSE_LICON.nm);
+        let gate_licon_dx = |g: &Rect| g.x0 + snap_down((g.width() - lc) / 2);
+
+        // Gates and poly contacts
+        let mut bottom_pcs = Vec::new();
+        let mut top_pcs = Vec::new();
+        for (g, role) in r.gates.iter().zip(&roles) {
+            let x = gate_licon_dx(g);
+            match role {
+                Role::Dummy => {
+                    cell.add(
+                        Layer::Poly,
+                        Rect::new(g.x0, pc_y0 - POLY_ENCLOSE_LICON.nm, g.x1, w + POLY_ENDCAP.nm),
+                    );
+                    bottom_pcs.push(poly_licon(&mut cell, x, pc_y0));
+                }
+                Role::A => {
+                    cell.add(Layer::Poly, Rect::new(g.x0, bar_a.0, g.x1, w + POLY_ENDCAP.nm));
+                    bottom_pcs.push(poly_licon(&mut cell, x, bar_a_licon_y0));
+                }
+                Role::B => {
+                    cell.add(Layer::Poly, Rect::new(g.x0, -POLY_ENDCAP.nm, g.x1, bar_b.1));
+                    top_pcs.push(poly_licon(&mut cell, x, bar_b_licon_y0));
+                }
+            }
+        }
+        let span = |want: Role| {
+            let xs: Vec<&Rect> = r
+                .gates
+                .iter()
+                .zip(&roles)
+                .filter(|(_, ro)| **ro == want)
+                .map(|(g, _)| g)
+                .collect();
+            (
+                xs.first().map(|g| g.x0).unwrap_or(0),
+                xs.last().map(|g| g.x1).unwrap_or(0),
+            )
+        };
+        let (a0, a1) = span(Role::A);
+        let (b0, b1) = span(Role::B);
+        cell.add(Layer::Poly, Rect::new(a0, bar_a.0, a1, bar_a.1));
+        cell.add(Layer::Poly, Rect::new(b0, bar_b.0, b1, bar_b.1));
+        npc_over(&mut cell, &bottom_pcs);
+        npc_over(&mut cell, &top_pcs);
+
+        // Li joining each dummy gate to the drain columns beside it
+        for (gate, left, right) in [(0, 0, 1), (n - 1, n - 1, n)] {
+            let pc = bottom_pcs[if gate == 0 { 0 } else { bottom_pcs.len() - 1 }];
+            debug_assert!(pc.x0 >= r.gates[gate].x0);
+            let cl = r.columns[left];
+            let cr = r.columns[right];
+            cell.add(Layer::Li, Rect::new(cl.x0, pc.y0, cr.x1, cl.y0 + LI_WIDTH.nm));
+        }
+
+        // Metal 1 strips over every column
+        let strips: Vec<Rect> = r.columns.iter().map(|c| mcon_column(&mut cell, *c)).collect();
+
+        // Metal 2 tracks: source below, drains A and B above
+        let s_track = {
+            let y1 = bar_a.0 - M2_SPACE.nm;
+            (y1 - M2_TRACK, y1)
+        };
+        let da_track = {
+            let y0 = bar_b.1 + M2_SPACE.nm;
+            (y0, y0 + M2_TRACK)
+        };
+        let db_track = (da_track.1 + M2_SPACE.nm, da_track.1 + M2_SPACE.nm + M2_TRACK);
+        let mut s_vias = Vec::new();
+        let mut da_vias = Vec::new();
+        let mut db_vias = Vec::new();
+        for (j, strip) in strips.iter().enumerate() {
+            let cx = (strip.x0 + strip.x1) / 2;
+            let (track, list, up) = match column_role(j) {
+                None => (s_track, &mut s_vias, false),
+                Some(Role::A) => (da_track, &mut da_vias, true),
+                Some(_) => (db_track, &mut db_vias, true),
+            };
+            let cy = track.0 + M2_TRACK / 2;
+            let v = via1(&mut cell, cx, cy);
+            list.push(v);
+            let m1 = if up {
+                Rect::new(strip.x0, strip.y0, strip.x1, v.y1 + M1_ENCLOSE_VIA_ONE_WAY.nm)
+            } else {
+                Rect::new(strip.x0, v.y0 - M1_ENCLOSE_VIA_ONE_WAY.nm, strip.x1, strip.y1)
+            };
+            cell.add(Layer::Met1, m1);
+        }
+        let track_rect = |vias: &[Rect], t: (i64, i64)| {
+            let x0 = vias.iter().map(|v| v.x0).min().unwrap_or(0) - M2_ENCLOSE_VIA_ONE_WAY.nm;
+            let x1 = vias.iter().map(|v| v.x1).max().unwrap_or(0) + M2_ENCLOSE_VIA_ONE_WAY.nm;
+            Rect::new(x0, t.0, x1, t.1)
+        };
+        let s_rect = track_rect(&s_vias, s_track);
+        let da_rect = track_rect(&da_vias, da_track);
+        let db_rect = track_rect(&db_vias, db_track);
+        for t in [s_rect, da_rect, db_rect] {
+            cell.add(Layer::Met2, t);
+        }
+
+        // Gate bars in li, out to a metal 1 pad beyond each end of the row
+        let first = strips[0];
+        let last = strips[n];
+        let mc = MCON_SIZE.nm;
+        let ga_x = first.x0 - M1_SPACE.nm - M1_ENCLOSE_MCON_ONE_WAY.nm - mc;
+        let ga_pad = mcon_pad(&mut cell, ga_x, bar_a_licon_y0);
+        let a_last_pc = bottom_pcs
+            .iter()
+            .filter(|p| p.y0 == bar_a_licon_y0)
+            .map(|p| p.x1)
+            .max()
+            .unwrap_or(0);
+        let reach = LI_ENCLOSE_LICON_ONE_WAY.nm;
+        cell.add(
+            Layer::Li,
+            Rect::new(ga_x, bar_a_licon_y0, a_last_pc + reach, bar_a_licon_y0 + lc),
+        );
+        let gb_x = last.x1 + M1_SPACE.nm + M1_ENCLOSE_MCON_ONE_WAY.nm;
+        let gb_pad = mcon_pad(&mut cell, gb_x, bar_b_licon_y0);
+        let b_first_pc = top_pcs.iter().map(|p| p.x0).min().unwrap_or(0);
+        cell.add(
+            Layer::Li,
+            Rect::new(b_first_pc - reach, bar_b_licon_y0, gb_x + mc, bar_b_licon_y0 + lc),
+        );
+
+        // Body ring and well
+        let core = cell
+            .bbox_of(&[Layer::Diff, Layer::Poly, Layer::Li, Layer::Met1, Layer::Met2])
+            .ok_or(BuildError::Empty)?;
+        let body_shape = if self.ring {
+            let kind = if self.flavour.is_p() {
+                TapKind::Ntap
+            } else {
+                TapKind::Ptap
+            };
+            let drawn = ring(&mut cell, kind, core.grow(RING_CLEARANCE));
+            if self.flavour.is_p() {
+                cell.add(Layer::Nwell, drawn.outer.grow(NWELL_ENCLOSE_NTAP.nm));
+            }
+            Some((Layer::Met1, drawn.sides()[0]))
+        } else {
+            if self.flavour.is_p() {
+                cell.add(Layer::Nwell, r.diff.grow(NWELL_ENCLOSE_PDIFF.nm).union(&core));
+            }
+            None
+        };
+
+        // Ports
+        let port = |name: &str, direction, shape| Port {
+            name: name.to_string(),
+            direction,
+            shape,
+        };
+        let ports = vec![
+            port("DA", Direction::Output, Some((Layer::Met2, da_rect))),
+            port("DB", Direction::Output, Some((Layer::Met2, db_rect))),
+            port("GA", Direction::Input, Some((Layer::Met1, ga_pad))),
+            port("GB", Direction::Input, Some((Layer::Met1, gb_pad))),
+            port("S", Direction::Inout, Some((Layer::Met2, s_rect))),
+            port("B", Direction::Bias, body_shape),
+        ];
+
+        // Subcircuit, one line per finger and dummy
+        let mut elements = Vec::new();
+        let mut count = [0usize; 3];
+        for role in &roles {
+            let (prefix, index, d, g) = match role {
+                Role::A => ("XA", 0, "DA", "GA"),
+                Role::B => ("XB", 1, "DB", "GB"),
+                Role::Dummy => ("XD", 2, "DA", "DA"),
+            };
+            count[index] += 1;
+            let source = if *role == Role::Dummy { d } else { "S" };
+            elements.push(Element::Mos {
+                name: format!("{}{}", prefix, count[index]),
+                flavour: self.flavour,
+                d: d.to_string(),
+                g: g.to_string(),
+                s: source.to_string(),
+                b: "B".to_string(),
+                w: self.w,
+                l: self.l,
+            });
+        }
+        let subckt = Subckt {
+            name: self.name.clone(),
+            ports: PORTS.iter().map(|p| p.to_string()).collect(),
+            elements,
+        };
+        Tile::new(cell, ports, subckt)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn pair(w: i64, l: i64, fingers: u32) -> Pair {
+        Pair {
+            name: "pair_t".into(),
+            flavour: Flavour::NfetLvt,
+            w: Nm::new(w).unwrap(),
+            l: Nm::new(l).unwrap(),
+            fingers,
+            ring: true,
+        }
+    }
+
+    #[test]
+    fn gate_length_limit() {
+        assert!(
+            matches!(pair(1000, 345, 4).build(), Err(BuildError::BelowRule { rule, .. }) if rule.name == "poly.1b")
+        );
+        assert!(pair(1000, 350, 4).build().is_ok());
+    }
+
+    #[test]
+    fn finger_width_limit() {
+        assert!(
+            matches!(pair(415, 500, 4).build(), Err(BuildError::BelowRule { rule, .. }) if rule.name == "difftap.2")
+        );
+        assert!(pair(420, 500, 4).build().is_ok());
+    }
+
+    #[test]
+    fn finger_counts() {
+        assert_eq!(pair(1000, 500, 0).build().err(), Some(BuildError::ZeroFingers));
+        assert_eq!(
+            pair(1000, 500, 3).build().err(),
+            Some(BuildError::Fingers { fingers: 3 })
+        );
+        assert!(pair(1000, 500, 2).build().is_ok());
+        assert!(pair(1000, 500, 6).build().is_ok());
+    }
+
+    #[test]
+    fn rows_are_common_centroid() {
+        for fingers in [2, 4, 6, 8] {
+            let roles = pair(1000, 500, fingers).roles();
+            let centroid = |want: Role| {
+                let xs: Vec<f64> = roles
+                    .iter()
+                    .enumerate()
+                    .filter(|(_, r)| **r == want)
+                    .map(|(i, _)| i as f64)
+                    .collect();
+                xs.iter().sum::<f64>() / xs.len() as f64
+            };
+            assert_eq!(centroid(Role::A), centroid(Role::B));
+            assert_eq!(roles.iter().filter(|r| **r == Role::A).count(), fingers as usize);
+            assert_eq!(roles.first(), Some(&Role::Dummy));
+            assert_eq!(roles.last(), Some(&Role::Dummy));
+
+            // Each source column lies between one A and one B finger
+            for j in (2..roles.len() - 1).step_by(2) {
+                let mut pair = [roles[j - 1], roles[j]];
+                pair.sort_by_key(|r| *r as u8);
+                assert_eq!(pair, [Role::A, Role::B], "column {} of {} fingers", j, fingers);
+            }
+        }
+    }
+
+    #[test]
+    fn subcircuit_has_every_finger() {
+        let t = pair(1000, 500, 4).build().unwrap();
+        assert_eq!(t.subckt.elements.len(), 10);
+        assert_eq!(t.subckt.ports, PORTS.to_vec());
+        assert!(t.cell.shapes.iter().all(|s| s.rect.on_grid()));
+    }
+}

@@ -1,0 +1,65 @@
+# ----------------------------------------------------------------------------
+# test_gds_readback.py   GDS writer read back through KLayout
+# ----------------------------------------------------------------------------
+
+import klayout.db as kdb
+
+PORTS = {"DA", "DB", "GA", "GB", "S", "B"}
+
+
+def read(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def layers_of(layout, cell):
+    found = set()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if not cell.shapes(index).is_empty():
+            found.add((info.layer, info.datatype))
+    return found
+
+
+def texts_of(layout, cell):
+    texts = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                texts[shape.text_string] = (info.layer, info.datatype, shape.text_pos)
+    return texts
+
+
+def test_nmos_pair_layers_and_top(built):
+    layout = read(built / "gds/pair_s.gds")
+    assert abs(layout.dbu - 0.001) < 1e-12
+    tops = [c.name for c in layout.top_cells()]
+    assert tops == ["pair_s"]
+    layers = layers_of(layout, layout.top_cell())
+    drawn = {(65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44),
+             (68, 20), (68, 44), (69, 20), (93, 44), (94, 20), (95, 20), (125, 44)}
+    assert drawn <= layers, drawn - layers
+    assert (64, 20) not in layers
+
+
+def test_pmos_pair_sits_in_nwell(built):
+    layout = read(built / "gds/pair_l.gds")
+    layers = layers_of(layout, layout.top_cell())
+    assert {(64, 20), (94, 20), (93, 44), (125, 44)} <= layers
+
+
+def test_every_port_is_labelled_on_its_pin(built):
+    layout = read(built / "gds/pair_s.gds")
+    top = layout.top_cell()
+    texts = texts_of(layout, top)
+    assert PORTS <= set(texts)
+    for name in PORTS:
+        layer, datatype, pos = texts[name]
+        assert datatype == 5
+        pin = layout.find_layer(layer, 16)
+        assert pin is not None
+        boxes = [s.box for s in top.shapes(pin).each() if s.is_box() or s.is_polygon()]
+        assert any(b.contains(pos) for b in boxes), name
+    assert texts["DA"][0] == 69 and texts["GA"][0] == 68 and texts["B"][0] == 68
