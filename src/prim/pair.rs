@@ -381,6 +381,19 @@ mod tests {
     }
 
     #[test]
+    fn pair_without_ring_has_no_tap() {
+        let mut p = pair(1000, 500, 4);
+        let with_ring = p.build().unwrap();
+        assert!(with_ring.cell.on(Layer::Tap).count() > 0);
+        p.ring = false;
+        let bare = p.build().unwrap();
+        assert_eq!(bare.cell.on(Layer::Tap).count(), 0);
+        let body = bare.ports.iter().find(|port| port.name == "B").unwrap();
+        assert!(body.shape.is_none());
+        assert!(bare.subckt.ports.contains(&"B".to_string()));
+    }
+
+    #[test]
     fn subcircuit_has_every_finger() {
         let t = pair(1000, 500, 4).build().unwrap();
         assert_eq!(t.subckt.elements.len(), 10);

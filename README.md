@@ -1,0 +1,60 @@
+# cliff-tiles
+
+cliff-tiles is a Rust library of SKY130 analog layout primitives, from which a 0.6 V two-stage bulk-biased OTA for duty-cycled biopotential front ends will be built. Each primitive is described once, in a typed Rust structure, and that description writes its SPICE subcircuit, its GDS and its LEF. Geometry is drawn by the library's own code from the rule values of the kit's decks. No kit PCell or macro is used.
+
+## 1. Status
+
+The common-centroid pair is built at three sizes and signed off in DRC, LVS, LEF and extraction. Its systematic-offset rows are met at every corner. The other primitives, the sizing code and the OTA are not built yet, and each of them stands as a row of `signoff/pending`, which CI prints.
+
+| Cell | Device | W per finger | L | Fingers per device |
+|---|---|---|---|---|
+| `pair_s` | nfet_01v8_lvt | 2.5 um | 1 um | 8 |
+| `pair_m` | nfet_01v8_lvt | 5 um | 2 um | 4 |
+| `pair_l` | pfet_01v8_lvt | 5 um | 2 um | 8 |
+
+## 2. Commands
+
+Two commands cover the project on a fresh machine of the `chip` kind. Each one installs what it needs first (pytest, with KLayout if the interpreter lacks it, into `build/pylib`, and the Rust crates into `build/cargo`).
+
+| Purpose | Command |
+|---|---|
+| Set up and run the main job: build every view and sign off the primitives | `make signoff` |
+| Set up and pass the tests | `make test` |
+
+`make views` builds the views alone, `make review` runs the decks of `benches/review`, and `make ci` runs the whole CI job (`.ci/run`), which ends with an `N passed, N failed` line.
+
+A primitive is described in a TOML file such as `cells/primitives.toml`, with lengths in micrometres. `tiles primitives --cells FILE --out DIR` writes `DIR/gds`, `DIR/spice` and `DIR/lef` for every cell in the file. A missing or garbled description, an unknown kit or device, a length off the 5 nm grid, or a size under a rule gives a message and exit status 2, and nothing is written.
+
+## 3. Sign-off
+
+The project needs the command `signoff`, which is installed on the machine and is the project's sign-off. `signoff run signoff/primitives.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), LEF, extraction with resistance and capacitance, and the specification rows. Only a last line that reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+The specification and the pending list are locked. The project keeps copies of the limits in `signoff/*.limits.toml`, and `signoff lock` compares them with the locked originals.
+
+## 4. Tools
+
+The tools below are used where they are installed, and none of their files is copied into the repository.
+
+| Tool | Use |
+|---|---|
+| Rust 1.95 and cargo, with `RUSTUP_HOME=/root/.rustup` | library and `tiles` |
+| gds21 0.2.0, lef21 0.2.0, serde, toml (crates.io) | GDS, LEF and description reading |
+| ngspice 45 | benches |
+| Magic 8.3, netgen 1.5, KLayout 0.30 | run by `signoff` |
+| Python 3.11 with the klayout module (`$PYTHON_EXE`), pytest | GDS read-back and bench tests |
+| sky130A in `$PDK_ROOT` | models, rules and decks |
+
+## 5. Repository
+
+The folders below follow the flow from description to sign-off.
+
+| Path | Contents |
+|---|---|
+| `src/` | units, pins, rules (`src/tech`), geometry, devices, primitives and the three writers |
+| `cells/primitives.toml` | descriptions of the signed-off primitive cells |
+| `benches/` | ngspice decks; `benches/review` holds decks run for cases of a plan review |
+| `signoff/` | configurations, locked limits, pending list |
+| `tests/` | Rust and pytest tests, with inputs in `tests/cases` |
+| `docs/` | design notes, the review table and the listed misses |
+
+Built files (GDS, extracted netlists, logs) go to `build/` and are never committed.
