@@ -48,14 +48,14 @@ pub fn ring(cell: &mut Cell, kind: TapKind, inner: Rect) -> Ring {
     let lc = LICON_SIZE.nm;
 
     // Tap, implant and metal 1 over the whole ring
-    let implant = match kind {
-        TapKind::Ptap => Layer::Psdm,
-        TapKind::Ntap => Layer::Nsdm,
+    let (implant, enclose) = match kind {
+        TapKind::Ptap => (Layer::Psdm, PSDM_ENCLOSE),
+        TapKind::Ntap => (Layer::Nsdm, NSDM_ENCLOSE),
     };
     for side in ring.sides() {
         cell.add(Layer::Tap, side);
         cell.add(Layer::Met1, side);
-        cell.add(implant, side.grow(PSDM_ENCLOSE.nm));
+        cell.add(implant, side.grow(enclose.nm));
     }
 
     // Li over the licon lines

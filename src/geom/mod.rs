@@ -224,6 +224,29 @@ mod tests {
     }
 
     #[test]
+    fn placed_cell_is_flattened() {
+        let mut leaf = Cell::new("leaf");
+        leaf.add(Layer::Met1, Rect::new(0, 0, 100, 50));
+        leaf.label(Layer::Met1, "A", Rect::new(0, 0, 100, 50));
+        let mut top = Cell::new("top");
+        top.place(&leaf, Transform::translate(200, 0));
+        top.place(
+            &leaf,
+            Transform {
+                dx: 0,
+                dy: 0,
+                mirror_x: false,
+                mirror_y: true,
+            },
+        );
+        assert_eq!(top.shapes.len(), 2);
+        assert_eq!(top.shapes[0].rect, Rect::new(200, 0, 300, 50));
+        assert_eq!(top.shapes[1].rect, Rect::new(0, -50, 100, 0));
+        assert_eq!(top.labels.len(), 2);
+        assert_eq!(top.bbox(), Some(Rect::new(0, -50, 300, 50)));
+    }
+
+    #[test]
     fn mirror_keeps_size() {
         let t = Transform {
             dx: 100,

@@ -105,3 +105,34 @@ pub fn text(tile: &Tile) -> Result<String, ViewError> {
 pub fn write(tile: &Tile, path: &Path) -> Result<(), ViewError> {
     std::fs::write(path, text(tile)?).map_err(|e| ViewError::Io(format!("{}: {}", path.display(), e)))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::device::Flavour;
+    use crate::prim::pair::Pair;
+    use crate::units::Nm;
+
+    #[test]
+    fn every_labelled_port_is_a_pin() {
+        let tile = Pair {
+            name: "p".into(),
+            flavour: Flavour::NfetLvt,
+            w: Nm::new(1000).unwrap(),
+            l: Nm::new(500).unwrap(),
+            fingers: 2,
+            ring: true,
+        }
+        .build()
+        .unwrap();
+        let lef = text(&tile).unwrap();
+        for pin in ["DA", "DB", "GA", "GB", "S", "B"] {
+            assert!(lef.contains(&format!("PIN {} ", pin)), "{}", pin);
+        }
+        assert!(lef.contains("CLASS BLOCK"));
+        assert!(lef.contains("USE ANALOG"));
+        assert!(lef.contains("OBS"));
+        let bbox = tile.cell.bbox().unwrap();
+        assert!(lef.contains(&format!("SIZE {} BY {}", um(bbox.x1), um(bbox.y1))));
+    }
+}

@@ -14,7 +14,7 @@ The common-centroid pair is built at three sizes and signed off in DRC, LVS, LEF
 
 ## 2. Commands
 
-Two commands cover the project on a fresh machine of the `chip` kind. Each one installs what it needs first (pytest, with KLayout if the interpreter lacks it, into `build/pylib`, and the Rust crates into `build/cargo`).
+Two commands cover the project on a fresh machine of the `chip` kind, where `PDK_ROOT` holds sky130A and `signoff` is on the PATH. Each one installs what it needs first (pytest, with KLayout if the interpreter lacks it, into `build/pylib`, and the Rust crates into `build/cargo`).
 
 | Purpose | Command |
 |---|---|

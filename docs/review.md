@@ -21,12 +21,12 @@ Each finding of the design review of the plan is listed below with the test or r
 
 ## 2. Second Review of the Plan
 
-A second review, made by reading the plan and the specification, raised five cases. Each case held for the plan as written. The two that a short simulation could show were run with the decks of `benches/review` (`make review`, tt unless named, at commit e28c977). None of the parts concerned is built yet, so each rule below is carried into the reason of the pending row of its part.
+A second review, made by reading the plan and the specification, raised five cases. Each case held for the plan as written. The two that a short simulation could show were run with the decks of `benches/review` at commit e28c977, at tt by `make review` and at ss and ff by `benches/review/run.sh benches/review/case1_vsg_temp.sp DIR CORNER`. None of the parts concerned is built yet, so each rule below is carried into the reason of the pending row of its part.
 
 | Case | Holds | Evidence | Rule for the part | Pending row |
 |---|---|---|---|---|
-| 1. The bias servos do not hold stage 2 or the cross-coupled pair, whose gates sit at X1 and X2 | yes | VSG of a pfet_01v8_lvt load (W/L = 4/1, bulk on gate) falls 100 to 112 mV from 0 to 85 C at tt, ss and ff, at 0.5 and 2 uA. The X shift alone changes a stage-2 nfet's current 10 to 37 times (`case1_vsg_temp.sp`). | `ota_bias` servoes the stage 1 output common-mode level to the input common-mode voltage (through `VL`), not only M6's current | `unbuilt:ota:bias_cell` |
-| 2. Phase margin and current are judged at one input voltage | yes | An nfet_01v8_lvt of W/L = 20/2 gains 10 to 13 times in gm from 0.3 to 0.4 V at the gate, with the bulk at 0 and at +0.2 V (`case2_input_swing.sp`). | `loop` and `op` run at 0.2, 0.3 and 0.4 V input and print every value, so each is judged | `unbuilt:ota:bench:loop`, `unbuilt:ota:bench:op` |
+| 1. The bias servos do not hold stage 2 or the cross-coupled pair, whose gates sit at X1 and X2 | yes | VSG of a pfet_01v8_lvt load (W/L = 4/1, bulk on gate) falls 93 to 114 mV from 0 to 85 C at tt, ss and ff, at 0.5 and 2 uA, against about 70 mV in the case. The X shift alone changes a stage-2 nfet's current 10 to 37 times (`case1_vsg_temp.sp`). | `ota_bias` servoes the stage 1 output common-mode level to the input common-mode voltage (through `VL`), not only M6's current | `unbuilt:ota:bias_cell` |
+| 2. Phase margin and current are judged at one input voltage | yes | An nfet_01v8_lvt of W/L = 20/2 gains 9.9 to 12.7 times in gm from 0.3 to 0.4 V at the gate, with the bulk at 0 and at +0.2 V (`case2_input_swing.sp`). | `loop` and `op` run at 0.2, 0.3 and 0.4 V input and print every value, so each is judged | `unbuilt:ota:bench:loop`, `unbuilt:ota:bench:op` |
 | 3. The state of IREF while EN is low is undefined | yes, by reading | Section 4.5 of the plan cuts VDD and the rails but names no state for IREF. | IREF keeps its stated value while EN is low in both `powerdown` and `startup`; `ota_bias` gives it a defined path, and `ipd_na` counts it | `unbuilt:ota:bench:powerdown`, `unbuilt:ota:bench:startup` |
 | 4. A bulk-rail servo can oscillate while every row passes | yes, by reading | No bench watches `VBN`, `VNR` or `VL`, and only `OUT` is loaded. | `startup` voids its run unless the three rails settle too, and runs with the rails unloaded and with the largest observation load that the datasheet allows | `unbuilt:ota:bench:startup`, `unbuilt:ota:bias_cell` |
 | 5. The start-up bench can take an unsettled output as its final value | yes, by reading | The 30 mV void and an unset run length let a slow tail pass. | the final value comes from a separate operating point with EN high, and `settle_us` is the last entry into the 1 % band around it | `unbuilt:ota:bench:startup` |
