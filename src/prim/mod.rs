@@ -77,6 +77,7 @@ pub enum BuildError {
     BelowRule { what: &'static str, nm: i64, rule: Rule },
     ZeroFingers,
     Fingers { fingers: u32 },
+    TooManyFingers { fingers: u32, max: u32 },
     UnknownFlavour(String),
     UnknownKit(String),
     BadName(String),
@@ -97,6 +98,13 @@ impl fmt::Display for BuildError {
                 "{} fingers per device cannot be placed common-centroid in one row; use an even number",
                 fingers
             ),
+            BuildError::TooManyFingers { fingers, max } => {
+                write!(
+                    f,
+                    "{} fingers per device is more than the {} a row takes",
+                    fingers, max
+                )
+            }
             BuildError::UnknownFlavour(s) => {
                 write!(f, "unknown device '{}'; use nfet_01v8_lvt or pfet_01v8_lvt", s)
             }

@@ -30,6 +30,9 @@ pub struct Pair {
 /// Port order of the pair's subcircuit.
 pub const PORTS: [&str; 6] = ["DA", "DB", "GA", "GB", "S", "B"];
 
+/// Most fingers of one device, which keeps a row well inside GDS coordinates.
+pub const MAX_FINGERS: u32 = 400;
+
 /// Clearance from the routed core to the tap ring.
 const RING_CLEARANCE: i64 = 400;
 
@@ -51,9 +54,10 @@ impl Pair {
                 fingers: self.fingers,
             });
         }
-        if self.fingers > 400 {
-            return Err(BuildError::Fingers {
+        if self.fingers > MAX_FINGERS {
+            return Err(BuildError::TooManyFingers {
                 fingers: self.fingers,
+                max: MAX_FINGERS,
             });
         }
         if self.l.nm() < LVT_GATE_LENGTH.nm {
@@ -351,6 +355,14 @@ mod tests {
         );
         assert!(pair(1000, 500, 2).build().is_ok());
         assert!(pair(1000, 500, 6).build().is_ok());
+        assert!(pair(1000, 500, MAX_FINGERS).check().is_ok());
+        assert_eq!(
+            pair(1000, 500, MAX_FINGERS + 2).check().err(),
+            Some(BuildError::TooManyFingers {
+                fingers: MAX_FINGERS + 2,
+                max: MAX_FINGERS
+            })
+        );
     }
 
     #[test]

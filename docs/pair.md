@@ -19,7 +19,7 @@ The pair has the ports below, in the order of its subcircuit.
 | `S` | inout | met2 | shared source |
 | `B` | bias | met1 | body, on the tap ring |
 
-A description gives the device (`nfet_01v8_lvt` or `pfet_01v8_lvt`), the finger width `w` and length `l` in micrometres, the finger count of each device and the ring. The builder refuses a length off the 5 nm grid, a gate shorter than 0.35 um (poly.1b), a finger narrower than 0.42 um (difftap.2), and a finger count that is zero or odd.
+A description gives the device (`nfet_01v8_lvt` or `pfet_01v8_lvt`), the finger width `w` and length `l` in micrometres, the finger count of each device and the ring. The builder refuses a length off the 5 nm grid, a gate shorter than 0.35 um (poly.1b), a finger narrower than 0.42 um (difftap.2), and a finger count that is zero, odd or over 400.
 
 ## 2. Source Balance
 
