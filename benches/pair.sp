@@ -43,6 +43,29 @@ xl10  la10 lb10 la10 lb10 vdd vdd pair_l
 il10a la10 0 {10*jota*wl}
 il10b lb10 0 {10*jota*wl}
 
+* ----------------------------------------------------------------------------
+* Drain capacitance
+* ----------------------------------------------------------------------------
+
+* A third copy of each pair sits at the stage's operating point, gates and
+* drains at mid supply. Both drains are driven by equal AC sources, so the
+* capacitance between them carries no current and each source sees the
+* drain's capacitance to every held node.
+.csparam fcap = 1e6
+vcm   cm 0 {vdd/2}
+
+xsc   sca scb cm cm 0 0 pair_s
+vsca  sca 0 dc {vdd/2} ac 1
+vscb  scb 0 dc {vdd/2} ac 1
+
+xmc   mca mcb cm cm 0 0 pair_m
+vmca  mca 0 dc {vdd/2} ac 1
+vmcb  mcb 0 dc {vdd/2} ac 1
+
+xlc   lca lcb cm cm vdd vdd pair_l
+vlca  lca 0 dc {vdd/2} ac 1
+vlcb  lcb 0 dc {vdd/2} ac 1
+
 .control
 op
 
@@ -76,5 +99,15 @@ echo "l_delta_uv = $&l_1"
 * Gate voltage of pair_s at the OTA's density, for the hand check
 let s_vgs = v(sa1) * 1e3
 echo "s_vgs_mv = $&s_vgs"
+
+* Signed C(DA) - C(DB) in fF; a source's current flows into the pair as -i
+ac lin 1 $&fcap $&fcap
+let w_cap = 2 * pi * $&fcap * 1e-15
+let s_dcap = imag(i(vscb) - i(vsca)) / w_cap
+let m_dcap = imag(i(vmcb) - i(vmca)) / w_cap
+let l_dcap = imag(i(vlcb) - i(vlca)) / w_cap
+echo "s_dcap_ff = $&s_dcap"
+echo "m_dcap_ff = $&m_dcap"
+echo "l_dcap_ff = $&l_dcap"
 .endc
 .end
