@@ -99,10 +99,10 @@ impl Pair {
         let mut cell = Cell::new(self.name.clone());
         let r = row(&mut cell, self.flavour, w, l, n);
 
-        // Column nets: odd columns are drains, even ones source, and each end
-        // column joins its dummy to the drain beside it
+        // Column nets: odd columns are drains and even ones source. The two
+        // end columns are even, so each dummy is an off device from the drain
+        // of the end A finger to the source.
         let column_role = |j: usize| -> Option<Role> {
-            let j = j.clamp(1, n - 1);
             if j.is_multiple_of(2) {
                 None
             } else if j == 1 {
@@ -168,13 +168,22 @@ impl Pair {
         npc_over(&mut cell, &bottom_pcs);
         npc_over(&mut cell, &top_pcs);
 
-        // Li joining each dummy gate to the drain columns beside it
-        for (gate, left, right) in [(0, 0, 1), (n - 1, n - 1, n)] {
-            let pc = bottom_pcs[if gate == 0 { 0 } else { bottom_pcs.len() - 1 }];
-            debug_assert!(pc.x0 >= r.gates[gate].x0);
-            let cl = r.columns[left];
-            let cr = r.columns[right];
-            cell.add(Layer::Li, Rect::new(cl.x0, pc.y0, cr.x1, cl.y0 + LI_WIDTH.nm));
+        // Li joining each dummy gate to the outer column only. The strap
+        // stays level with the poly contact, which keeps it li.3 clear of the
+        // inner column's strip, a drain of A.
+        let reach = LI_ENCLOSE_LICON_ONE_WAY.nm;
+        let last_pc = bottom_pcs[bottom_pcs.len() - 1];
+        for (pc, outer) in [(bottom_pcs[0], r.columns[0]), (last_pc, r.columns[n])] {
+            let strap = if outer.x1 <= pc.x0 {
+                Rect::new(outer.x0, pc.y0, pc.x1 + reach, pc.y1)
+            } else {
+                Rect::new(pc.x0 - reach, pc.y0, outer.x1, pc.y1)
+            };
+            cell.add(Layer::Li, strap);
+            cell.add(
+                Layer::Li,
+                Rect::new(outer.x0, pc.y0, outer.x1, outer.y0 + LI_WIDTH.nm),
+            );
         }
 
         // Metal 1 strips over every column
@@ -234,7 +243,6 @@ impl Pair {
             .map(|p| p.x1)
             .max()
             .unwrap_or(0);
-        let reach = LI_ENCLOSE_LICON_ONE_WAY.nm;
         cell.add(
             Layer::Li,
             Rect::new(ga_x, bar_a_licon_y0, a_last_pc + reach, bar_a_licon_y0 + lc),
@@ -291,16 +299,15 @@ impl Pair {
             let (prefix, index, d, g) = match role {
                 Role::A => ("XA", 0, "DA", "GA"),
                 Role::B => ("XB", 1, "DB", "GB"),
-                Role::Dummy => ("XD", 2, "DA", "DA"),
+                Role::Dummy => ("XD", 2, "DA", "S"),
             };
             count[index] += 1;
-            let source = if *role == Role::Dummy { d } else { "S" };
             elements.push(Element::Mos {
                 name: format!("{}{}", prefix, count[index]),
                 flavour: self.flavour,
                 d: d.to_string(),
                 g: g.to_string(),
-                s: source.to_string(),
+                s: "S".to_string(),
                 b: "B".to_string(),
                 w: self.w,
                 l: self.l,
@@ -403,6 +410,31 @@ mod tests {
         let body = bare.ports.iter().find(|port| port.name == "B").unwrap();
         assert!(body.shape.is_none());
         assert!(bare.subckt.ports.contains(&"B".to_string()));
+    }
+
+    #[test]
+    fn dummies_are_off_and_load_neither_gate_on_a_drain() {
+        for flavour in [Flavour::NfetLvt, Flavour::PfetLvt] {
+            let mut p = pair(1000, 350, 4);
+            p.flavour = flavour;
+            let t = p.build().unwrap();
+            let dummies: Vec<_> = t
+                .subckt
+                .elements
+                .iter()
+                .filter_map(|e| match e {
+                    Element::Mos { name, d, g, s, .. } if name.starts_with("XD") => {
+                        Some((d.as_str(), g.as_str(), s.as_str()))
+                    }
+                    _ => None,
+                })
+                .collect();
+            assert_eq!(dummies.len(), 2);
+            for (d, g, s) in dummies {
+                assert!(g != "DA" && g != "DB", "dummy gate on {}", g);
+                assert_eq!((d, g, s), ("DA", "S", "S"));
+            }
+        }
     }
 
     #[test]
