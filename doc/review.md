@@ -14,7 +14,7 @@ Each finding of the design review of the plan is listed below with the test or r
 | R6 | The hand model is off by two and misses R1 and R2 | `scripts/hand_model.py` and its test (step 6) | not built yet |
 | R7 | Absolute offset values make the offset sigma read 40 % low | `{s,m,l}_delta_uv` printed signed by `benches/pair.sp`, with the sense test in `tests/test_pair_bench.py`; `offset_mv` signed (step 6) | pair: covered; OTA not built yet |
 | R8 | The `m6_shrink` fault could not be written | one fault entry with `fails = "spec:gain"` (step 6) | not built yet |
-| R9 | The pair and mirror rows read as unit errors | pair cells extracted with `parasitics = "rc"`, bench at 1 and 10 uA/um; honest values of 0.37 to 9.74 uV, so no `as_printed` (`signoff run signoff/primitives.toml`, see `docs/pair.md`); mirror (step 3) | pair: covered; mirror not built yet |
+| R9 | The pair and mirror rows read as unit errors | pair cells extracted with `parasitics = "rc"`, bench at 1 and 10 uA/um; honest values of 0.37 to 9.74 uV, so no `as_printed` (`signoff run signoff/primitives.toml`, see `doc/pair.md`); mirror (step 3) | pair: covered; mirror not built yet |
 | R10 | Budgets were set for 8 cores | `.ci/run` prints the time of each stage; the job was timed under `taskset -c 0,1` on a fresh clone (section 3) | covered |
 | R11 | Three release steps exceeded three hours | step 1 kept to the device, three writers, one primitive and CI; `signoff run` was started as soon as the first cell existed | covered for step 1 |
 | R12 | The lookup tables were 5 to 14 times over budget | size test on `lut/` (step 5) | not built yet |
