@@ -1,0 +1,269 @@
+=============
+Design Review
+=============
+
+1. Findings of the Plan Review
+==============================
+
+The plan of the OTA and its primitives went through three rounds of review
+before any OTA part was drawn. Findings R1 to R12 come from the first round,
+R13 to R17 from the second (a reading of the plan and the specification, with
+two cases run as the decks of ``benches/review``), and R18 to R21 from a third
+reviewer who read the plan as changed by the second round. Each fix below is
+now part of the plan, and no limit was changed for any of them.
+
+A finding is rated high when it lets a faulty block pass sign-off or keeps a
+block that meets its rows from passing, and medium when it costs time,
+accuracy of a side figure or budget. Where the part is not built yet, the last
+column names the release step that will cover it and the row of
+``signoff/pending`` that keeps it open.
+
+The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The input pair has no tail. At a gate voltage of 0.3 V and one bulk
+       bias, its current spreads 14 to 43 times over the eleven corners, so a
+       1 MHz unity-gain frequency at fs 0 C costs more than 10 uA at sf 85 C.
+     - high
+     - ``ota_bias`` servoes each bulk rail so that a replica of M9, M11 and M6
+       carries a set fraction of ``IREF``. Its current and ``IREF`` count in
+       the quiescent current.
+     - Corner spread at fixed and replica bias (step 5), OTA rows at every
+       corner (step 6). Pending: ``unbuilt:sizing:lookup_tables``,
+       ``unbuilt:ota:bias_cell``.
+   * - R2
+     - A unity-gain loop around a stage of -10 nS instead of +10 nS showed
+       the same 120 dB, 1.5 MHz and crossover phase, and stayed stable. A
+       start-up judged against its own final value passes an output stuck at
+       a rail.
+     - high
+     - ``loop`` prints ``gain_db`` with the sign of Re T at its lowest
+       frequency. ``startup`` voids its run when the final difference between
+       ``OUT`` and ``INP`` exceeds 30 mV.
+     - ``loop`` (step 6) and ``startup`` (step 7). Pending:
+       ``unbuilt:ota:bench:loop``, ``unbuilt:ota:bench:startup``.
+   * - R3
+     - CMRR is close to gm over delta-gm. Forty samples of a 40 um2 input
+       device gave a sigma of 3.3 % and a worst case of 8 %, near 30 dB
+       against the 60 dB row.
+     - high
+     - None within the area budget. The design note carries the analysis,
+       the best figure and three recorded attempts, and the row stays pending
+       with its limit unchanged.
+     - CMRR study (step 8). Pending: ``unbuilt:ota:study:cmrr_mismatch``.
+   * - R4
+     - ``signoff`` fails an analog cell whose schematic holds no device, so
+       every size of ``guard_ring`` and ``tub`` would fail LVS.
+     - high
+     - Every size of both is drawn around a kit device, and each isolated
+       p-well holds an NMOS whose body is its tap port.
+     - Each pair size holds ten devices and passes ``lvs`` in
+       ``signoff run signoff/primitives.toml``. Guard ring and tub: step 2,
+       pending ``unbuilt:primitives:guard_ring``, ``unbuilt:primitives:tub``.
+   * - R5
+     - The pair, the tub and the guard ring each drew a p+ ring, so deleting
+       the guard ring left two taps and LVS still matched.
+     - high
+     - The rings of pair and tub can be left out, the guard ring is the input
+       well's only tap, and a Rust test counts exactly one p+ ring there.
+     - ``ring = false`` on the pair, Rust test
+       ``pair_without_ring_has_no_tap``. Ring count test (step 2) and fault
+       ``input_guard_removed`` (step 9), pending
+       ``unbuilt:ota:fault:input_guard_removed``.
+   * - R6
+     - ``OUT`` is one side of a differential output, so the gain is half the
+       product of the stage gains and the unity-gain frequency is
+       gm9/(4 pi Cc). R1 and R2 load each output, and a comparison in dB hides
+       a factor of two.
+     - medium
+     - Half gain, gm9/(4 pi Cc), 1/R in each stage, the bulk-driven pair's
+       gmb, and a comparison of linear values within 30 %.
+     - ``scripts/hand_model.py`` and its test (step 6). Pending:
+       ``unbuilt:ota:hand_model``.
+   * - R7
+     - The sigma of the absolute value of a zero-mean normal value is 0.60
+       sigma, so an offset sigma of 4.9 mV would print as 2.96 mV and pass.
+     - high
+     - Only figures judged sample by sample against a lone maximum are
+       printed as absolute values. ``offset_mv`` and ``delta_uv`` are signed.
+     - ``{s,m,l}_delta_uv`` are printed signed by ``benches/pair.sp``, with
+       the sense cases ``test_sign_follows_the_side`` and
+       ``test_planted_offset_moves_the_reading_both_ways``. ``offset_mv``:
+       step 6, pending ``unbuilt:ota:bench:op``.
+   * - R8
+     - ``signoff`` matches ``fails`` against one item, and shrinking M6 can
+       only lower the current, so no current row can catch ``m6_shrink``.
+     - medium
+     - One entry with ``fails = "spec:gain"``. If the finished design keeps
+       its gain, the fault is listed as a miss and the design is not
+       weakened.
+     - Step 6. Pending: ``unbuilt:ota:fault:m6_shrink``.
+   * - R9
+     - With ``parasitics = "c"`` only diffusion areas differ, and a
+       systematic offset of about 1e-4 uV is read as a missing unit prefix.
+     - high
+     - Extraction with ``parasitics = "rc"``, benches at the OTA's highest
+       current density and ten times that, and ``as_printed`` where an honest
+       value stays tiny.
+     - The pair cells are extracted with ``rc`` and benched at 1 and
+       10 uA/um. They read 0.31 to 17.4 uV over the three corners, so no
+       ``as_printed`` is needed (``doc/pair.md``). Mirror: step 3, pending
+       ``unbuilt:primitives:mirror``.
+   * - R10
+     - The budgets were set for 8 cores, where a developer's machine or CI
+       may have 2. About 320 ngspice runs load the models for about 5 s each.
+     - medium
+     - Every budget holds on 2 cores, measured under ``taskset -c 0,1``, and
+       ``.ci/run`` prints the time of each stage.
+     - The CI job timed on a fresh clone under ``taskset -c 0,1``
+       (``doc/ci.rst``).
+   * - R11
+     - Three release steps exceeded three hours, among them a bench step of
+       500 samples of four benches (about 80 min on 2 cores).
+     - medium
+     - Twelve steps, with long runs started in the background at the start
+       of their step.
+     - A planning finding that no test can cover. Step 1 kept to its scope.
+   * - R12
+     - Five corners, three temperatures, eight lengths and three voltage axes
+       for both devices came to about 20 MB of tables, against 4 MB.
+     - medium
+     - The grid of the plan's sizing section, and a test that fails above
+       4 MB.
+     - Size test on ``lut/`` (step 5). Pending:
+       ``unbuilt:sizing:lookup_tables``.
+   * - R13
+     - The gates of stage 2 and of M11 and M12 sit at X1 and X2. The load's
+       VSG falls by 93 to 114 mV from 0 to 85 C, which alone changes a stage 2
+       NMOS current by 10 to 37 times.
+     - high
+     - ``ota_bias`` servoes ``VL`` so that a replica stage 1 half circuit has
+       its output at ``VCM``.
+     - The case is shown by ``benches/review/case1_vsg_temp.sp``
+       (``make review``). Fix: step 6, pending ``unbuilt:ota:bias_cell``.
+   * - R14
+     - An input device's gm changes 9.9 to 12.7 times from 0.3 to 0.4 V at
+       the gate, while the rows are judged at one input voltage.
+     - medium
+     - Rows are judged at ``VCM`` = 0.3 V, the stated condition. ``loop`` and
+       ``op`` also print their figures at 0.2 and 0.4 V under their own names
+       for the datasheet, and ``step`` and ``thd`` cross the range. Judging
+       every row at the ends of the range was not chosen, because the
+       specification states its rows at one condition and a biopotential
+       front end holds its input at a fixed reference.
+     - The case is shown by ``benches/review/case2_input_swing.sp``. Fix:
+       steps 6 and 7, pending ``unbuilt:ota:bench:loop``,
+       ``unbuilt:ota:bench:op``.
+   * - R15
+     - The plan cut ``VDD`` and the rails with ``EN`` low but named no state
+       for ``IREF``, so an ideal source drives an open node.
+     - medium
+     - ``IREF`` stays on, flows to ground through a defined path in the bias
+       cell, and counts in ``ipd_na``.
+     - Step 7. Pending: ``unbuilt:ota:bench:powerdown``,
+       ``unbuilt:ota:bench:startup``.
+   * - R16
+     - No bench watched ``VBN``, ``VNR`` or ``VL``, and only ``OUT`` was
+       loaded, so a ringing rail servo passes every row.
+     - high
+     - ``startup`` watches the three rails and runs with and without 10 pF on
+       each.
+     - Step 7. Pending: ``unbuilt:ota:bench:startup``,
+       ``unbuilt:ota:bias_cell``.
+   * - R17
+     - A final value read at the end of a run of unset length lets a slow
+       start-up tail pass.
+     - high
+     - The final value comes from a separate operating point with ``EN``
+       high, and the settling time is the last entry into the 1 % band.
+     - Step 7. Pending: ``unbuilt:ota:bench:startup``.
+   * - R18
+     - With M6 only sinking, the load's VSG must lie between 0.3 V and about
+       0.55 V. A pfet_01v8_lvt of W/L = 4/1 with its bulk on its gate carries
+       2.75 uA at 0.3 V (fs 85 C) and 1.3 uA at 0.55 V (sf 0 C), so no current
+       fits both corners. A replica left X at 0.37 V at fs 85 C, and a stage 2
+       device then drew 4.3 times its current.
+     - high
+     - The level shift both sources and sinks at VX, and M1 and M4 run at a
+       density where VSG stays between 0.1 and 0.5 V at every corner.
+     - Load density in the bias range study (step 5), bias cell (step 6).
+       Pending: ``unbuilt:ota:bias_cell``.
+   * - R19
+     - No servo sets the stage 2 bulk-driven cross-coupled pair. A 4 um
+       device at VGS = VBS = VDS = 0.3 V spreads 42, 31 and 23 times in
+       current at L = 0.5, 1 and 2 um, and 25, 19 and 15 times in gmb, so a
+       boost sized at tt latches at the fast hot corner or vanishes at the
+       slow cold one.
+     - high
+     - Its negative conductance is at most half the stage's positive
+       conductance at its strongest corner, the gain is budgeted with the
+       boost at its weakest corner, and its current counts.
+     - Spread in the bias range study (step 5), sizing (step 6). Pending:
+       ``unbuilt:ota:netlist``.
+   * - R20
+     - A fixed current at 0.3 V gate voltage needs ``VBN`` from 0 V
+       (sf 85 C) to 0.505 V at L = 2 um, 0.558 V at L = 1 um, and more than
+       0.6 V at L = 0.5 um (fs 0 C). A rail that clips at 0 V leaves the
+       current 2.9 times high at sf 85 C.
+     - high
+     - L of at least 2 um for the bulk-biased NMOS unless the study shows a
+       shorter length fitting, servo outputs from 0.05 to 0.55 V, and a
+       forward-bias limit set by junction and parasitic NPN current.
+     - Bias range study (step 5), bias cell (step 6). Pending:
+       ``unbuilt:ota:bias_cell``, ``unbuilt:ota:netlist``.
+   * - R21
+     - A PMOS enable pull-up with its bulk on its gate at 0 V forward-biases
+       its junctions by 0.6 V. A 2/0.35 device draws 0.36 uA into its well at
+       85 C at every corner, seven times the power-down row.
+     - high
+     - The enable switches have their n-well on ``VDD``, the one stated
+       exception, and no path through R1, R2 or Rc remains with ``EN`` low.
+     - ``powerdown`` (step 7). Pending: ``unbuilt:ota:bench:powerdown``.
+
+2. Findings of the Step 1 Review
+================================
+
+A review of the first release step followed its landing. A layout fault drawn
+for that review (one metal 1 column strip deleted from ``pair_l``) was caught by
+both DRC and LVS. The review found the two faults below, both repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Each pair dummy had its gate and both diffusions on ``DA``, so ``DA``
+       carried the dummies' gate capacitance and two more end columns. On
+       the extracted cells ``DA`` read 11.5, 39.6 and 46.6 fF above ``DB``
+       (``pair_s``, ``pair_m``, ``pair_l``, tt 27 C). In the OTA, ``DA`` and
+       ``DB`` are the stage outputs X1 and X2.
+     - medium
+     - Each dummy's gate and outer diffusion are tied to ``S``, so the dummy
+       is an off device. The difference fell to 3.4, 7.1 and 4.8 fF. What is
+       left is listed in ``doc/misses.md``.
+     - Rust test ``dummies_are_off_and_load_neither_gate_on_a_drain``,
+       ``{s,m,l}_dcap_ff`` of ``benches/pair.sp`` with the planted-capacitor
+       and hand-value cases of ``tests/test_pair_bench.py``
+       (``doc/pair.md``).
+   * - S2
+     - The specification names ``doc/design_review.rst`` as the review table,
+       while the documents stood in another folder.
+     - medium
+     - The documents moved to ``doc/``, and this table replaced the earlier
+       Markdown one.
+     - No test. A search of the project's files for the old folder name
+       finds none.

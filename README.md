@@ -55,6 +55,6 @@ The folders below follow the flow from description to sign-off.
 | `benches/` | ngspice decks; `benches/review` holds decks run for cases of a plan review |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | Rust and pytest tests, with inputs in `tests/cases` |
-| `doc/` | design notes, the review table and the listed misses |
+| `doc/` | design notes, the review table (`doc/design_review.rst`), the CI budget (`doc/ci.rst`) and the listed misses |
 
 Built files (GDS, extracted netlists, logs) go to `build/` and are never committed.
