@@ -63,6 +63,23 @@ def run_bench(root, pdk_root, tmp_path, offsets, drop=None, caps=None):
     return run, figures
 
 
+def run_both_sides(root, pdk_root, tmp_path, cell, offset_uv=0, cap_ff=0):
+    """Figures with the same plant in side A of cell, then in side B."""
+    readings = []
+    for side in "AB":
+        folder = tmp_path / side
+        folder.mkdir()
+        offsets = {cell: (offset_uv, side)} if offset_uv else {}
+        caps = {cell: (cap_ff, side)} if cap_ff else None
+        readings.append(run_bench(root, pdk_root, folder, offsets, caps=caps)[1])
+    return readings
+
+
+def shifts(base, on_a, on_b, figure):
+    """Change of a figure from the matched reading, plant in A and in B."""
+    return on_a[figure][0] - base[figure][0], on_b[figure][0] - base[figure][0]
+
+
 @pytest.fixture(scope="module")
 def clean(root, pdk_root, built, tmp_path_factory):
     return run_bench(root, pdk_root, tmp_path_factory.mktemp("clean"), {})
@@ -105,10 +122,7 @@ def test_offset_just_under_the_limit(root, pdk_root, built, tmp_path):
 @pytest.mark.parametrize("cell,size", [("pair_s", "s"),
                                        pytest.param("pair_l", "l", marks=DUMMY_LEAK)])
 def test_sign_follows_the_side(root, pdk_root, built, tmp_path, cell, size):
-    (tmp_path / "a").mkdir()
-    (tmp_path / "b").mkdir()
-    _, on_a = run_bench(root, pdk_root, tmp_path / "a", {cell: (50, "A")})
-    _, on_b = run_bench(root, pdk_root, tmp_path / "b", {cell: (50, "B")})
+    on_a, on_b = run_both_sides(root, pdk_root, tmp_path, cell, offset_uv=50)
     assert 48.5 < on_a[f"{size}_delta_uv"][0] <= 50
     assert -50 <= on_b[f"{size}_delta_uv"][0] < -48.5
     assert on_a[f"{size}_dvgs_uv"] == pytest.approx(on_b[f"{size}_dvgs_uv"], abs=0.1)
@@ -118,13 +132,8 @@ def test_sign_follows_the_side(root, pdk_root, built, tmp_path, cell, size):
 def test_planted_offset_moves_the_reading_both_ways(root, pdk_root, built, clean, tmp_path,
                                                     cell, size):
     _, base = clean
-    (tmp_path / "a").mkdir()
-    (tmp_path / "b").mkdir()
-    _, on_a = run_bench(root, pdk_root, tmp_path / "a", {cell: (50, "A")})
-    _, on_b = run_bench(root, pdk_root, tmp_path / "b", {cell: (50, "B")})
-    figure = f"{size}_delta_uv"
-    rise = on_a[figure][0] - base[figure][0]
-    fall = on_b[figure][0] - base[figure][0]
+    on_a, on_b = run_both_sides(root, pdk_root, tmp_path, cell, offset_uv=50)
+    rise, fall = shifts(base, on_a, on_b, f"{size}_delta_uv")
     assert 48.5 < rise <= 50
     assert -50 <= fall < -48.5
     assert rise == pytest.approx(-fall, abs=0.1)
@@ -142,14 +151,11 @@ def test_missing_cell_voids_the_run(root, pdk_root, built, tmp_path):
 def test_planted_drain_capacitance_moves_the_sign(root, pdk_root, built, clean, tmp_path,
                                                   cell, size):
     _, base = clean
-    (tmp_path / "a").mkdir()
-    (tmp_path / "b").mkdir()
-    _, on_a = run_bench(root, pdk_root, tmp_path / "a", {}, caps={cell: (20, "A")})
-    _, on_b = run_bench(root, pdk_root, tmp_path / "b", {}, caps={cell: (20, "B")})
-    figure = f"{size}_dcap_ff"
-    assert len(base[figure]) == 1
-    assert on_a[figure][0] - base[figure][0] == pytest.approx(20, abs=1)
-    assert on_b[figure][0] - base[figure][0] == pytest.approx(-20, abs=1)
+    on_a, on_b = run_both_sides(root, pdk_root, tmp_path, cell, cap_ff=20)
+    assert len(base[f"{size}_dcap_ff"]) == 1
+    rise, fall = shifts(base, on_a, on_b, f"{size}_dcap_ff")
+    assert rise == pytest.approx(20, abs=1)
+    assert fall == pytest.approx(-20, abs=1)
 
 
 def test_dummy_drain_capacitance_against_hand_value(clean):
