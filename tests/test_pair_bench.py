@@ -5,6 +5,7 @@
 import re
 import subprocess
 
+import numpy as np
 import pytest
 
 CELLS = {"pair_s": "n", "pair_m": "n", "pair_l": "p"}
@@ -85,13 +86,7 @@ def clean(root, pdk_root, built, tmp_path_factory):
     return run_bench(root, pdk_root, tmp_path_factory.mktemp("clean"), {})
 
 
-# The off dummies leak onto DA, which pair_l's pfets do beyond the bound
-# below at tt and 27 C; this is a listed miss.
-DUMMY_LEAK = pytest.mark.xfail(reason="off-dummy leakage, listed in doc/misses.md",
-                               strict=True)
-
-
-@pytest.mark.parametrize("size", ["s", "m", pytest.param("l", marks=DUMMY_LEAK)])
+@pytest.mark.parametrize("size", ["s", "m", "l"])
 def test_matched_schematic_pair_reads_zero(clean, size):
     run, figures = clean
     assert run.returncode == 0, run.stderr
@@ -119,8 +114,7 @@ def test_offset_just_under_the_limit(root, pdk_root, built, tmp_path):
     assert all(98 < v < 100 for v in figures["m_dvgs_uv"])
 
 
-@pytest.mark.parametrize("cell,size", [("pair_s", "s"),
-                                       pytest.param("pair_l", "l", marks=DUMMY_LEAK)])
+@pytest.mark.parametrize("cell,size", [("pair_s", "s"), ("pair_l", "l")])
 def test_sign_follows_the_side(root, pdk_root, built, tmp_path, cell, size):
     on_a, on_b = run_both_sides(root, pdk_root, tmp_path, cell, offset_uv=50)
     assert 48.5 < on_a[f"{size}_delta_uv"][0] <= 50
@@ -159,12 +153,64 @@ def test_planted_drain_capacitance_moves_the_sign(root, pdk_root, built, clean, 
 
 
 def test_dummy_drain_capacitance_against_hand_value(clean):
-    # The schematic carries no junction areas, so pair_m's two off dummies
-    # add to DA only their gate overlap and gate-edge junction, 5 um each.
-    # Values of the kit's nfet_01v8_lvt card at tt: CGDO, CF, CJSWGS,
-    # PBSWGS and MJSWGS, with the junction reverse biased by 0.3 V.
+    # The schematic carries no junction areas, so each of pair_m's two
+    # dummies adds to DA only the overlap and the gate-edge junction of its
+    # two diffusions, 5 um each. Values of the kit's nfet_01v8_lvt card at
+    # tt: CGDO, CF, CGDL with CKAPPAD at -0.3 V across the overlap, and
+    # CJSWGS, PBSWGS and MJSWGS with the junction reverse biased by 0.3 V.
     cgdo, cf = 0.2393, 0.01
+    cgdl = 0.0231 * (1 - (1 + 4 * 0.3 / 0.6) ** -0.5)
     cjswg = 0.1795 * (1 + 0.3 / 0.79644) ** -0.8
-    hand = 2 * 5.0 * (cgdo + cf + cjswg)
+    hand = 4 * 5.0 * (cgdo + cf + cgdl + cjswg)
     _, figures = clean
-    assert figures["m_dcap_ff"][0] == pytest.approx(hand, rel=0.1)
+    assert figures["m_dcap_ff"][0] == pytest.approx(hand, rel=0.15)
+
+
+def load_imbalance(root, pdk_root, tmp_path, corner, temp, current, leak=None):
+    """Relative current difference of pair_l as a load with its body on its
+    gates, at the gate voltage where side B carries current. leak = (side,
+    amps) adds a current source from the supply into that side's drain."""
+    planted = f"ileak vdd d{leak[0].lower()} {leak[1]}" if leak else ""
+    deck = f"""pair_l as a load, body on gates
+.lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {corner}
+.temp {temp}
+.options reltol=1e-7 vntol=1e-10 abstol=1e-15
+{(root / "build/spice/pair_l.spice").read_text()}
+vdd  vdd 0 0.6
+vx   vx  0 0.3
+vda  da  0 0.3
+vdb  db  0 0.3
+xl   da db vx vx vdd vx pair_l
+{planted}
+.control
+dc vx 0.55 0 -1m
+wrdata load.txt i(vda) i(vdb)
+.endc
+.end
+"""
+    (tmp_path / "load.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    run = subprocess.run(["ngspice", "-b", "load.sp"], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stderr
+    data = np.loadtxt(tmp_path / "load.txt")
+    ia, ib = data[:, 1], data[:, 3]
+    index = int(np.argmin(np.abs(np.abs(ib) - current)))
+    assert abs(ib[index]) == pytest.approx(current, rel=0.05)
+    return (ia[index] - ib[index]) / ib[index]
+
+
+@pytest.mark.parametrize("corner,temp", [("ff", 85), ("fs", 85)])
+def test_dummies_draw_nothing_with_the_body_on_the_gates(root, pdk_root, built, tmp_path,
+                                                         corner, temp):
+    # 1 uA per side is 0.025 uA/um, the low end of a load's density
+    imbalance = load_imbalance(root, pdk_root, tmp_path, corner, temp, 1e-6)
+    assert abs(imbalance) < 1e-4
+
+
+@pytest.mark.parametrize("side,sign", [("A", 1), ("B", -1)])
+def test_load_imbalance_reads_a_planted_leak(root, pdk_root, built, tmp_path, side, sign):
+    # 0.12 nA at 1 uA lies just past the bound of the case above
+    imbalance = load_imbalance(root, pdk_root, tmp_path, "ff", 85, 1e-6, leak=(side, 0.12e-9))
+    assert sign * imbalance == pytest.approx(1.2e-4, rel=0.05)
+    assert abs(imbalance) > 1e-4

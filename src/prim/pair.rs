@@ -99,10 +99,11 @@ impl Pair {
         let mut cell = Cell::new(self.name.clone());
         let r = row(&mut cell, self.flavour, w, l, n);
 
-        // Column nets: odd columns are drains and even ones source. The two
-        // end columns are even, so each dummy is an off device from the drain
-        // of the end A finger to the source.
+        // Column nets: odd columns are drains and even ones source, and each
+        // end column joins its dummy's outer diffusion to the drain beside it,
+        // so a dummy has no drain-source voltage and carries no current
         let column_role = |j: usize| -> Option<Role> {
+            let j = j.clamp(1, n - 1);
             if j.is_multiple_of(2) {
                 None
             } else if j == 1 {
@@ -168,24 +169,6 @@ impl Pair {
         npc_over(&mut cell, &bottom_pcs);
         npc_over(&mut cell, &top_pcs);
 
-        // Li joining each dummy gate to the outer column only. The strap
-        // stays level with the poly contact, which keeps it li.3 clear of the
-        // inner column's strip, a drain of A.
-        let reach = LI_ENCLOSE_LICON_ONE_WAY.nm;
-        let last_pc = bottom_pcs[bottom_pcs.len() - 1];
-        for (pc, outer) in [(bottom_pcs[0], r.columns[0]), (last_pc, r.columns[n])] {
-            let strap = if outer.x1 <= pc.x0 {
-                Rect::new(outer.x0, pc.y0, pc.x1 + reach, pc.y1)
-            } else {
-                Rect::new(pc.x0 - reach, pc.y0, outer.x1, pc.y1)
-            };
-            cell.add(Layer::Li, strap);
-            cell.add(
-                Layer::Li,
-                Rect::new(outer.x0, pc.y0, outer.x1, outer.y0 + LI_WIDTH.nm),
-            );
-        }
-
         // Metal 1 strips over every column
         let strips: Vec<Rect> = r.columns.iter().map(|c| mcon_column(&mut cell, *c)).collect();
 
@@ -219,6 +202,35 @@ impl Pair {
             };
             cell.add(Layer::Met1, m1);
         }
+
+        // Dummy gates to the source track. Each li strap runs under the end
+        // column, li.3 below its strip, to an mcon beyond the row, and the
+        // left one clears the GA pad by a metal 1 space.
+        let reach = LI_ENCLOSE_LICON_ONE_WAY.nm;
+        let mc = MCON_SIZE.nm;
+        let first = strips[0];
+        let last = strips[n];
+        let ga_x = first.x0 - M1_SPACE.nm - M1_ENCLOSE_MCON_ONE_WAY.nm - mc;
+        let left_pc = bottom_pcs[0];
+        let right_pc = bottom_pcs[bottom_pcs.len() - 1];
+        let left_x = ga_x - M1_ENCLOSE_MCON_ONE_WAY.nm - M1_SPACE.nm - M1_ENCLOSE_MCON_ONE_WAY.nm - mc;
+        let right_x = last.x1 + M1_SPACE.nm + M1_ENCLOSE_MCON_ONE_WAY.nm;
+        for (pc, x) in [(left_pc, left_x), (right_pc, right_x)] {
+            let strap = if x < pc.x0 {
+                Rect::new(x, pc.y0, pc.x1 + reach, pc.y1)
+            } else {
+                Rect::new(pc.x0 - reach, pc.y0, x + mc, pc.y1)
+            };
+            cell.add(Layer::Li, strap);
+            let pad = mcon_pad(&mut cell, x, pc.y0);
+            let v = via1(&mut cell, x + mc / 2, s_track.0 + M2_TRACK / 2);
+            s_vias.push(v);
+            cell.add(
+                Layer::Met1,
+                Rect::new(pad.x0, v.y0 - M1_ENCLOSE_VIA_ONE_WAY.nm, pad.x1, pad.y1),
+            );
+        }
+
         let track_rect = |vias: &[Rect], t: (i64, i64)| {
             let x0 = vias.iter().map(|v| v.x0).min().unwrap_or(0) - M2_ENCLOSE_VIA_ONE_WAY.nm;
             let x1 = vias.iter().map(|v| v.x1).max().unwrap_or(0) + M2_ENCLOSE_VIA_ONE_WAY.nm;
@@ -232,10 +244,6 @@ impl Pair {
         }
 
         // Gate bars in li, out to a metal 1 pad beyond each end of the row
-        let first = strips[0];
-        let last = strips[n];
-        let mc = MCON_SIZE.nm;
-        let ga_x = first.x0 - M1_SPACE.nm - M1_ENCLOSE_MCON_ONE_WAY.nm - mc;
         let ga_pad = mcon_pad(&mut cell, ga_x, bar_a_licon_y0);
         let a_last_pc = bottom_pcs
             .iter()
@@ -302,12 +310,13 @@ impl Pair {
                 Role::Dummy => ("XD", 2, "DA", "S"),
             };
             count[index] += 1;
+            let source = if *role == Role::Dummy { d } else { "S" };
             elements.push(Element::Mos {
                 name: format!("{}{}", prefix, count[index]),
                 flavour: self.flavour,
                 d: d.to_string(),
                 g: g.to_string(),
-                s: "S".to_string(),
+                s: source.to_string(),
                 b: "B".to_string(),
                 w: self.w,
                 l: self.l,
@@ -413,7 +422,7 @@ mod tests {
     }
 
     #[test]
-    fn dummies_are_off_and_load_neither_gate_on_a_drain() {
+    fn dummies_are_off_and_put_no_gate_on_a_drain() {
         for flavour in [Flavour::NfetLvt, Flavour::PfetLvt] {
             let mut p = pair(1000, 350, 4);
             p.flavour = flavour;
@@ -432,7 +441,7 @@ mod tests {
             assert_eq!(dummies.len(), 2);
             for (d, g, s) in dummies {
                 assert!(g != "DA" && g != "DB", "dummy gate on {}", g);
-                assert_eq!((d, g, s), ("DA", "S", "S"));
+                assert_eq!((d, g, s), ("DA", "S", "DA"));
             }
         }
     }
