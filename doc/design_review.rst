@@ -115,7 +115,7 @@ The findings are listed in the table below.
        current density and ten times that, and ``as_printed`` where an honest
        value stays tiny.
      - The pair cells are extracted with ``rc`` and benched at 1 and
-       10 uA/um. They read 0.31 to 17.4 uV over the three corners, so no
+       10 uA/um. They read 0.36 to 9.67 uV over the three corners, so no
        ``as_printed`` is needed (``doc/pair.md``). Mirror: step 3, pending
        ``unbuilt:primitives:mirror``.
    * - R10
@@ -252,10 +252,11 @@ both DRC and LVS. The review found the two faults below, both repaired.
        (``pair_s``, ``pair_m``, ``pair_l``, tt 27 C). In the OTA, ``DA`` and
        ``DB`` are the stage outputs X1 and X2.
      - medium
-     - Each dummy's gate and outer diffusion are tied to ``S``, so the dummy
-       is an off device. The difference fell to 3.4, 7.1 and 4.8 fF. What is
-       left is listed in ``doc/misses.md``.
-     - Rust test ``dummies_are_off_and_load_neither_gate_on_a_drain``,
+     - Each dummy's gate is tied to ``S`` and both its diffusions to ``DA``,
+       after the tie first drawn (gate and outer diffusion on ``S``) failed
+       the review of section 3. The difference fell to 6.8, 14.4 and 9.9 fF.
+       What is left is listed in ``doc/misses.md``.
+     - Rust test ``dummies_are_off_and_put_no_gate_on_a_drain``,
        ``{s,m,l}_dcap_ff`` of ``benches/pair.sp`` with the planted-capacitor
        and hand-value cases of ``tests/test_pair_bench.py``
        (``doc/pair.md``).
@@ -267,3 +268,68 @@ both DRC and LVS. The review found the two faults below, both repaired.
        Markdown one.
      - No test. A search of the project's files for the old folder name
        finds none.
+
+3. Review of the Dummy Change
+=============================
+
+The first repair of S1 tied each dummy's gate and outer diffusion to ``S``. A
+fresh reviewer read the requirements of the plan and that change (commits
+5957b48 and a3a72a7), worked concrete cases with ngspice and ``signoff``, and
+stopped at four findings. Each was shown by a run. The tie now drawn keeps the
+gate on ``S`` and both diffusions on ``DA`` (commit cdc28d8), which answers
+C1, C2 and C4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Every PMOS body is tied to its gate, so a ``pair_l`` used as the load
+       M1 and M4 has its gates and body on VX. The off dummies then see a
+       forward-biased body. At 1 uA per side (0.025 uA/um), drains at 0.3 V,
+       side A drew 0.32 %, 1.1 % and 2.6 % more than side B at tt, ff and fs
+       85 C, up to 1.3 mV of offset against the 100 uV row. The bench ties
+       the body to the source, so sign-off did not see it.
+     - high
+     - Both diffusions of each dummy on ``DA``, so the dummy has no
+       drain-source voltage. The imbalance is now 0.00007 % at fs 85 C.
+     - ``test_dummies_draw_nothing_with_the_body_on_the_gates`` at ff and
+       fs 85 C, with the sense case
+       ``test_load_imbalance_reads_a_planted_leak``.
+   * - C2
+     - With the body on the source, the pair bench at 25 nA/um read
+       ``l_dvgs_uv`` of 223 uV at ff_85c and 743 uV at fs_85c. The bench runs
+       only at 1 and 10 uA/um, where the leakage counts least.
+     - high
+     - The same tie. No bench row was added, because the rows and their
+       figures are fixed by the locked specification.
+     - ``l_dvgs_uv`` at ff_85c fell from 17.42 to 1.00 uV at 1 uA/um
+       (``doc/pair.md``). The low-density case stands in
+       ``test_dummies_draw_nothing_with_the_body_on_the_gates``.
+   * - C3
+     - LVS no longer drops the dummies. A schematic without the dummy lines
+       failed ``lvs`` against the new layout of all three cells, so an OTA
+       netlist that lists plain devices would fail.
+     - medium
+     - None in the layout. A dummy is dropped only when every terminal is on
+       one net, which puts its gate on a drain, the fault of S1. Every
+       netlist that uses the pair carries its dummies from the pair's
+       subcircuit, which the reason of ``unbuilt:ota:netlist`` now states.
+     - ``lvs`` in ``signoff run signoff/primitives.toml`` matches the
+       dummies as devices.
+   * - C4
+     - The outer end columns (1.425 um2 each) moved to ``S``. With the body
+       of ``pair_m`` forward biased to 0.30 V at tt 85 C, the body current
+       rose from 9.5 nA to 17.7 nA, 0.95 % of the pair's current, which
+       leaves almost no room under the 1 % junction and NPN limit of the
+       bias cell.
+     - medium
+     - The outer columns are back on ``DA``.
+     - No test. The extracted ``S`` junction area of ``pair_m`` is 5.6 um2
+       again, the four inner source columns alone.
+
