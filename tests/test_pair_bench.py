@@ -214,3 +214,12 @@ def test_load_imbalance_reads_a_planted_leak(root, pdk_root, built, tmp_path, si
     imbalance = load_imbalance(root, pdk_root, tmp_path, "ff", 85, 1e-6, leak=(side, 0.12e-9))
     assert sign * imbalance == pytest.approx(1.2e-4, rel=0.05)
     assert abs(imbalance) > 1e-4
+
+
+def test_load_imbalance_fails_on_a_garbled_cell(root, pdk_root, built, tmp_path):
+    garbled = tmp_path / "root/build/spice"
+    garbled.mkdir(parents=True)
+    text = (root / "build/spice/pair_l.spice").read_text()
+    (garbled / "pair_l.spice").write_text(text.replace(".ends", "* .ends"))
+    with pytest.raises((AssertionError, OSError)):
+        load_imbalance(tmp_path / "root", pdk_root, tmp_path, "ff", 85, 1e-6)

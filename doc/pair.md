@@ -110,5 +110,6 @@ The pytest file `tests/test_pair_bench.py` runs the bench in ngspice on the sche
 | Load with the body on the gates | none, `pair_l` at ff and fs 85 C, 1 uA in side B | current difference under 0.01 % |
 | Load imbalance sense | 0.12 nA into `DA`, then into `DB`, at ff 85 C | +0.012 %, then -0.012 %, within 5 %, and past the 0.01 % bound |
 | Missing cell | `pair_m` left out | ngspice error, and no `m_dvgs_uv` or `m_dcap_ff` line |
+| Garbled load deck | `pair_l` without its `.ends` | ngspice error, and the load measurement fails |
 
 The gate voltage of `pair_s` at 1 uA/um reads 549.8 mV at tt_27c. A hand estimate for W/L = 20/1 at 20 uA, with a threshold near 0.45 V and an inversion coefficient near 2, gives about 0.53 V.
