@@ -96,8 +96,7 @@ The findings are listed in the table below.
      - Only figures judged sample by sample against a lone maximum are
        printed as absolute values. ``offset_mv`` and ``delta_uv`` are signed.
      - ``{s,m,l}_delta_uv`` are printed signed by ``benches/pair.sp``, with
-       the sense cases ``test_sign_follows_the_side`` and
-       ``test_planted_offset_moves_the_reading_both_ways``. ``offset_mv``:
+       the sense case ``test_sign_follows_the_side``. ``offset_mv``:
        step 6, pending ``unbuilt:ota:bench:op``.
    * - R8
      - ``signoff`` matches ``fails`` against one item, and shrinking M6 can

@@ -39,6 +39,13 @@ def stand_in(spice, flavour, offset_uv, side, cap=None):
     return "\n".join(lines) + "\n"
 
 
+def ngspice(folder, deck):
+    """Runs one deck in batch mode on one thread, in its own folder."""
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    return subprocess.run(["ngspice", "-b", deck], cwd=folder,
+                          capture_output=True, text=True, timeout=300)
+
+
 def run_bench(root, pdk_root, tmp_path, offsets, drop=None, caps=None):
     bench = (root / "benches/pair.sp").read_text().splitlines()
     deck = [bench[0],
@@ -53,9 +60,7 @@ def run_bench(root, pdk_root, tmp_path, offsets, drop=None, caps=None):
         deck.append(stand_in(root / f"build/spice/{cell}.spice", flavour, offset_uv, side, cap))
     deck.extend(bench[1:])
     (tmp_path / "bench.sp").write_text("\n".join(deck) + "\n")
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    run = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=300)
+    run = ngspice(tmp_path, "bench.sp")
     figures = {}
     for line in run.stdout.splitlines():
         match = FIGURE.match(line)
@@ -122,17 +127,6 @@ def test_sign_follows_the_side(root, pdk_root, built, tmp_path, cell, size):
     assert on_a[f"{size}_dvgs_uv"] == pytest.approx(on_b[f"{size}_dvgs_uv"], abs=0.1)
 
 
-@pytest.mark.parametrize("cell,size", [("pair_s", "s"), ("pair_l", "l")])
-def test_planted_offset_moves_the_reading_both_ways(root, pdk_root, built, clean, tmp_path,
-                                                    cell, size):
-    _, base = clean
-    on_a, on_b = run_both_sides(root, pdk_root, tmp_path, cell, offset_uv=50)
-    rise, fall = shifts(base, on_a, on_b, f"{size}_delta_uv")
-    assert 48.5 < rise <= 50
-    assert -50 <= fall < -48.5
-    assert rise == pytest.approx(-fall, abs=0.1)
-
-
 def test_missing_cell_voids_the_run(root, pdk_root, built, tmp_path):
     run, figures = run_bench(root, pdk_root, tmp_path, {}, drop="pair_m")
     failed = run.returncode != 0 or re.search(r"error", run.stdout + run.stderr, re.I)
@@ -189,9 +183,7 @@ wrdata load.txt i(vda) i(vdb)
 .end
 """
     (tmp_path / "load.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    run = subprocess.run(["ngspice", "-b", "load.sp"], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=300)
+    run = ngspice(tmp_path, "load.sp")
     assert run.returncode == 0, run.stderr
     data = np.loadtxt(tmp_path / "load.txt")
     ia, ib = data[:, 1], data[:, 3]

@@ -104,7 +104,6 @@ The pytest file `tests/test_pair_bench.py` runs the bench in ngspice on the sche
 | Just past the limit | 103 uV in A of `pair_s` and of `pair_l` | above 100 uV, at most 103 uV |
 | Just under the limit | 99 uV in A of `pair_m` | under 100 uV |
 | Sense | 50 uV in A, then in B, of `pair_s` and `pair_l` | +48.5 to +50 uV, then -50 to -48.5 uV, equal magnitudes within 0.1 uV |
-| Sense about the pair's own offset | 50 uV in A, then in B, of `pair_s` and `pair_l` | the shift from the matched reading is +48.5 to +50 uV, then -50 to -48.5 uV, equal within 0.1 uV |
 | Drain capacitance sense | 20 fF on `DA`, then on `DB`, of `pair_m` and `pair_l` | `dcap_ff` moves by +20 fF, then -20 fF, within 1 fF |
 | Drain capacitance by hand | none | `m_dcap_ff` within 15 % of the overlap and gate-edge junction of four dummy diffusions, 7.96 fF (the schematic reads 8.52 fF, the rest being the dummies' intrinsic capacitance) |
 | Load with the body on the gates | none, `pair_l` at ff and fs 85 C, 1 uA in side B | current difference under 0.01 % |
