@@ -11,9 +11,14 @@ gm/ID sweep of pfet_01v8_lvt with the bulk on the gate
 * ibs and ibd read the junctions alone.
 .options gmin=1e-15
 
-.param w_um = 10
-.param a_um2 = {0.29*w_um}
-.param p_um = {2*(w_um+0.29)}
+* Sizes are written as plain numbers, as the project's netlists and Magic's
+* extraction write them. Every grid length from 0.5 um up lies on an edge
+* between two of the kit's length bins, and ngspice takes the bin that starts
+* at a length written as a number, but the bin that ends there when the length
+* or width comes from a .param expression. At ss and ff the two bins differ
+* (by 2.9 % in current for the pfet at 0.5 um, ss 0 C), so an expression here
+* gave tables that no netlist of the project reproduces.
+* W = 10 um; as = ad = 0.29 um x W; ps = pd = 2 (W + 0.29) um
 
 * ----------------------------------------------------------------------------
 * Devices
@@ -21,11 +26,11 @@ gm/ID sweep of pfet_01v8_lvt with the bulk on the gate
 
 * One device per gate length, instance named by L in nm, source on ground
 * and the n-well on the gate
-xl350  d g 0 g sky130_fd_pr__pfet_01v8_lvt W={w_um} L=0.35 nf=1 as={a_um2} ad={a_um2} ps={p_um} pd={p_um}
-xl500  d g 0 g sky130_fd_pr__pfet_01v8_lvt W={w_um} L=0.5  nf=1 as={a_um2} ad={a_um2} ps={p_um} pd={p_um}
-xl1000 d g 0 g sky130_fd_pr__pfet_01v8_lvt W={w_um} L=1    nf=1 as={a_um2} ad={a_um2} ps={p_um} pd={p_um}
-xl2000 d g 0 g sky130_fd_pr__pfet_01v8_lvt W={w_um} L=2    nf=1 as={a_um2} ad={a_um2} ps={p_um} pd={p_um}
-xl4000 d g 0 g sky130_fd_pr__pfet_01v8_lvt W={w_um} L=4    nf=1 as={a_um2} ad={a_um2} ps={p_um} pd={p_um}
+xl350  d g 0 g sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xl500  d g 0 g sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5  nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xl1000 d g 0 g sky130_fd_pr__pfet_01v8_lvt W=10 L=1    nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xl2000 d g 0 g sky130_fd_pr__pfet_01v8_lvt W=10 L=2    nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xl4000 d g 0 g sky130_fd_pr__pfet_01v8_lvt W=10 L=4    nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 vsg  0 g 0
 vsd  0 d 0

@@ -155,6 +155,107 @@ def test_table_point_against_fresh_op_of_the_table_width(built, fresh, device):
 
 
 # ----------------------------------------------------------------------------
+# One grid node of every corner's table against a fresh operating point
+# ----------------------------------------------------------------------------
+
+# The nodes are the ones at which the review of step 5 found the ss and ff
+# tables off (-0.56 % for the nfet at ss 0 C, -2.94 % and +0.41 % for the
+# pfet at ss 0 C and ff 85 C). The nfet node at 1 um and the pfet node at
+# 0.5 um lie on edges of the kit's length bins, where a table swept with a
+# .param expression for the size took the other bin. The deck writes sizes
+# as plain numbers, as the sweep does.
+CORNER_DECK = """grid node of {corner}
+.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {process}
+.temp {temp}
+.options gmin=1e-15
+xn dn gn 0 bn sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+vngs gn 0 0.45
+vnds dn 0 0.5
+vnsb 0 bn -0.35
+xp dp gp 0 gp sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+vpsg 0 gp 0.35
+vpsd 0 dp 0.45
+.control
+op
+foreach device n p
+  let {$device}_id = abs(@m.x{$device}.msky130_fd_pr__{$device}fet_01v8_lvt[id])
+  let {$device}_gm = @m.x{$device}.msky130_fd_pr__{$device}fet_01v8_lvt[gm]
+  let {$device}_gds = @m.x{$device}.msky130_fd_pr__{$device}fet_01v8_lvt[gds]
+  let {$device}_gmbs = @m.x{$device}.msky130_fd_pr__{$device}fet_01v8_lvt[gmbs]
+  print {$device}_id {$device}_gm {$device}_gds {$device}_gmbs
+end
+.endc
+.end
+"""
+
+CORNER_NODE = {
+    "n": {"l_um": 1, "vgs": 0.45, "vds": 0.5, "vsb": -0.35},
+    "p": {"l_um": 0.5, "vsg": 0.35, "vsd": 0.45},
+}
+
+
+def corner_fresh_op(folder, pdk_root, corner):
+    process, temp = sweep.CORNERS[corner]
+    deck = CORNER_DECK
+    for key, value in {"corner": corner, "pdk": pdk_root, "process": process, "temp": temp}.items():
+        deck = deck.replace("{" + key + "}", str(value))
+    (folder / "node.sp").write_text(deck)
+    run = ngspice(folder, "node.sp")
+    assert run.returncode == 0, run.stderr
+    sweep.check_log(run.stdout + run.stderr, "node.sp")
+    figures = figures_of(run.stdout)
+    for device in ("n", "p"):
+        for value in ("id", "gm", "gds", "gmbs"):
+            assert len(figures.get(f"{device}_{value}", [])) == 1, f"{device}_{value} not printed"
+    return {name: values[0] for name, values in figures.items()}
+
+
+def node_against_fresh(table_values, fresh, device):
+    """Relative error of each table value against the fresh operating point
+    of the 10 um device, as {value: error}."""
+    current = fresh[f"{device}_id"]
+    expected = {
+        "id_per_w": current / 10,
+        "gm_id": fresh[f"{device}_gm"] / current,
+        "gds_id": fresh[f"{device}_gds"] / current,
+        "gmb_id": fresh[f"{device}_gmbs"] / current,
+    }
+    return {name: table_values[name] / value - 1 for name, value in expected.items()}
+
+
+# The tables hold four significant digits, so a node may round by 0.05 %.
+NODE_BOUND = 0.001
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_grid_node_of_every_corner_against_fresh_op(built, pdk_root, tmp_path, corner):
+    fresh = corner_fresh_op(tmp_path, pdk_root, corner)
+    for device in ("n", "p"):
+        table = LUT / f"{device}fet_01v8_lvt_{corner}.lut"
+        errors = node_against_fresh(lut_query(table, CORNER_NODE[device]), fresh, device)
+        print(f"{device}fet {corner}: " + ", ".join(f"{k} {v:+.3%}" for k, v in errors.items()))
+        for name, error in errors.items():
+            assert abs(error) <= NODE_BOUND, f"{device}fet {corner} {name} {error:+.3%}"
+
+
+def test_grid_node_check_fails_just_past_the_bound():
+    fresh = {"n_id": 1e-6, "n_gm": 2e-5, "n_gds": 2e-7, "n_gmbs": 5e-6}
+    table = {"id_per_w": 1e-7 * (1 + 1.1 * NODE_BOUND), "gm_id": 20.0, "gds_id": 0.2, "gmb_id": 5.0}
+    errors = node_against_fresh(table, fresh, "n")
+    assert abs(errors["id_per_w"]) > NODE_BOUND
+    assert max(abs(errors[name]) for name in ("gm_id", "gds_id", "gmb_id")) < 1e-12
+    table["id_per_w"] = 1e-7 * (1 - 0.9 * NODE_BOUND)
+    assert abs(node_against_fresh(table, fresh, "n")["id_per_w"]) <= NODE_BOUND
+
+
+def test_grid_node_check_fails_on_a_missing_figure(pdk_root, tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "CORNER_DECK",
+                        CORNER_DECK.replace("print {$device}_id", "print"))
+    with pytest.raises(AssertionError, match="n_id not printed"):
+        corner_fresh_op(tmp_path, pdk_root, "tt_27c")
+
+
+# ----------------------------------------------------------------------------
 # Weak inversion against the hand value
 # ----------------------------------------------------------------------------
 
