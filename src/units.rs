@@ -93,6 +93,19 @@ pub fn format_um(nm: i64) -> String {
     }
 }
 
+/// Square micrometres from nm2, with no trailing zeros.
+pub fn format_um2(nm2: i64) -> String {
+    let sign = if nm2 < 0 { "-" } else { "" };
+    let a = nm2.abs();
+    let (whole, frac) = (a / 1_000_000, a % 1_000_000);
+    if frac == 0 {
+        format!("{}{}", sign, whole)
+    } else {
+        let s = format!("{:06}", frac);
+        format!("{}{}.{}", sign, whole, s.trim_end_matches('0'))
+    }
+}
+
 // ----------------------------------------------------------------------------
 // Electrical units
 // ----------------------------------------------------------------------------
@@ -147,6 +160,10 @@ mod tests {
         assert_eq!(format_um(420), "0.42");
         assert_eq!(format_um(2000), "2");
         assert_eq!(format_um(-1505), "-1.505");
+        assert_eq!(format_um2(700_000), "0.7");
+        assert_eq!(format_um2(1_425_000), "1.425");
+        assert_eq!(format_um2(3_000_000), "3");
+        assert_eq!(format_um2(-525_000), "-0.525");
     }
 
     #[test]

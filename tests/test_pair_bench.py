@@ -128,15 +128,20 @@ def test_planted_drain_capacitance_moves_the_sign(root, pdk_root, built, clean, 
 
 
 def test_dummy_drain_capacitance_against_hand_value(clean):
-    # The schematic carries no junction areas, so each of pair_m's two
-    # dummies adds to DA only the overlap and the gate-edge junction of its
-    # two diffusions, 5 um each. Values of the kit's nfet_01v8_lvt card at
-    # tt: CGDO, CF, CGDL with CKAPPAD at -0.3 V across the overlap, and
-    # CJSWGS, PBSWGS and MJSWGS with the junction reverse biased by 0.3 V.
+    # The real fingers put equal junctions on DA and DB, so pair_m's two
+    # dummies make the difference: the overlap and gate-edge junction of
+    # their four 5 um diffusion edges, and the drawn junction of both
+    # dummies on DA, an end column (1.425 um2, 5.57 um away from the gate)
+    # and half an inner column (0.7 um2, 0.28 um) each. Values of the kit's
+    # nfet_01v8_lvt card at tt in fF/um and fF/um2: CGDO, CF, CGDL with
+    # CKAPPAD at -0.3 V across the overlap, and CJSWGS, CJS and CJSWS with
+    # their built-in voltages and grading, reverse biased by 0.3 V.
     cgdo, cf = 0.2393, 0.01
     cgdl = 0.0231 * (1 - (1 + 4 * 0.3 / 0.6) ** -0.5)
     cjswg = 0.1795 * (1 + 0.3 / 0.79644) ** -0.8
-    hand = 4 * 5.0 * (cgdo + cf + cgdl + cjswg)
+    cj = 1.210 * (1 + 0.3 / 0.7477) ** -0.42197
+    cjsw = 0.0323 * (1 + 0.3 / 0.1) ** -0.001
+    hand = 4 * 5.0 * (cgdo + cf + cgdl + cjswg) + 2 * (1.425 + 0.7) * cj + 2 * (5.57 + 0.28) * cjsw
     _, figures = clean
     assert figures["m_dcap_ff"][0] == pytest.approx(hand, rel=0.15)
 

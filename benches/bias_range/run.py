@@ -72,20 +72,26 @@ def parse(text, corner):
 
 
 def run_corner(out, corner):
+    """Runs the deck once per gate length at one corner and parses the
+    figures of all lengths together."""
     process, temp = CORNERS[corner]
-    folder = out / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     lib = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     lines = DECK.read_text().splitlines()
-    deck = [f"{lines[0]}, {corner}", f".lib {lib} {process}", f".temp {temp}", *lines[1:]]
-    (folder / "rails.sp").write_text("\n".join(deck) + "\n")
-    run = subprocess.run(["ngspice", "-b", "rails.sp"], cwd=folder, capture_output=True,
-                         text=True, timeout=900)
-    (folder / "run.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise StudyError(f"{corner}: ngspice exited with {run.returncode}; see {folder / 'run.log'}")
-    return parse(run.stdout, corner)
+    text = []
+    for length in LENGTHS:
+        folder = out / corner / f"l{length}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        deck = [f"{lines[0]}, {corner}, L = {length} um", f".lib {lib} {process}", f".temp {temp}",
+                *(line.replace("@length@", length) for line in lines[1:])]
+        (folder / "rails.sp").write_text("\n".join(deck) + "\n")
+        run = subprocess.run(["ngspice", "-b", "rails.sp"], cwd=folder, capture_output=True,
+                             text=True, timeout=900)
+        (folder / "run.log").write_text(run.stdout + run.stderr)
+        if run.returncode != 0:
+            raise StudyError(f"{corner}: ngspice exited with {run.returncode}; see {folder / 'run.log'}")
+        text.append(run.stdout)
+    return parse("\n".join(text), corner)
 
 
 def extremes(per_corner):

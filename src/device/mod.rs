@@ -55,6 +55,17 @@ pub fn xhigh_po_model(w: Nm) -> Option<String> {
 /// Model name of the MiM capacitor between metal 3 and capm.
 pub const MIM_MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";
 
+/// Drawn junction of a MOS finger's drain and source: area in nm2 and
+/// perimeter in nm. The perimeter includes the gate edge, because the kit's
+/// model subtracts the gate width from it.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Diffusion {
+    pub drain_area: i64,
+    pub drain_perimeter: i64,
+    pub source_area: i64,
+    pub source_perimeter: i64,
+}
+
 /// One kit device in a subcircuit, as one instance line.
 #[derive(Debug, Clone, PartialEq)]
 pub enum Element {
@@ -67,6 +78,8 @@ pub enum Element {
         b: String,
         w: Nm,
         l: Nm,
+        /// None leaves the junctions out of the netlist.
+        diffusion: Option<Diffusion>,
     },
     /// res_xhigh_po of one width bin between a and b over the body net,
     /// l being the length between the contact heads.
@@ -101,7 +114,16 @@ impl Element {
             b,
             w,
             l,
+            diffusion: None,
         }
+    }
+
+    /// The same MOS element with its drawn junctions.
+    pub fn with_diffusion(mut self, junction: Diffusion) -> Element {
+        if let Element::Mos { diffusion, .. } = &mut self {
+            *diffusion = Some(junction);
+        }
+        self
     }
 
     pub fn name(&self) -> &str {

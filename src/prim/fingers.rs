@@ -4,6 +4,7 @@
 
 use super::BuildError;
 use crate::device::contact::{mcon_pad, M2_TRACK};
+use crate::device::mos::finger_diffusion;
 use crate::device::{Element, Flavour};
 use crate::geom::{Cell, Rect};
 use crate::tech::rules::*;
@@ -119,12 +120,32 @@ pub fn track_above(y: i64) -> (i64, i64) {
 }
 
 /// One element per gate, left to right, from each gate's name prefix and
-/// its drain, gate and source nets, numbered in turn for each prefix.
-pub fn finger_elements(gates: &[[&str; 4]], flavour: Flavour, w: Nm, l: Nm) -> Vec<Element> {
+/// its drain, gate and source nets, numbered in turn for each prefix. Gate i
+/// lies between columns i and i + 1, whose nets are `columns`, and takes its
+/// share of their diffusion.
+pub fn finger_elements(
+    gates: &[[&str; 4]],
+    columns: &[&str],
+    flavour: Flavour,
+    w: Nm,
+    l: Nm,
+) -> Vec<Element> {
+    assert_eq!(columns.len(), gates.len() + 1, "one column more than the gates");
     let mut counts: Vec<(&str, usize)> = Vec::new();
     gates
         .iter()
-        .map(|[prefix, d, g, s]| {
+        .enumerate()
+        .map(|(i, [prefix, d, g, s])| {
+            let (drain, source) = if columns[i] == *d { (i, i + 1) } else { (i + 1, i) };
+            assert!(
+                columns[drain] == *d && columns[source] == *s,
+                "gate {} between {} and {} is drawn as {} and {}",
+                i,
+                columns[i],
+                columns[i + 1],
+                d,
+                s
+            );
             let k = match counts.iter_mut().find(|(p, _)| p == prefix) {
                 Some(c) => {
                     c.1 += 1;
@@ -136,6 +157,7 @@ pub fn finger_elements(gates: &[[&str; 4]], flavour: Flavour, w: Nm, l: Nm) -> V
                 }
             };
             Element::mos(format!("{}{}", prefix, k), flavour, [d, g, s, "B"], w, l)
+                .with_diffusion(finger_diffusion(w.nm(), gates.len(), drain, source))
         })
         .collect()
 }

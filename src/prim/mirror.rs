@@ -243,7 +243,14 @@ impl Mirror {
                 Role::Dummy => ["XD", end_drain, "S", end_drain],
             })
             .collect();
-        let elements = finger_elements(&gates, self.flavour, self.w, self.l);
+        let columns: Vec<&str> = (0..=n)
+            .map(|j| match drain_owner(&roles, j) {
+                None => "S",
+                Some(Role::Reference) => "DR",
+                Some(_) => "DO",
+            })
+            .collect();
+        let elements = finger_elements(&gates, &columns, self.flavour, self.w, self.l);
         Tile::new(cell, ports, Subckt::new(&self.name, &PORTS, elements))
     }
 }

@@ -246,7 +246,14 @@ impl Pair {
                 Role::Dummy => ["XD", "DA", "S", "DA"],
             })
             .collect();
-        let elements = finger_elements(&gates, self.flavour, self.w, self.l);
+        let columns: Vec<&str> = (0..=n)
+            .map(|j| match column_role(j) {
+                None => "S",
+                Some(Role::A) => "DA",
+                Some(_) => "DB",
+            })
+            .collect();
+        let elements = finger_elements(&gates, &columns, self.flavour, self.w, self.l);
         Tile::new(cell, ports, Subckt::new(&self.name, &PORTS, elements))
     }
 }

@@ -5,7 +5,7 @@
 use super::fingers::check_finger;
 use super::{check_name, BuildError, Port, Subckt, Tile};
 use crate::device::contact::{mcon_column, mcon_pad, npc_over, poly_licon};
-use crate::device::mos::row;
+use crate::device::mos::{finger_diffusion, row};
 use crate::device::{Element, Flavour};
 use crate::geom::{snap_down, Cell, Rect};
 use crate::pin::Direction;
@@ -113,13 +113,10 @@ impl Unit {
         let subckt = Subckt {
             name: self.name.clone(),
             ports: PORTS.iter().map(|p| p.to_string()).collect(),
-            elements: vec![Element::mos(
-                "XM1",
-                self.flavour,
-                ["D", "G", "S", "B"],
-                self.w,
-                self.l,
-            )],
+            elements: vec![
+                Element::mos("XM1", self.flavour, ["D", "G", "S", "B"], self.w, self.l)
+                    .with_diffusion(finger_diffusion(w, 1, 1, 0)),
+            ],
         };
         Tile::new(cell, ports, subckt)
     }

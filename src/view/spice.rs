@@ -4,7 +4,7 @@
 
 use crate::device::{xhigh_po_model, Element, MIM_MODEL};
 use crate::prim::Subckt;
-use crate::units::format_um;
+use crate::units::{format_um, format_um2};
 
 /// Subcircuit text with lengths in micrometres, as the kit's models scale them.
 pub fn subckt(s: &Subckt, source: &str) -> String {
@@ -22,17 +22,30 @@ pub fn subckt(s: &Subckt, source: &str) -> String {
                 b,
                 w,
                 l,
-            } => out.push_str(&format!(
-                "{} {} {} {} {} {} W={} L={}\n",
-                name,
-                d,
-                g,
-                src,
-                b,
-                flavour.model(),
-                format_um(w.nm()),
-                format_um(l.nm())
-            )),
+                diffusion,
+            } => {
+                out.push_str(&format!(
+                    "{} {} {} {} {} {} W={} L={}",
+                    name,
+                    d,
+                    g,
+                    src,
+                    b,
+                    flavour.model(),
+                    format_um(w.nm()),
+                    format_um(l.nm())
+                ));
+                if let Some(j) = diffusion {
+                    out.push_str(&format!(
+                        " ad={} pd={} as={} ps={}",
+                        format_um2(j.drain_area),
+                        format_um(j.drain_perimeter),
+                        format_um2(j.source_area),
+                        format_um(j.source_perimeter)
+                    ));
+                }
+                out.push('\n');
+            }
             Element::Res {
                 name,
                 w,
@@ -73,7 +86,7 @@ pub fn subckt(s: &Subckt, source: &str) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::device::Flavour;
+    use crate::device::{Diffusion, Flavour};
     use crate::units::Nm;
 
     #[test]
@@ -90,6 +103,7 @@ mod tests {
                 b: "D".into(),
                 w: Nm::new(420).unwrap(),
                 l: Nm::new(350).unwrap(),
+                diffusion: None,
             }],
         };
         let text = subckt(&s, "t.toml");
@@ -130,6 +144,32 @@ mod tests {
         );
         assert!(
             text.contains("XCA1 A B sky130_fd_pr__cap_mim_m3_1 W=5 L=4\n"),
+            "{}",
+            text
+        );
+    }
+
+    #[test]
+    fn junctions_follow_the_sizes() {
+        let e = Element::mos(
+            "XA1",
+            Flavour::NfetLvt,
+            ["D", "G", "S", "B"],
+            Nm::new(3750).unwrap(),
+            Nm::new(4000).unwrap(),
+        )
+        .with_diffusion(Diffusion {
+            drain_area: 525_000,
+            drain_perimeter: 4030,
+            source_area: 1_068_750,
+            source_perimeter: 8070,
+        });
+        let s = Subckt::new("c", &["D", "G", "S", "B"], vec![e]);
+        let text = subckt(&s, "t.toml");
+        assert!(
+            text.contains(
+                "XA1 D G S B sky130_fd_pr__nfet_01v8_lvt W=3.75 L=4 ad=0.525 pd=4.03 as=1.06875 ps=8.07\n"
+            ),
             "{}",
             text
         );
