@@ -8,9 +8,9 @@ The 22 tables are listed below. The nfet at tt_27c is the only one with a full d
 
 | Table | Corners | Axes, outermost first | Rows | Size |
 |---|---|---|---|---|
-| `nfet_01v8_lvt_tt_27c` | tt_27c | l_um, vgs, vds, vsb | 10 140 | 732 040 bytes |
-| `nfet_01v8_lvt_{corner}` | tt_0c tt_85c ss_0c ss_85c ff_0c ff_85c sf_0c sf_85c fs_0c fs_85c | l_um, vgs, vds, vsb | 2 535 each | 181 615 to 181 917 bytes each |
-| `pfet_01v8_lvt_{corner}` | all eleven | l_um, vsg, vsd | 780 each | 52 451 to 53 691 bytes each |
+| `nfet_01v8_lvt_tt_27c` | tt_27c | l_um, vgs, vds, vsb | 10 140 | 732 484 bytes |
+| `nfet_01v8_lvt_{corner}` | tt_0c tt_85c ss_0c ss_85c ff_0c ff_85c sf_0c sf_85c fs_0c fs_85c | l_um, vgs, vds, vsb | 2 535 each | 181 516 to 182 008 bytes each |
+| `pfet_01v8_lvt_{corner}` | all eleven | l_um, vsg, vsd | 780 each | 52 386 to 53 544 bytes each |
 
 The axis values are given in the table below. A negative vsb is the bulk forward-biased above the source, down to -0.55 V. The pfet axes are magnitudes.
 
@@ -22,7 +22,7 @@ The axis values are given in the table below. A negative vsb is the bulk forward
 | vds (nfet, other corners) | 0.1, 0.3, 0.5 V | 3 |
 | vsb (nfet) | -0.55 to 0.05 V in 50 mV steps | 13 |
 
-The 22 tables hold 44 070 rows and 3 130 331 bytes in all, against a limit of 4 000 000 bytes.
+The 22 tables hold 44 070 rows and 3 130 007 bytes in all, against a limit of 4 000 000 bytes.
 
 ## 2. Values
 
@@ -68,11 +68,11 @@ The tables are made by `make lut`, which is not part of CI. It runs `lut/sweep.p
 
 The script refuses a run whose log holds an error line, a sweep file with a short row, a non-number or a missing vector, a bias off the mV grid, a zero drain current and a pfet threshold at or below zero at vsg = 0 (another sign rule). A table is written only when its run passes every check.
 
-`make lut` took 28.5 s, 34.7 s and 34.9 s in three runs on the four cores 2 to 5 with a reference width of 5 um, and 45 s on cores 0 to 3 for the committed tables at 10 um (commit of this note). Repeated runs reproduced every table byte for byte.
+`make lut` took 28.5 s, 34.7 s and 34.9 s in three runs on the four cores 2 to 5 with a reference width of 5 um, and 45 s on cores 0 to 3 for the first tables at 10 um. The committed tables, with sizes written as numbers, took 24 s on cores 2 to 5 at commit 217c56e. Repeated runs reproduced every table byte for byte.
 
 ## 5. Checks
 
-The checks below are in `tests/test_lut.py` and run in about 4 s with one ngspice run. The table points at tt_27c are compared with a fresh operating point of devices 20, 10 and 5 um wide, drawn with the same diffusion rule, in one deck. The results are given in the table below.
+The checks below are in `tests/test_lut.py` and run in about 45 s with twelve ngspice runs. The table points at tt_27c are compared with a fresh operating point of devices 20, 10 and 5 um wide, drawn with the same diffusion rule, in one deck. The results are given in the table below.
 
 | Device and bias | Width | id_per_w table, fresh | Error | gm_id table, fresh | Error | Limits | Result |
 |---|---|---|---|---|---|---|---|
@@ -82,6 +82,8 @@ The checks below are in `tests/test_lut.py` and run in about 4 s with one ngspic
 | pfet, as above | 5 um | 1.318, 1.363 uA/um | -3.30 % | 9.293, 8.752 /V | +6.18 % | 1 %, 2 % | fails on both, listed miss |
 | nfet, as above | 10 um | equal to four digits | | equal | | 0.1 %, 0.1 % | passes |
 | pfet, as above | 10 um | equal to four digits | | equal | | 0.1 %, 0.1 % | passes |
+
+One grid node of every corner's table is compared with a fresh operating point of the table's own device, for both devices: the nfet at L 1 um, vgs 0.45, vds 0.5 and vsb -0.35 V, and the pfet at L 0.5 um, vsg 0.35 and vsd 0.45 V. Current, gm/ID, gds/ID and gmb/ID must agree within 0.1 %, and all 44 values agree within 0.041 %. Both nodes lie on an edge between two of the kit's length bins, as do the grid lengths 0.5, 1, 2 and 4 um. ngspice takes the bin that starts at such a length when the instance line gives the size as a number, and the bin that ends there when the width or length is a .param expression. At tt, sf and fs the two bins agree within 0.04 %, but the ss and ff corner shifts are set per bin and differ at the edges. The first tables were swept with the width as an expression, and the review of step 5 found their ss and ff points off by -0.56 % (nfet, ss_0c, at the node above) and by -2.94 % and +0.41 % (pfet, ss_0c and ff_85c). The decks now write every size as a number, as the project's netlists and Magic's extraction do, and the new check fails on the first tables at all four ss and ff corners.
 
 The error is the table's value less the fresh one, relative to the fresh one. The 10 um cases show that the table reproduces the simulator, so the other differences are the model's own width dependence. The sky130 models are binned in width, and `showmod` places W = 5 um in the bin from 5 to 7 um and W = 10 and 20 um in the bin from 7 um up, for both devices at these lengths. A width sweep at the same bias, run once outside the tests, read pfet gm/ID of 8.75, 9.07, 9.31, 9.30, 9.29 and 9.28 /V at W = 5, 6, 7, 8, 10 and 20 um. The tables were first swept at 5 um, where the 10 um device failed by 1.33 % (nfet current) and by 3.35 % and 5.82 % (pfet current and gm/ID). They were then moved to 10 um, in the bin of the OTA's devices, and the 5 um device in the other bin stays in the tests as a miss. Within the bin, the nfet current per width still moves by 1.1 % from 10 to 20 um.
 

@@ -92,7 +92,7 @@ The `pair_m` figure at tt_27c was compared with a hand calculation from the draw
 | Wiring | extracted netlist | | 3.48 fF |
 | Sum | | | 16.28 fF |
 
-The bench reads 14.43 fF, 1.85 fF less. Magic's extraction gives the second diffusion of each dummy, which lies on the same net as its first, no area and no perimeter (`as=0 ps=0` in `signoff extract signoff/primitives.toml pair_m`). That leaves 2.13 um2 and 5.85 um of field edge out of the extracted netlist, 2.42 fF, so the hand value on the extracted areas is 13.86 fF. The rest, 0.57 fF, is the dummies' own intrinsic capacitance, which an ngspice run of one nfet_01v8_lvt 5/2 with drain and source at 0.3 V and gate and body at 0 V puts at 0.28 fF per dummy above its overlap and gate-edge terms. A factor of 2 in any part, or a swapped sign, would show. The test `test_dummy_drain_capacitance_against_hand_value` repeats the dummy part of this sum on the schematic pair at every CI run. The missing junction area is listed in `doc/misses.md`.
+The bench reads 14.43 fF, 1.85 fF less. Magic's extraction gives the second diffusion of each dummy, which lies on the same net as its first, no area and no perimeter (`as=0 ps=0` in `signoff extract signoff/primitives.toml pair_m`). That leaves 2.13 um2 and 5.85 um of field edge out of the extracted netlist, 2.42 fF, so the hand value on the extracted areas is 13.86 fF. The rest, 0.57 fF, is the dummies' own intrinsic capacitance, which an ngspice run of one nfet_01v8_lvt 5/2 with drain and source at 0.3 V and gate and body at 0 V puts at 0.28 fF per dummy above its overlap and gate-edge terms. A factor of 2 in any part, or a swapped sign, would show. The test `test_dummy_drain_capacitance_against_hand_value` repeats the sum on the schematic pair at every CI run, where the netlist carries the drawn junction of every finger, the dummies' second diffusions included. The missing junction area is listed in `doc/misses.md`.
 
 ## 6. Bench Checks
 
@@ -105,7 +105,7 @@ The pytest file `tests/test_pair_bench.py` runs the bench in ngspice on the sche
 | Just under the limit | 99 uV in A of `pair_m` | under 100 uV |
 | Sense | 50 uV in A, then in B, of `pair_s` and `pair_l` | +48.5 to +50 uV, then -50 to -48.5 uV, equal magnitudes within 0.1 uV |
 | Drain capacitance sense | 20 fF on `DA`, then on `DB`, of `pair_m` and `pair_l` | `dcap_ff` moves by +20 fF, then -20 fF, within 1 fF |
-| Drain capacitance by hand | none | `m_dcap_ff` within 15 % of the overlap and gate-edge junction of four dummy diffusions, 7.96 fF (the schematic reads 8.52 fF, the rest being the dummies' intrinsic capacitance) |
+| Drain capacitance by hand | none | `m_dcap_ff` on the schematic within 15 % of the overlap and gate-edge junction of four dummy diffusions and the drawn junction of both dummies, 12.80 fF (the schematic reads 13.37 fF, the rest being the dummies' intrinsic capacitance) |
 | Load with the body on the gates | none, `pair_l` at ff and fs 85 C, 1 uA in side B | current difference under 0.01 % |
 | Load imbalance sense | 0.12 nA into `DA`, then into `DB`, at ff 85 C | +0.012 %, then -0.012 %, within 5 %, and past the 0.01 % bound |
 | Missing cell | `pair_m` left out | ngspice error, and no `m_dvgs_uv` or `m_dcap_ff` line |

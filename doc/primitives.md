@@ -1,6 +1,6 @@
 # Primitive Library Datasheet
 
-The primitive library holds six primitives at three sizes each, eighteen cells in all, described in `cells/primitives.toml` and built by `tiles primitives`. Every cell has a GDS, a SPICE subcircuit in the kit's model names and a LEF abstract. The library is signed off by `signoff run signoff/primitives.toml`, which ended in the line below at commit 135a5f5.
+The primitive library holds six primitives at three sizes each, eighteen cells in all, described in `cells/primitives.toml` and built by `tiles primitives`. Every cell has a GDS, a SPICE subcircuit in the kit's model names and a LEF abstract. Each MOS finger of a subcircuit carries the junction area and perimeter that the layout draws for it: half of every inner diffusion column (0.28 um wide) and the whole of an end column (0.285 um) with its outer edge, the perimeter counting the gate edge as the kit's model expects. These are the values Magic extracts, except where Magic gives a second diffusion of the same net no area. LVS leaves them out of the comparison. The library is signed off by `signoff run signoff/primitives.toml`, which ended in the line below at commit 135a5f5.
 
     SIGNOFF PASS primitives: 7 passed; not applicable: rebuilt, goals
 

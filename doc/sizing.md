@@ -24,7 +24,7 @@ The reader refuses a table with a missing or repeated header key, a header that 
 
 ## 3. Accuracy
 
-At a grid node the library returns the table, which matches a fresh ngspice operating point of the table's own width to four significant digits. Between bias points at a grid length it matched fresh runs within 2.2 % on the current and 0.4 % on gm/ID at the points of `tests/test_lut_interpolation.py`. Midway between the lengths of 1 and 2 um it was off by up to 7.7 % on the current, so the OTA is sized at the grid's own lengths (`doc/lut.md`, section 5, and `doc/misses.md`).
+At a grid node the library returns the table, which matches a fresh ngspice operating point of the table's own width to four significant digits at every corner, when the instance line gives the sizes as numbers (`doc/lut.md`, section 5). A size given as a .param expression takes another model bin at every grid length from 0.5 um up, which moves ss and ff points by up to 3 %, so every netlist that the design code writes must carry its sizes as numbers. Between bias points at a grid length it matched fresh runs within 2.2 % on the current and 0.4 % on gm/ID at the points of `tests/test_lut_interpolation.py`. Midway between the lengths of 1 and 2 um it was off by up to 7.7 % on the current, so the OTA is sized at the grid's own lengths (`doc/lut.md`, section 5, and `doc/misses.md`).
 
 ## 4. Tests
 
