@@ -469,7 +469,8 @@ the tables against fresh ngspice runs.
      - Step 6 uses L = 4 um for the bulk-biased NMOS, 21 to 25 nA/um, and
        shared diffusion columns, as the pair and mirror primitives draw
        them. At 22 nA/um ``VBN`` spans 0.062 to 0.505 V and ``VL`` 0.074
-       to 0.502 V over the eleven corners.
+       to 0.502 V over the eleven corners. R23 narrowed this to 21 to
+       22 nA/um with fingers of at least 10 um.
      - ``doc/bias_range.md``; pytest ``test_study_rail_against_the_table``;
        the rows of ``unbuilt:ota:netlist`` and ``unbuilt:ota:bias_cell``.
    * - S2
@@ -507,3 +508,136 @@ the tables against fresh ngspice runs.
        a fresh run of a 10 um device.
      - pytest ``test_study_rail_against_the_table`` (10 % bound); Rust test
        ``midway_lies_between_neighbours_on_each_axis``.
+
+7. Findings of the Step 5 Review
+================================
+
+A review of step 5 ran parts of the bias range study and of the lookup
+tables again with decks of its own, and planted a random layout fault in the
+primitives. Its rail voltages and densities agreed with the study within
+0.5 mV and 0.2 %. Its findings are R22 to R27 below, and a second reviewer
+of the changed plan added R28 to R31. R32 is a trap in the kit's models that
+the runs of the review's reference design showed. R24, R25 and R28 to R32 are rules for later steps, and
+their last column names the step and the row of ``signoff/pending`` that
+keeps them open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R22
+     - Grid nodes of the ss and ff tables disagreed with fresh operating
+       points: -0.56 % in current for the nfet at ss_0c (L 1 um, vgs
+       0.45 V, vds 0.5 V, vsb -0.35 V), -2.94 % and +0.41 % for the pfet at
+       ss_0c and ff_85c (L 0.5 um, vsg 0.35 V, vsd 0.45 V). The tt, sf and
+       fs tables matched within 0.04 %, and the sizing note claimed four
+       significant digits everywhere.
+     - medium
+     - Every grid length from 0.5 um up lies on an edge between two of the
+       kit's length bins. ngspice takes the bin that starts there when the
+       instance line gives the sizes as numbers, and the bin that ends there
+       when the width or length is a .param expression. The sweep decks gave
+       the width as an expression, and the ss and ff corner shifts, set per
+       bin, differ at the edges. The decks and the bias range study now
+       write every size as a number, as the project's netlists and Magic's
+       extraction do, and ``make lut`` was run again. All 44 checked values
+       agree within 0.041 %.
+     - pytest ``test_grid_node_of_every_corner_against_fresh_op``, one node
+       of both devices at all eleven corners; it fails on the first tables
+       at ss_0c, ss_85c, ff_0c and ff_85c.
+   * - R23
+     - The study modelled a shared diffusion column by halving area and
+       perimeter, which leaves almost no perimeter away from the gate. With
+       the outer perimeter halved instead, the share at fs_85c, L 4 um,
+       22 nA/um is 1.10 %, over the limit once the NPN share is added.
+     - high
+     - The primitives' netlists now carry the junction area and perimeter
+       that the layout draws for every finger. The study ran drawn pairs at
+       L 4 um with fingers of 2.5 to 20 um at 21, 22 and 25 nA/um. At
+       22 nA/um junction and NPN current reach 2.49 % with 3.75 um fingers
+       and 0.72 % with 10 um fingers (fs_85c), and a 3.75 um finger needs
+       41 mV more ``VBN`` than a 10 um one at tt_27c. Step 6 draws the
+       bulk-biased NMOS with fingers of at least 10 um at 21 to 22 nA/um,
+       where ``VBN`` spans 0.054 to 0.508 V. 25 nA/um exceeds 1 % with
+       every finger width up to 20 um.
+     - ``doc/bias_range.md``, section 9; pytest cases of
+       ``benches/bias_range/fingers.py``; Rust test
+       ``shares_add_up_to_the_drawn_row``; the operating-point check of
+       step 6 on the OTA netlist (``unbuilt:ota:netlist``).
+   * - R24
+     - Where M2 and M3 cancel most of the input pair's current, the load's
+       current is a small difference and the level shift moves X by tens of
+       millivolts before ``VL`` reaches a rail. A reference sized at tt lost
+       its operating point at ss 0 C, ff 85 C and fs 0 C, and its stage 1
+       cross-coupled pair latched at ff 85 C (ratio 1.76).
+     - high
+     - A rule for step 6: the design note gives the cancelled fraction, M1's
+       current, ``VL`` and the level of X at every corner, and the ``op``
+       bench prints the levels and the rails.
+     - Step 6 (the operating-point check and ``op``). Pending:
+       ``unbuilt:ota:bias_cell``, ``unbuilt:ota:bench:op``.
+   * - R25
+     - The common-mode correction mirror is a pole inside the loop. The
+       reference's phase margin was 44 deg at 0.78 MHz with the correction
+       PMOS at L 4 um, and its stage 2 latched at sf 85 C (ratio 1.63).
+     - high
+     - A rule for steps 6 and 7: the correction PMOS are sized for that pole,
+       the note gives its frequency, and the stage 2 pair's current stays a
+       small share of its stage at every corner.
+     - Steps 6 and 7. Pending: ``unbuilt:ota:netlist``,
+       ``unbuilt:ota:bench:loop``.
+   * - R28
+     - On the extracted netlist a device probe such as ``@m.xdut...[gm]``
+       gave "no such device or model name", which voids the run, so a
+       judged bench that prints device figures fails on a good layout.
+     - high
+     - A rule for step 6: judged benches print only port currents and net
+       voltages. Conductance ratios and bulk shares go to the project's own
+       operating-point check on the schematic, which CI runs.
+     - Step 6. Pending: ``unbuilt:ota:bench:op``, ``unbuilt:ota:netlist``.
+   * - R29
+     - A ``VL`` replica without M2 and M11 carries several times the core's
+       load current. Worked by hand at tt with M2 cancelling 90 % of a 1 uA
+       input device, the core's X settles at 0.327 V, every device gated by
+       X carries 2.2 times its design current, and stage 1's ratio rises
+       from 0.5 to about 1.1.
+     - high
+     - A rule for step 6: the ``VL`` replica is the whole half circuit, with
+       M2 fed from replicas of M7 and M5 and M11 gated by the replica's X.
+     - Step 6. Pending: ``unbuilt:ota:bias_cell``.
+   * - R30
+     - Once a configuration sets the layout path, no ``ROW/schematic`` item
+       exists, every row fails on the unrouted layout and stands pending,
+       and a design change that lowers the schematic gain fails nothing.
+     - high
+     - A rule for steps 11 and 12: CI also runs a schematic variant of the
+       OTA configuration until every row is met after extraction, and the
+       LVS faults come with the routed layout.
+     - Steps 11 and 12. Pending: ``unbuilt:ota:layout``,
+       ``unbuilt:ota:fault:tub_without_dnw``.
+   * - R31
+     - The judged corners pair high resistance with high capacitance. At ss
+       with low R and C, Cc is 11 % low and 1/R 18 % high, which raises the
+       unity-gain frequency against the second pole and lowers the gain.
+     - medium
+     - A rule for steps 7 and 12: the crossings run on the schematic at
+       step 7 and on the extracted netlist within step 12.
+     - Steps 7 and 12. Pending: ``unbuilt:ota:study:crossings``.
+   * - R32
+     - ngspice turns the body of res_xhigh_po, whose value is an expression
+       of its own voltage, into a behavioural element and drops the card's
+       tc1 and tc2. A 100 um strip of the 0.35 um bin reads 737.4 kOhm at 0,
+       27 and 85 C, where the card gives 6.3 % more at 0 C and 13.9 % less
+       at 85 C. The same conversion makes the body noiseless.
+     - medium
+     - A rule for step 6: the operating-point check also runs a netlist with
+       R1, R2 and Rc scaled by the card's coefficients at each corner's
+       temperature, written by the design code, and the datasheet states
+       the caveat beside the gain.
+     - Step 6. Pending: ``unbuilt:ota:netlist``,
+       ``unbuilt:ota:view:datasheet``.
