@@ -2,7 +2,7 @@
 // contact.rs   contact and via stacks drawn from the rules
 // ----------------------------------------------------------------------------
 
-use crate::geom::{centered_row, Cell, Rect};
+use crate::geom::{centered_row, Cell, ContactKind, Rect};
 use crate::tech::rules::*;
 use crate::tech::Layer;
 
@@ -33,10 +33,13 @@ pub fn diff_column(cell: &mut Cell, x0: i64, y0: i64, y1: i64) -> Rect {
         top + LI_ENCLOSE_LICON_ONE_WAY.nm,
     );
     cell.add(Layer::Li, li);
+    cell.record(ContactKind::DiffColumn, Layer::Licon, li, ys.len());
     li
 }
 
 /// Column of mcons inside a vertical li strip, and the metal 1 strip over them.
+/// The mcons are recorded as a group of the same kind as the licons drawn
+/// under that strip, a diffusion column where there are none.
 pub fn mcon_column(cell: &mut Cell, li: Rect) -> Rect {
     let size = MCON_SIZE.nm;
     let x = li.x0 + (li.width() - size) / 2;
@@ -44,6 +47,13 @@ pub fn mcon_column(cell: &mut Cell, li: Rect) -> Rect {
     for y in &ys {
         cell.add(Layer::Mcon, Rect::at(x, *y, size, size));
     }
+    let kind = cell
+        .contacts
+        .iter()
+        .rev()
+        .find(|g| g.layer == Layer::Licon && g.region == li)
+        .map_or(ContactKind::DiffColumn, |g| g.kind);
+    cell.record(kind, Layer::Mcon, li, ys.len());
     let cx = x + size / 2;
     Rect::new(
         cx - M1_STRIP / 2,
@@ -57,6 +67,7 @@ pub fn mcon_column(cell: &mut Cell, li: Rect) -> Rect {
 pub fn poly_licon(cell: &mut Cell, x: i64, y: i64) -> Rect {
     let licon = Rect::at(x, y, LICON_SIZE.nm, LICON_SIZE.nm);
     cell.add(Layer::Licon, licon);
+    cell.record(ContactKind::PolyContact, Layer::Licon, licon, 1);
     licon
 }
 
@@ -73,6 +84,7 @@ pub fn mcon_pad(cell: &mut Cell, x: i64, y: i64) -> Rect {
     cell.add(Layer::Mcon, Rect::at(x, y, size, size));
     let pad = Rect::at(x, y, size, size).grow(M1_ENCLOSE_MCON_ONE_WAY.nm);
     cell.add(Layer::Met1, pad);
+    cell.record(ContactKind::Pad, Layer::Mcon, pad, 1);
     pad
 }
 

@@ -4,7 +4,7 @@
 
 use super::contact::mcon_column;
 use super::XHIGH_PO_BINS;
-use crate::geom::{snap_down, Cell, Rect};
+use crate::geom::{snap_down, Cell, ContactKind, Rect};
 use crate::tech::rules::*;
 use crate::tech::Layer;
 
@@ -76,6 +76,7 @@ pub fn strip(cell: &mut Cell, x0: i64, w: i64, l: i64) -> Strip {
         }
         let li = Rect::new(first - reach, y0 - reach, first + span + reach, y1 + reach);
         cell.add(Layer::Li, li);
+        cell.record(ContactKind::ResistorHead, Layer::Licon, li, n as usize);
         heads[k] = mcon_column(cell, li);
         cell.add(Layer::Met1, heads[k]);
     }
@@ -114,5 +115,24 @@ mod tests {
             assert!(r.y1 <= 0 || r.y0 >= 10_000);
         }
         assert!(s.heads[0].y1 < s.heads[1].y0);
+
+        // Slots and mcons of each head are groups of that head
+        let groups: Vec<(Layer, usize)> = cell
+            .contacts
+            .iter()
+            .filter(|g| g.kind == ContactKind::ResistorHead)
+            .map(|g| (g.layer, g.count))
+            .collect();
+        let mcons = cell.on(Layer::Mcon).count() / 2;
+        assert_eq!(
+            groups,
+            [
+                (Layer::Licon, 2),
+                (Layer::Mcon, mcons),
+                (Layer::Licon, 2),
+                (Layer::Mcon, mcons)
+            ]
+        );
+        assert_eq!(cell.contacts.len(), 4);
     }
 }

@@ -2,7 +2,7 @@
 // tap.rs   closed tap rings contacted to metal 1
 // ----------------------------------------------------------------------------
 
-use crate::geom::{centered_row, Cell, Rect};
+use crate::geom::{centered_row, Cell, ContactKind, Rect};
 use crate::tech::rules::*;
 use crate::tech::Layer;
 
@@ -75,28 +75,71 @@ pub fn ring(cell: &mut Cell, kind: TapKind, inner: Rect) -> Ring {
     let col_lo = o.y0 + edge + lc + LICON_SPACE.nm;
     let col_hi = o.y1 - edge - lc - LICON_SPACE.nm;
     let pitch = lc + LICON_SPACE.nm;
-    for x in centered_row(row_lo, row_hi, lc, pitch) {
-        cell.add(Layer::Licon, Rect::at(x, o.y0 + edge, lc, lc));
-        cell.add(Layer::Licon, Rect::at(x, o.y1 - edge - lc, lc, lc));
+    let licon_row = centered_row(row_lo, row_hi, lc, pitch);
+    let licon_column = centered_row(col_lo, col_hi, lc, pitch);
+    for x in &licon_row {
+        cell.add(Layer::Licon, Rect::at(*x, o.y0 + edge, lc, lc));
+        cell.add(Layer::Licon, Rect::at(*x, o.y1 - edge - lc, lc, lc));
     }
-    for y in centered_row(col_lo, col_hi, lc, pitch) {
-        cell.add(Layer::Licon, Rect::at(o.x0 + edge, y, lc, lc));
-        cell.add(Layer::Licon, Rect::at(o.x1 - edge - lc, y, lc, lc));
+    for y in &licon_column {
+        cell.add(Layer::Licon, Rect::at(o.x0 + edge, *y, lc, lc));
+        cell.add(Layer::Licon, Rect::at(o.x1 - edge - lc, *y, lc, lc));
     }
 
     // Mcons on the same lines
     let mc = MCON_SIZE.nm;
     let mpitch = mc + MCON_SPACE.nm;
-    for x in centered_row(o.x0 + edge, o.x1 - edge, mc, mpitch) {
-        cell.add(Layer::Mcon, Rect::at(x, o.y0 + edge, mc, mc));
-        cell.add(Layer::Mcon, Rect::at(x, o.y1 - edge - mc, mc, mc));
-    }
+    let mcon_row = centered_row(o.x0 + edge, o.x1 - edge, mc, mpitch);
     let mcol_lo = o.y0 + edge + mc + MCON_SPACE.nm;
     let mcol_hi = o.y1 - edge - mc - MCON_SPACE.nm;
-    for y in centered_row(mcol_lo, mcol_hi, mc, mpitch) {
-        cell.add(Layer::Mcon, Rect::at(o.x0 + edge, y, mc, mc));
-        cell.add(Layer::Mcon, Rect::at(o.x1 - edge - mc, y, mc, mc));
+    let mcon_column = centered_row(mcol_lo, mcol_hi, mc, mpitch);
+    for x in &mcon_row {
+        cell.add(Layer::Mcon, Rect::at(*x, o.y0 + edge, mc, mc));
+        cell.add(Layer::Mcon, Rect::at(*x, o.y1 - edge - mc, mc, mc));
+    }
+    for y in &mcon_column {
+        cell.add(Layer::Mcon, Rect::at(o.x0 + edge, *y, mc, mc));
+        cell.add(Layer::Mcon, Rect::at(o.x1 - edge - mc, *y, mc, mc));
+    }
+
+    // Contact groups, one per side and layer
+    let [bottom, top, left, right] = ring.sides();
+    for (side, licons, mcons) in [
+        (bottom, &licon_row, &mcon_row),
+        (top, &licon_row, &mcon_row),
+        (left, &licon_column, &mcon_column),
+        (right, &licon_column, &mcon_column),
+    ] {
+        cell.record(ContactKind::TapStrip, Layer::Licon, side, licons.len());
+        cell.record(ContactKind::TapStrip, Layer::Mcon, side, mcons.len());
     }
 
     ring
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn every_side_records_its_contacts() {
+        let mut cell = Cell::new("r");
+        let drawn = ring(&mut cell, TapKind::Ptap, Rect::new(0, 0, 6000, 3000));
+        assert_eq!(cell.contacts.len(), 8);
+        for layer in [Layer::Licon, Layer::Mcon] {
+            let groups: Vec<_> = cell.contacts.iter().filter(|g| g.layer == layer).collect();
+            let regions: Vec<Rect> = groups.iter().map(|g| g.region).collect();
+            assert_eq!(regions, drawn.sides());
+            let recorded: usize = groups.iter().map(|g| g.count).sum();
+            assert_eq!(recorded, cell.on(layer).count(), "{:?}", layer);
+            for g in groups {
+                let inside = cell
+                    .on(layer)
+                    .filter(|r| g.region.x0 <= r.x0 && r.x1 <= g.region.x1)
+                    .filter(|r| g.region.y0 <= r.y0 && r.y1 <= g.region.y1)
+                    .count();
+                assert_eq!(inside, g.count, "{}", g);
+            }
+        }
+    }
 }

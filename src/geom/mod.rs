@@ -2,6 +2,8 @@
 // mod.rs   rectangles, cells, labels and placement
 // ----------------------------------------------------------------------------
 
+use std::fmt;
+
 use crate::tech::Layer;
 use crate::units::GRID_NM;
 
@@ -106,6 +108,58 @@ pub struct Label {
     pub rect: Rect,
 }
 
+/// What a group of contacts connects.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum ContactKind {
+    /// Licons of one diffusion column, or the mcons on its li strip.
+    DiffColumn,
+    /// Licons or mcons of one side of a tap ring.
+    TapStrip,
+    /// One licon on a gate or dummy poly.
+    PolyContact,
+    /// Licon slots of a res_xhigh_po head, or the mcons on its li.
+    ResistorHead,
+    /// One mcon under its own metal 1 pad.
+    Pad,
+}
+
+impl ContactKind {
+    pub fn name(self) -> &'static str {
+        match self {
+            ContactKind::DiffColumn => "diffusion column",
+            ContactKind::TapStrip => "tap strip",
+            ContactKind::PolyContact => "poly contact",
+            ContactKind::ResistorHead => "resistor head",
+            ContactKind::Pad => "mcon pad",
+        }
+    }
+}
+
+/// Contacts of one layer that the builder drew inside one region.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct ContactGroup {
+    pub kind: ContactKind,
+    pub layer: Layer,
+    pub region: Rect,
+    pub count: usize,
+}
+
+impl fmt::Display for ContactGroup {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        let r = &self.region;
+        write!(
+            f,
+            "{} {:?} in ({}, {}) to ({}, {}) nm",
+            self.kind.name(),
+            self.layer,
+            r.x0,
+            r.y0,
+            r.x1,
+            r.y1
+        )
+    }
+}
+
 /// Mirror and offset applied when a cell is placed.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Default)]
 pub struct Transform {
@@ -136,12 +190,13 @@ impl Transform {
     }
 }
 
-/// Flat geometry of one cell.
+/// Flat geometry of one cell, with the contact groups drawn into it.
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct Cell {
     pub name: String,
     pub shapes: Vec<Shape>,
     pub labels: Vec<Label>,
+    pub contacts: Vec<ContactGroup>,
 }
 
 impl Cell {
@@ -154,6 +209,16 @@ impl Cell {
 
     pub fn add(&mut self, layer: Layer, rect: Rect) {
         self.shapes.push(Shape { layer, rect });
+    }
+
+    /// Records `count` contacts on `layer` just drawn inside `region`.
+    pub fn record(&mut self, kind: ContactKind, layer: Layer, region: Rect, count: usize) {
+        self.contacts.push(ContactGroup {
+            kind,
+            layer,
+            region,
+            count,
+        });
     }
 
     pub fn label(&mut self, layer: Layer, text: impl Into<String>, rect: Rect) {
@@ -177,6 +242,12 @@ impl Cell {
                 layer: l.layer,
                 text: l.text.clone(),
                 rect: t.apply(&l.rect),
+            });
+        }
+        for g in &other.contacts {
+            self.contacts.push(ContactGroup {
+                region: t.apply(&g.region),
+                ..*g
             });
         }
     }
@@ -207,6 +278,9 @@ impl Cell {
         for l in &mut self.labels {
             l.rect = l.rect.translate(dx, dy);
         }
+        for g in &mut self.contacts {
+            g.region = g.region.translate(dx, dy);
+        }
     }
 }
 
@@ -228,6 +302,7 @@ mod tests {
         let mut leaf = Cell::new("leaf");
         leaf.add(Layer::Met1, Rect::new(0, 0, 100, 50));
         leaf.label(Layer::Met1, "A", Rect::new(0, 0, 100, 50));
+        leaf.record(ContactKind::Pad, Layer::Mcon, Rect::new(10, 10, 40, 40), 1);
         let mut top = Cell::new("top");
         top.place(&leaf, Transform::translate(200, 0));
         top.place(
@@ -244,6 +319,14 @@ mod tests {
         assert_eq!(top.shapes[1].rect, Rect::new(0, -50, 100, 0));
         assert_eq!(top.labels.len(), 2);
         assert_eq!(top.bbox(), Some(Rect::new(0, -50, 300, 50)));
+        let regions: Vec<Rect> = top.contacts.iter().map(|g| g.region).collect();
+        assert_eq!(
+            regions,
+            [Rect::new(210, 10, 240, 40), Rect::new(10, -40, 40, -10)]
+        );
+        top.translate(5, 5);
+        assert_eq!(top.contacts[0].region, Rect::new(215, 15, 245, 45));
+        assert_eq!(top.contacts[1].count, 1);
     }
 
     #[test]

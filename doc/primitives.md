@@ -6,6 +6,8 @@ The primitive library holds six primitives at three sizes each, eighteen cells i
 
 DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), LEF and extraction with resistance and capacitance passed for all eighteen cells in that run, and the planted fault `tub_without_dnw` was caught. Density and antenna rules were not run, because no cell is a finished tile.
 
+The builder records every licon and mcon it draws in a contact group: a diffusion column, one side of a tap ring, a poly contact, a resistor head or an mcon pad. The Rust test `tests/contacts.rs` reads each written GDS back and requires every group to hold exactly the count drawn and every contact to lie in exactly one group, which fails a contact lost or added between the builder and the file although DRC, LVS and extraction pass it. The test does not check that a column holds as many contacts as the rules allow, only that the file holds what the builder drew, and a builder that draws too few contacts passes it.
+
 ## 1. Cells
 
 The cells are listed in the table below. The cell size is the LEF size and the area is the layout area, both as that run reported them. Each primitive's own note gives its structure, ports and bench.
