@@ -591,6 +591,25 @@ keeps them open.
        small share of its stage at every corner.
      - Steps 6 and 7. Pending: ``unbuilt:ota:netlist``,
        ``unbuilt:ota:bench:loop``.
+   * - R27
+     - One of the three licons of the source column ``S1`` of ``tub_s`` was
+       removed. DRC, LVS, LEF, extraction and every bench row passed, while
+       the extracted wiring resistance from ``S1`` to the source rose from
+       81.9 to 113.8 Ohm. One of the 147 mcons on the labelled side of the
+       body ring of ``mirror_l`` (328 on the whole ring) was removed the same
+       way. No check of the project counted contacts.
+     - high
+     - The builder records every group of contacts it draws (diffusion
+       column, side of a tap ring, poly contact, resistor head, mcon pad)
+       with its region, layer and count. A test reads each written GDS back
+       and requires every group to hold its count and every licon and mcon
+       to lie in exactly one group. It does not check that a column holds
+       as many contacts as the rules allow.
+     - Rust tests in ``tests/contacts.rs``:
+       ``every_cell_holds_the_contacts_its_builder_drew``, with the fault
+       cases ``licon_removed_from_the_s1_column_of_tub_s`` and
+       ``mcon_removed_from_the_body_ring_of_mirror_l``, a contact added, a
+       missing GDS and a truncated one.
    * - R28
      - On the extracted netlist a device probe such as ``@m.xdut...[gm]``
        gave "no such device or model name", which voids the run, so a
