@@ -287,7 +287,23 @@ The low end of each range falls at sf_85c and the high end at fs_0c. The largest
 
 A narrow finger needs more forward bias for the same density, 41 mV more at 3.75 um than at 10 um at tt_27c and 22 nA/um, and the junction current grows with that bias. At 3.75 um the share passes 1 % at ss_0c, ss_85c, fs_0c and fs_85c at 22 nA/um, and at ss_85c, fs_0c and fs_85c even at 21 nA/um. None of the three densities meets the 1 % limit with fingers of 6 um or less. At 6 um and 21 nA/um the share is 1.09 % with the low end at 0.066 V, so a density low enough for the share would leave little of the window at sf_85c. Densities under 21 nA/um were not run with drawn pairs.
 
-The table below gives every corner at 10 um fingers, in volts and per cent of junction and NPN current together.
+The table below gives every corner at 3.75 um fingers, in volts and per cent of junction and NPN current together.
+
+| Corner | VBN at 21 | share at 21 | VBN at 22 | share at 22 | VBN at 25 | share at 25 |
+|---|---|---|---|---|---|---|
+| tt_27c | 0.385 | 0.15 % | 0.391 | 0.17 % | 0.410 | 0.26 % |
+| tt_0c | 0.458 | 0.13 % | 0.464 | 0.15 % | 0.480 | 0.23 % |
+| tt_85c | 0.214 | 0.14 % | 0.222 | 0.16 % | 0.246 | 0.26 % |
+| ss_0c | 0.520 | 0.99 % | 0.525 | 1.14 % | 0.540 | 1.65 % |
+| ss_85c | 0.294 | 1.04 % | 0.302 | 1.22 % | 0.325 | 1.90 % |
+| ff_0c | 0.391 | 0.01 % | 0.397 | 0.02 % | 0.415 | 0.03 % |
+| ff_85c | 0.128 | 0.01 % | 0.137 | 0.02 % | 0.163 | 0.03 % |
+| sf_0c | 0.363 | 0.01 % | 0.370 | 0.01 % | 0.388 | 0.01 % |
+| sf_85c | 0.095 | 0.01 % | 0.104 | 0.01 % | 0.130 | 0.01 % |
+| fs_0c | 0.543 | 2.12 % | 0.548 | 2.42 % | 0.563 | 3.47 % |
+| fs_85c | 0.322 | 2.13 % | 0.330 | 2.49 % | 0.353 | 3.84 % |
+
+The table below gives every corner at 10 um fingers in the same way.
 
 | Corner | VBN at 21 | share at 21 | VBN at 22 | share at 22 | VBN at 25 | share at 25 |
 |---|---|---|---|---|---|---|
