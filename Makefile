@@ -67,12 +67,13 @@ ci:
 # ----------------------------------------------------------------------------
 
 # Not part of CI. Each ngspice run takes one thread, four at a time on cores
-# 2 to 5, and the tables are committed.
+# 2 to 5, and the gm/ID and junction tables are committed.
 LUT_CORES ?= 2-5
 LUT_JOBS  ?= 4
 
 lut: setup
 	PYTHONPATH=$(PYLIB) taskset -c $(LUT_CORES) $(PYTHON) lut/sweep.py --jobs $(LUT_JOBS)
+	PYTHONPATH=$(PYLIB) taskset -c $(LUT_CORES) $(PYTHON) lut/junction.py --jobs $(LUT_JOBS)
 
 clean:
 	rm -rf build

@@ -592,3 +592,40 @@ fn committed_tables_hold_the_planned_grid() {
         }
     }
 }
+
+#[test]
+fn committed_junction_tables_hold_the_planned_grid() {
+    let folder = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("lut");
+    let library = Library::load(&folder).unwrap();
+    assert_eq!(library.junctions().len(), 22);
+    let bias = steps(-0.65, 0.01, 126);
+    for (device, dw_um) in [("nfet_01v8_lvt", 0.052), ("pfet_01v8_lvt", 0.0)] {
+        for corner in CORNERS {
+            let junction = library.junction(device, corner).unwrap();
+            let (process, temp) = corner.split_once('_').unwrap();
+            assert_eq!(junction.process(), process);
+            assert_eq!(
+                junction.temp_c(),
+                temp.trim_end_matches('c').parse::<f64>().unwrap()
+            );
+            assert_eq!(junction.dw_um(), dw_um, "{}", junction.source());
+            assert_eq!(junction.grid().len(), bias.len(), "{}", junction.source());
+            for (found, wanted) in junction.grid().iter().zip(&bias) {
+                assert!((found - wanted).abs() < 1e-9, "{}: {}", junction.source(), found);
+            }
+
+            // Forward area and perimeter currents positive and rising
+            let mut previous = (0.0, 0.0);
+            for &vj in junction.grid().iter().filter(|&&v| v > 0.005) {
+                let density = junction.densities(vj).unwrap();
+                assert!(
+                    density.area > previous.0 && density.perimeter > previous.1,
+                    "{} at {}",
+                    junction.source(),
+                    vj
+                );
+                previous = (density.area, density.perimeter);
+            }
+        }
+    }
+}

@@ -7,11 +7,13 @@ use std::process::ExitCode;
 
 use cliff_tiles::prim::desc;
 use cliff_tiles::prim::Tile;
-use cliff_tiles::sizing::{Point, Table};
+use cliff_tiles::sizing::{terminal_currents, Diffusion, Drawn, Junction, Point, Table};
 use cliff_tiles::view::{gds, lef, spice};
 
 const USAGE: &str = "usage: tiles primitives [--cells FILE] [--out DIR]
        tiles lut TABLE AXIS=VALUE ...
+       tiles junction JUNCTION vj=VALUE [w=W area=AREA perimeter=PERIMETER]
+       tiles terminal TABLE JUNCTION w=W ad=AD pd=PD as=AS ps=PS AXIS=VALUE ...
 
   primitives builds the GDS, SPICE and LEF views of every primitive that
   FILE (default cells/primitives.toml) describes, into DIR/gds, DIR/spice
@@ -23,7 +25,18 @@ const USAGE: &str = "usage: tiles primitives [--cells FILE] [--out DIR]
   'name = value' line each, for example
     tiles lut lut/nfet_01v8_lvt_ss_0c.lut l_um=1 vgs=0.325 vds=0.3 vsb=-0.125
   Every axis of the table is given once. A point off the grid is refused,
-  never extrapolated, and any error gives one line and exit status 2.";
+  never extrapolated, and any error gives one line and exit status 2.
+
+  junction prints the three current densities of the junction table
+  JUNCTION at the forward bias vj (V), and with the drawn width, area and
+  perimeter of one diffusion (um, um2) also its current in A.
+
+  terminal prints the channel, junction, drain, source and bulk currents in
+  A of a device of one finger, W wide with the drain and source diffusions
+  AD, PD and AS, PS, at a point of the gm/ID table TABLE, for example
+    tiles terminal lut/nfet_01v8_lvt_sf_85c.lut lut/nfet_01v8_lvt_sf_85c.jun \\
+      w=10 ad=2.9 pd=20.58 as=2.9 ps=20.58 l_um=2 vgs=0.15 vds=0.1 vsb=-0.45
+  Each current is positive in the direction of the channel current.";
 
 struct Args {
     cells: PathBuf,
@@ -100,20 +113,28 @@ fn primitives(args: &[String]) -> ExitCode {
 // Table query
 // ----------------------------------------------------------------------------
 
-fn lut_values(args: &[String]) -> Result<Vec<(String, f64)>, String> {
-    let (table, pairs) = args
-        .split_first()
-        .ok_or("lut needs a table and AXIS=VALUE pairs")?;
-    let mut point = Point::default();
-    for pair in pairs {
-        let (axis, text) = pair
+/// NAME=VALUE words as pairs; `form` shows the expected form in a message.
+fn pairs(words: &[String], form: &str) -> Result<Vec<(String, f64)>, String> {
+    let mut found = Vec::with_capacity(words.len());
+    for pair in words {
+        let (name, text) = pair
             .split_once('=')
-            .ok_or_else(|| format!("'{}' is not AXIS=VALUE", pair))?;
+            .ok_or_else(|| format!("'{}' is not {}", pair, form))?;
         let value: f64 = text
             .parse()
             .map_err(|_| format!("'{}' in '{}' is not a number", text, pair))?;
-        point = point.with(axis, value);
+        found.push((name.to_string(), value));
     }
+    Ok(found)
+}
+
+fn lut_values(args: &[String]) -> Result<Vec<(String, f64)>, String> {
+    let (table, words) = args
+        .split_first()
+        .ok_or("lut needs a table and AXIS=VALUE pairs")?;
+    let point = pairs(words, "AXIS=VALUE")?
+        .iter()
+        .fold(Point::default(), |p, (axis, value)| p.with(axis, *value));
 
     let table = Table::read(Path::new(table)).map_err(|e| e.to_string())?;
     let values = table.at(&point).map_err(|e| e.to_string())?;
@@ -123,8 +144,102 @@ fn lut_values(args: &[String]) -> Result<Vec<(String, f64)>, String> {
         .collect())
 }
 
-fn lut(args: &[String]) -> ExitCode {
-    match lut_values(args) {
+// ----------------------------------------------------------------------------
+// Junction and terminal queries
+// ----------------------------------------------------------------------------
+
+/// Takes the sizes named in `keys` out of `given`, each at most once.
+fn take_sizes(given: &mut Vec<(String, f64)>, keys: &[&str]) -> Result<Vec<Option<f64>>, String> {
+    let mut sizes = Vec::with_capacity(keys.len());
+    for key in keys {
+        let mut found = None;
+        for (name, value) in given.iter() {
+            if name == key {
+                if found.is_some() {
+                    return Err(format!("{} is given twice", key));
+                }
+                found = Some(*value);
+            }
+        }
+        given.retain(|(name, _)| name != key);
+        sizes.push(found);
+    }
+    Ok(sizes)
+}
+
+fn junction_values(args: &[String]) -> Result<Vec<(String, f64)>, String> {
+    let (file, words) = args
+        .split_first()
+        .ok_or("junction needs a junction table and vj=VALUE")?;
+    let mut given = pairs(words, "NAME=VALUE")?;
+    let sizes = take_sizes(&mut given, &["vj", "w", "area", "perimeter"])?;
+    if let Some((name, _)) = given.first() {
+        return Err(format!("'{}' is not one of vj, w, area, perimeter", name));
+    }
+    let vj = sizes[0].ok_or("vj needs a value")?;
+
+    let junction = Junction::read(Path::new(file)).map_err(|e| e.to_string())?;
+    let density = junction.densities(vj).map_err(|e| e.to_string())?;
+    let mut values = vec![
+        ("j_area".to_string(), density.area),
+        ("j_perimeter".to_string(), density.perimeter),
+        ("j_gate".to_string(), density.gate),
+    ];
+    match sizes[1..] {
+        [None, None, None] => {}
+        [Some(width), Some(area), Some(perimeter)] => {
+            let current = junction
+                .current(vj, width, &Diffusion { area, perimeter })
+                .map_err(|e| e.to_string())?;
+            values.push(("current".to_string(), current));
+        }
+        _ => return Err("w, area and perimeter are given together or not at all".to_string()),
+    }
+    Ok(values)
+}
+
+fn terminal_values(args: &[String]) -> Result<Vec<(String, f64)>, String> {
+    let [table, junction, words @ ..] = args else {
+        return Err("terminal needs a table, a junction table, the sizes and AXIS=VALUE pairs".to_string());
+    };
+    let mut given = pairs(words, "NAME=VALUE or AXIS=VALUE")?;
+    let sizes = take_sizes(&mut given, &["w", "ad", "pd", "as", "ps"])?;
+    let mut drawn = [0.0; 5];
+    for ((size, key), slot) in sizes.iter().zip(["w", "ad", "pd", "as", "ps"]).zip(&mut drawn) {
+        *slot = size.ok_or_else(|| format!("size {} needs a value", key))?;
+    }
+    let [width, ad, pd, source_area, ps] = drawn;
+    let drawn = Drawn {
+        width,
+        drain: Diffusion {
+            area: ad,
+            perimeter: pd,
+        },
+        source: Diffusion {
+            area: source_area,
+            perimeter: ps,
+        },
+    };
+    let point = given
+        .iter()
+        .fold(Point::default(), |p, (axis, value)| p.with(axis, *value));
+
+    let table = Table::read(Path::new(table)).map_err(|e| e.to_string())?;
+    let junction = Junction::read(Path::new(junction)).map_err(|e| e.to_string())?;
+    let currents = terminal_currents(&table, &junction, &drawn, &point).map_err(|e| e.to_string())?;
+    Ok(vec![
+        ("channel".to_string(), currents.channel),
+        ("drain_junction".to_string(), currents.drain_junction),
+        ("source_junction".to_string(), currents.source_junction),
+        ("drain".to_string(), currents.drain),
+        ("source".to_string(), currents.source),
+        ("bulk".to_string(), currents.bulk),
+    ])
+}
+
+/// Prints `name = value` lines, or one line of error and exit status 2.
+fn print_values(values: Result<Vec<(String, f64)>, String>) -> ExitCode {
+    match values {
         Ok(values) => {
             for (name, value) in values {
                 println!("{} = {:.6e}", name, value);
@@ -142,7 +257,9 @@ fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     match args.first().map(String::as_str) {
         Some("primitives") => primitives(&args[1..]),
-        Some("lut") => lut(&args[1..]),
+        Some("lut") => print_values(lut_values(&args[1..])),
+        Some("junction") => print_values(junction_values(&args[1..])),
+        Some("terminal") => print_values(terminal_values(&args[1..])),
         Some("-h") | Some("--help") | Some("help") => {
             println!("{}", USAGE);
             ExitCode::SUCCESS

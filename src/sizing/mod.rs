@@ -1,15 +1,19 @@
 // ----------------------------------------------------------------------------
-// mod.rs   gm/ID tables, bias queries and corner search
+// mod.rs   gm/ID and junction tables, bias and terminal queries
 // ----------------------------------------------------------------------------
 
 pub mod bias;
 pub mod corners;
+pub mod junction;
 pub mod library;
 pub mod table;
+pub mod terminal;
 
 pub use corners::{worst_corner, Worse, Worst};
+pub use junction::{Densities, Diffusion, Junction};
 pub use library::Library;
 pub use table::{Axis, Table};
+pub use terminal::{terminal_currents, Drawn, Terminal};
 
 use std::fmt;
 
@@ -93,6 +97,23 @@ pub enum SizingError {
         corner: String,
         present: Vec<String>,
     },
+    NoJunction {
+        folder: String,
+        device: String,
+        corner: String,
+        present: Vec<String>,
+    },
+    Mismatch {
+        table: String,
+        junction: String,
+    },
+    NoJunctionRule {
+        table: String,
+        axes: Vec<String>,
+    },
+    Drawn {
+        reason: String,
+    },
     ShortGate {
         l_um: f64,
     },
@@ -175,6 +196,38 @@ impl fmt::Display for SizingError {
                     )
                 }
             }
+            SizingError::NoJunction {
+                folder,
+                device,
+                corner,
+                present,
+            } => {
+                if present.is_empty() {
+                    write!(f, "{}: no junction table of {} at any corner", folder, device)
+                } else {
+                    write!(
+                        f,
+                        "{}: no junction table of {} at corner {}; it has {}",
+                        folder,
+                        device,
+                        corner,
+                        present.join(" ")
+                    )
+                }
+            }
+            SizingError::Mismatch { table, junction } => write!(
+                f,
+                "{} and {} are not of the same device and corner",
+                table, junction
+            ),
+            SizingError::NoJunctionRule { table, axes } => write!(
+                f,
+                "{}: axes {} give no junction bias; an nfet table needs vgs, vds and vsb, \
+                 a pfet table with its bulk on its gate vsg and vsd",
+                table,
+                axes.join(" ")
+            ),
+            SizingError::Drawn { reason } => write!(f, "drawn device: {}", reason),
             SizingError::ShortGate { l_um } => write!(
                 f,
                 "gate length {} um is under the {} um that the tables start at",

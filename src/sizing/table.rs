@@ -500,7 +500,7 @@ impl Table {
 }
 
 /// Exactly a at t = 0 and b at t = 1, and never outside the two.
-fn lerp(a: f64, b: f64, t: f64) -> f64 {
+pub(crate) fn lerp(a: f64, b: f64, t: f64) -> f64 {
     if t == 1.0 {
         return b;
     }
@@ -516,7 +516,7 @@ fn strides(axes: &[Axis]) -> Vec<usize> {
 }
 
 /// Lower and upper node of the interval holding x, and x's fraction of it.
-fn bracket(grid: &[f64], x: f64) -> (usize, usize, f64) {
+pub(crate) fn bracket(grid: &[f64], x: f64) -> (usize, usize, f64) {
     if grid.len() == 1 {
         return (0, 0, 0.0);
     }

@@ -48,7 +48,7 @@ Two commands cover the project on a fresh machine of the `chip` kind, where `PDK
 | Set up and run the main job: build every view and sign off the primitives | `make signoff` |
 | Set up and pass the tests | `make test` |
 
-`make views` builds the views alone, `make lut` sweeps the lookup tables again (outside CI, about 45 s on four cores), `tiles lut TABLE AXIS=VALUE ...` prints one interpolated table point, `python3 benches/bias_range/run.py OUT [JOBS]` runs the bias range study, `make review` runs the decks of `benches/review`, and `make ci` runs the whole CI job (`.ci/run`), which ends with an `N passed, N failed` line.
+`make views` builds the views alone, `make lut` sweeps the gm/ID and junction tables again (outside CI), `tiles lut TABLE AXIS=VALUE ...` prints one interpolated table point, `tiles terminal TABLE JUNCTION SIZES AXIS=VALUE ...` prints the drain, source and bulk currents of a drawn device, `python3 benches/bias_range/run.py OUT [JOBS]` runs the bias range study, `make review` runs the decks of `benches/review`, and `make ci` runs the whole CI job (`.ci/run`), which ends with an `N passed, N failed` line.
 
 A primitive is described in a TOML file such as `cells/primitives.toml`, with lengths in micrometres. `tiles primitives --cells FILE --out DIR` writes `DIR/gds`, `DIR/spice` and `DIR/lef` for every cell in the file. A missing or garbled description, an unknown kit or device, a length off the 5 nm grid, or a size under a rule gives a message and exit status 2, and nothing is written.
 
@@ -79,7 +79,7 @@ The folders below follow the flow from description to sign-off.
 |---|---|
 | `src/` | units, pins, rules (`src/tech`), geometry, devices, primitives, the three writers and the sizing library (`src/sizing`) |
 | `cells/primitives.toml` | descriptions of the signed-off primitive cells |
-| `lut/` | gm/ID sweep decks, their script and the 22 tables they wrote |
+| `lut/` | gm/ID and junction sweep decks, their scripts and the 22 gm/ID and 22 junction tables they wrote |
 | `benches/` | ngspice decks and their measurement scripts; `benches/review` holds decks run for cases of a plan review |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | Rust and pytest tests, with inputs in `tests/cases` and planted faults in `tests/faults` |
