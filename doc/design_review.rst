@@ -591,6 +591,23 @@ keeps them open.
        small share of its stage at every corner.
      - Steps 6 and 7. Pending: ``unbuilt:ota:netlist``,
        ``unbuilt:ota:bench:loop``.
+   * - R26
+     - The tables store the model's channel current. At nfet sf_85c, L 2 um,
+       vgs 0.15 V, vds 0.1 V and vsb -0.45 V the drain terminal carries
+       5.14 nA/um against the stored 7.95 nA/um (35 % less), because the
+       drain junction is forward-biased by 0.35 V.
+     - high
+     - Junction tables (``lut/*.jun``, written by ``lut/junction.py`` in
+       ``make lut``) hold the junction current per um2 of area, per um of
+       perimeter away from the gate and per um of gate edge from -0.65 to
+       0.6 V. ``terminal_currents`` in ``src/sizing/terminal.rs`` and
+       ``tiles terminal`` give a drawn device's drain, source and bulk
+       currents from the channel current and its ad, pd, as and ps. The
+       design code of step 6 uses them for every budget and ratio.
+     - pytest ``test_junction.py``: the review's point against a fresh run
+       (5.135 against 5.135 nA/um), a pfet point with its well on its gate
+       and a 3.75 um finger, whose drain and source are listed misses;
+       Rust ``tests/terminal.rs``.
    * - R27
      - One of the three licons of the source column ``S1`` of ``tub_s`` was
        removed. DRC, LVS, LEF, extraction and every bench row passed, while
