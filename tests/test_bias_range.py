@@ -2,11 +2,12 @@
 # test_bias_range.py   parsing and extremes of the bias range study
 # ----------------------------------------------------------------------------
 
+import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, TILES, figures_of
 
 sys.path.insert(0, str(ROOT / "benches/bias_range"))
 import run  # noqa: E402
@@ -155,3 +156,45 @@ def test_report_flags_a_share_just_past_the_limit(order):
     assert f"| {over} | 0.300 | 0.20 % | 0.300 | 1.01 % over |" in text
     assert f"| {under} | 0.300 | 0.20 % | 0.300 | 0.99 % |" in text
     assert f"largest share 1.01 % ({over}), of which junction 0.99 % ({over})" in text
+
+
+# ----------------------------------------------------------------------------
+# Drawn pair against the junction tables
+# ----------------------------------------------------------------------------
+
+def junction_current(table, vj, w, area, perimeter):
+    run = subprocess.run([str(TILES), "junction", str(table), f"vj={vj}", f"w={w}",
+                          f"area={area}", f"perimeter={perimeter}"],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    return figures_of(run.stdout)["current"][0]
+
+
+def test_drawn_pair_share_against_the_junction_table(built, pdk_root, tmp_path, monkeypatch):
+    # One corner and finger width of the study, run as fingers.py runs it,
+    # against the bulk current that the junction tables give for the same
+    # netlist: each diffusion on S at VBN, each on a drain at VBN - VCM.
+    monkeypatch.setenv("PDK_ROOT", str(pdk_root))
+    monkeypatch.setattr(fingers, "FINGER_WIDTHS", ("10",))
+    (tmp_path / "cells.toml").write_text(fingers.cells_text())
+    made = subprocess.run([str(TILES), "primitives", "--cells", str(tmp_path / "cells.toml"),
+                           "--out", str(tmp_path / "tiles")], capture_output=True, text=True, timeout=120)
+    assert made.returncode == 0, made.stderr
+    spice = tmp_path / "tiles/spice/pair_w10.spice"
+    figures = fingers.run_one(tmp_path, "fs_85c", "10", spice)
+    vbn = figures["vbn_at_22"]
+
+    table = ROOT / "lut/nfet_01v8_lvt_fs_85c.jun"
+    bulk = 0.0
+    for line in spice.read_text().splitlines():
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        sizes = dict(word.split("=", 1) for word in words[6:])
+        for net, area, perimeter in ((words[1], sizes["ad"], sizes["pd"]), (words[3], sizes["as"], sizes["ps"])):
+            vj = round(vbn if net == "S" else vbn - 0.3, 5)
+            bulk += junction_current(table, vj, sizes["W"], area, perimeter)
+    width, _ = fingers.subckt_sizes(spice.read_text(), spice.name)
+    hand = bulk / (22e-9 * width)
+    print(f"VBN {vbn:.4f} V: share {figures['ijun_share_at_22']:.4%} run, {hand:.4%} from the tables")
+    assert figures["ijun_share_at_22"] == pytest.approx(hand, rel=0.05)

@@ -319,6 +319,8 @@ The table below gives every corner at 10 um fingers in the same way.
 | fs_0c | 0.503 | 0.52 % | 0.508 | 0.59 % | 0.523 | 0.85 % |
 | fs_85c | 0.276 | 0.62 % | 0.284 | 0.72 % | 0.306 | 1.11 % |
 
+The pytest case `test_drawn_pair_share_against_the_junction_table` runs the 10 um pair at fs_85c and 22 nA/um again and sums the junction current of every diffusion of its netlist from the junction tables (`doc/lut.md`, section 3), each source diffusion at `VBN` and each drain diffusion at `VBN` less 0.3 V. The run gives a junction share of 0.6988 % and the tables 0.6986 %, against a 5 % bound.
+
 With 10 um fingers at 22 nA/um, the rail keeps 13 mV above the window's low end and 42 mV below its high end, and the share keeps 0.28 % below the limit. At 21 nA/um the low end is only 4 mV inside, so 22 nA/um is the better choice. The 25 nA/um that the earlier halved-column figures allowed exceeds 1 % at fs_85c with every finger width up to 20 um. Fingers wider than 10 um gain at most 2 mV and 0.06 %.
 
 ## 10. Not Covered
