@@ -2,10 +2,10 @@
 // junction.rs   reader and interpolation of one .jun junction table
 // ----------------------------------------------------------------------------
 
-use std::collections::HashMap;
 use std::path::Path;
 
 use super::table::{bracket, lerp};
+use super::text::Text;
 use super::{SizingError, EDGE_SLACK};
 
 const KEYS: [&str; 8] = [
@@ -61,42 +61,13 @@ impl Junction {
 
     /// Parses junction table text; `source` names it in every message.
     pub fn parse(text: &str, source: &str) -> Result<Junction, SizingError> {
-        let garbled = |line: Option<usize>, reason: String| SizingError::Garbled {
-            path: source.to_string(),
-            line,
-            reason,
-        };
-
-        // Header and rows
-        let mut header: HashMap<&str, (usize, &str)> = HashMap::new();
-        let mut rows: Vec<(usize, Vec<f64>)> = Vec::new();
-        for (index, raw) in text.lines().enumerate() {
-            let number = index + 1;
-            let line = raw.trim();
-            if line.is_empty() {
-                continue;
-            }
-            if let Some(comment) = line.strip_prefix('#') {
-                let comment = comment.trim();
-                let (key, rest) = comment.split_once(char::is_whitespace).unwrap_or((comment, ""));
-                if KEYS.contains(&key) && header.insert(key, (number, rest.trim())).is_some() {
-                    return Err(garbled(
-                        Some(number),
-                        format!("header key {} is given twice", key),
-                    ));
-                }
-                continue;
-            }
-            let mut fields = Vec::new();
-            for word in line.split_whitespace() {
-                match word.parse::<f64>() {
-                    Ok(value) if value.is_finite() => fields.push(value),
-                    _ => return Err(garbled(Some(number), format!("'{}' is not a number", word))),
-                }
-            }
+        let file = Text::parse(text, source, &KEYS)?;
+        let garbled = |line: Option<usize>, reason: String| file.garbled(line, reason);
+        let rows = &file.rows;
+        for (number, fields) in rows {
             if fields.len() != 1 + JUNCTION_VALUES.len() {
                 return Err(garbled(
-                    Some(number),
+                    Some(*number),
                     format!(
                         "{} fields where a row holds {} (vj and {} values)",
                         fields.len(),
@@ -105,61 +76,24 @@ impl Junction {
                     ),
                 ));
             }
-            rows.push((number, fields));
         }
-
-        // Header keys
-        for key in KEYS {
-            if !header.contains_key(key) {
-                return Err(garbled(None, format!("header key {} is missing", key)));
-            }
-        }
-        let word = |key: &str| -> Result<String, SizingError> {
-            let (line, text) = header[key];
-            match text.split_whitespace().collect::<Vec<_>>().as_slice() {
-                [one] => Ok(one.to_string()),
-                _ => Err(garbled(
-                    Some(line),
-                    format!("{} must be one word, not '{}'", key, text),
-                )),
-            }
-        };
-        let number = |key: &str| -> Result<f64, SizingError> {
-            let (line, text) = header[key];
-            text.parse::<f64>()
-                .ok()
-                .filter(|v| v.is_finite())
-                .ok_or_else(|| garbled(Some(line), format!("{} '{}' is not a number", key, text)))
-        };
         let list = |key: &str, expected: &[&str]| -> Result<(), SizingError> {
-            let (line, text) = header[key];
+            let text = file.text(key);
             let found: Vec<&str> = text.split_whitespace().collect();
             if found != expected {
                 return Err(garbled(
-                    Some(line),
+                    Some(file.line(key)),
                     format!("{} must be '{}', not '{}'", key, expected.join(" "), text),
                 ));
             }
             Ok(())
         };
 
-        let device = word("device")?;
-        let corner = word("corner")?;
-        let process = word("process")?;
-        let temp_c = number("temp_c")?;
-        if corner != format!("{}_{}c", process, temp_c) {
-            return Err(garbled(
-                Some(header["corner"].0),
-                format!(
-                    "corner {} does not match process {} at temp_c {}",
-                    corner, process, temp_c
-                ),
-            ));
-        }
-        let dw_um = number("dw_um")?;
+        let (device, corner, process, temp_c) = file.corner()?;
+        let dw_um = file.number("dw_um")?;
         if !(0.0..1.0).contains(&dw_um) {
             return Err(garbled(
-                Some(header["dw_um"].0),
+                Some(file.line("dw_um")),
                 format!("dw_um {} is outside 0 to 1 um", dw_um),
             ));
         }

@@ -79,6 +79,7 @@ impl Library {
             .iter()
             .find(|t| t.device() == device && t.corner() == corner)
             .ok_or_else(|| SizingError::NoTable {
+                kind: "table",
                 folder: self.folder.clone(),
                 device: device.to_string(),
                 corner: corner.to_string(),
@@ -90,7 +91,8 @@ impl Library {
         self.junctions
             .iter()
             .find(|j| j.device() == device && j.corner() == corner)
-            .ok_or_else(|| SizingError::NoJunction {
+            .ok_or_else(|| SizingError::NoTable {
+                kind: "junction table",
                 folder: self.folder.clone(),
                 device: device.to_string(),
                 corner: corner.to_string(),

@@ -8,6 +8,7 @@ pub mod junction;
 pub mod library;
 pub mod table;
 pub mod terminal;
+mod text;
 
 pub use corners::{worst_corner, Worse, Worst};
 pub use junction::{Densities, Diffusion, Junction};
@@ -91,13 +92,10 @@ pub enum SizingError {
     EmptyFolder {
         path: String,
     },
+    /// No table of a kind ("table" or "junction table") for a device at a
+    /// corner, with the corners that the folder does hold.
     NoTable {
-        folder: String,
-        device: String,
-        corner: String,
-        present: Vec<String>,
-    },
-    NoJunction {
+        kind: &'static str,
         folder: String,
         device: String,
         corner: String,
@@ -178,37 +176,20 @@ impl fmt::Display for SizingError {
             } => write!(f, "{}: {}", path, reason),
             SizingError::EmptyFolder { path } => write!(f, "{}: holds no .lut table", path),
             SizingError::NoTable {
+                kind,
                 folder,
                 device,
                 corner,
                 present,
             } => {
                 if present.is_empty() {
-                    write!(f, "{}: no table of {} at any corner", folder, device)
+                    write!(f, "{}: no {} of {} at any corner", folder, kind, device)
                 } else {
                     write!(
                         f,
-                        "{}: no table of {} at corner {}; it has {}",
+                        "{}: no {} of {} at corner {}; it has {}",
                         folder,
-                        device,
-                        corner,
-                        present.join(" ")
-                    )
-                }
-            }
-            SizingError::NoJunction {
-                folder,
-                device,
-                corner,
-                present,
-            } => {
-                if present.is_empty() {
-                    write!(f, "{}: no junction table of {} at any corner", folder, device)
-                } else {
-                    write!(
-                        f,
-                        "{}: no junction table of {} at corner {}; it has {}",
-                        folder,
+                        kind,
                         device,
                         corner,
                         present.join(" ")

@@ -2,9 +2,9 @@
 // table.rs   reader and interpolation of one .lut table
 // ----------------------------------------------------------------------------
 
-use std::collections::HashMap;
 use std::path::Path;
 
+use super::text::Text;
 use super::{Point, SizingError, EDGE_SLACK, MIN_L_UM};
 
 const KEYS: [&str; 8] = [
@@ -60,93 +60,23 @@ impl Table {
 
     /// Parses table text; `source` names it in every message.
     pub fn parse(text: &str, source: &str) -> Result<Table, SizingError> {
-        let garbled = |line: Option<usize>, reason: String| SizingError::Garbled {
-            path: source.to_string(),
-            line,
-            reason,
-        };
-
-        // Header and rows
-        let mut header: HashMap<&str, (usize, &str)> = HashMap::new();
-        let mut rows: Vec<(usize, Vec<f64>)> = Vec::new();
-        for (index, raw) in text.lines().enumerate() {
-            let number = index + 1;
-            let line = raw.trim();
-            if line.is_empty() {
-                continue;
-            }
-            if let Some(comment) = line.strip_prefix('#') {
-                let comment = comment.trim();
-                let (key, rest) = comment.split_once(char::is_whitespace).unwrap_or((comment, ""));
-                if KEYS.contains(&key) && header.insert(key, (number, rest.trim())).is_some() {
-                    return Err(garbled(
-                        Some(number),
-                        format!("header key {} is given twice", key),
-                    ));
-                }
-                continue;
-            }
-            let mut fields = Vec::new();
-            for word in line.split_whitespace() {
-                match word.parse::<f64>() {
-                    Ok(value) if value.is_finite() => fields.push(value),
-                    _ => return Err(garbled(Some(number), format!("'{}' is not a number", word))),
-                }
-            }
-            rows.push((number, fields));
-        }
-
-        // Header keys
-        for key in KEYS {
-            if !header.contains_key(key) {
-                return Err(garbled(None, format!("header key {} is missing", key)));
-            }
-        }
-        let word = |key: &str| -> Result<String, SizingError> {
-            let (line, text) = header[key];
-            let words: Vec<&str> = text.split_whitespace().collect();
-            match words.as_slice() {
-                [one] => Ok(one.to_string()),
-                _ => Err(garbled(
-                    Some(line),
-                    format!("{} must be one word, not '{}'", key, text),
-                )),
-            }
-        };
-        let number = |key: &str| -> Result<f64, SizingError> {
-            let (line, text) = header[key];
-            text.parse::<f64>()
-                .ok()
-                .filter(|v| v.is_finite())
-                .ok_or_else(|| garbled(Some(line), format!("{} '{}' is not a number", key, text)))
-        };
+        let file = Text::parse(text, source, &KEYS)?;
+        let garbled = |line: Option<usize>, reason: String| file.garbled(line, reason);
+        let rows = &file.rows;
         let names = |key: &str| -> Result<Vec<String>, SizingError> {
-            let (line, text) = header[key];
-            let list: Vec<String> = text.split_whitespace().map(str::to_string).collect();
+            let list: Vec<String> = file.text(key).split_whitespace().map(str::to_string).collect();
             if list.is_empty() {
-                return Err(garbled(Some(line), format!("{} lists nothing", key)));
+                return Err(garbled(Some(file.line(key)), format!("{} lists nothing", key)));
             }
             Ok(list)
         };
 
-        let device = word("device")?;
-        let corner = word("corner")?;
-        let process = word("process")?;
-        let temp_c = number("temp_c")?;
-        let width_um = number("width_um")?;
+        let (device, corner, process, temp_c) = file.corner()?;
+        let width_um = file.number("width_um")?;
         if width_um <= 0.0 {
             return Err(garbled(
-                Some(header["width_um"].0),
+                Some(file.line("width_um")),
                 format!("width_um {} must be positive", width_um),
-            ));
-        }
-        if corner != format!("{}_{}c", process, temp_c) {
-            return Err(garbled(
-                Some(header["corner"].0),
-                format!(
-                    "corner {} does not match process {} at temp_c {}",
-                    corner, process, temp_c
-                ),
             ));
         }
 
@@ -165,13 +95,13 @@ impl Table {
         }
         if !axis_names.iter().any(|a| a == "l_um") {
             return Err(garbled(
-                Some(header["axes"].0),
+                Some(file.line("axes")),
                 "axes must include l_um".to_string(),
             ));
         }
         if units.len() != axis_names.len() + values.len() {
             return Err(garbled(
-                Some(header["units"].0),
+                Some(file.line("units")),
                 format!(
                     "{} units for {} axes and {} values",
                     units.len(),
@@ -186,7 +116,7 @@ impl Table {
             return Err(garbled(None, "holds no rows".to_string()));
         }
         let width = axis_names.len() + values.len();
-        for (line, fields) in &rows {
+        for (line, fields) in rows {
             if fields.len() != width {
                 return Err(garbled(
                     Some(*line),
@@ -225,7 +155,7 @@ impl Table {
         let mut first_line: Vec<Option<usize>> = vec![None; count];
         let mut data = vec![0.0; count * values.len()];
         let mut previous: Option<usize> = None;
-        for (line, fields) in &rows {
+        for (line, fields) in rows {
             let mut flat = 0;
             for (position, axis) in axes.iter().enumerate() {
                 let index = axis.grid.partition_point(|&g| g < fields[position]);
