@@ -42,6 +42,7 @@ tiles:
 
 views: tiles
 	$(TILES) primitives --cells cells/primitives.toml --out build
+	$(TILES) ota --out build
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -53,6 +54,7 @@ test: setup views
 
 signoff: views
 	signoff run signoff/primitives.toml
+	signoff run signoff/ota.toml
 
 review:
 	for deck in benches/review/case*.sp; do \

@@ -4,6 +4,7 @@
 
 pub mod device;
 pub mod geom;
+pub mod ota;
 pub mod pin;
 pub mod prim;
 pub mod sizing;

@@ -5,12 +5,14 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use cliff_tiles::ota;
 use cliff_tiles::prim::desc;
 use cliff_tiles::prim::Tile;
-use cliff_tiles::sizing::{terminal_currents, Diffusion, Drawn, Junction, Point, Table};
+use cliff_tiles::sizing::{terminal_currents, Diffusion, Drawn, Junction, Library, Point, Table};
 use cliff_tiles::view::{gds, lef, spice};
 
 const USAGE: &str = "usage: tiles primitives [--cells FILE] [--out DIR]
+       tiles ota [--lut DIR] [--out DIR] [--devices]
        tiles lut TABLE AXIS=VALUE ...
        tiles junction JUNCTION vj=VALUE [w=W area=AREA perimeter=PERIMETER]
        tiles terminal TABLE JUNCTION w=W ad=AD pd=PD as=AS ps=PS AXIS=VALUE ...
@@ -20,6 +22,14 @@ const USAGE: &str = "usage: tiles primitives [--cells FILE] [--out DIR]
   and DIR/lef (default DIR is build). Nothing is written when any
   description is missing, garbled or breaks a rule; the exit status is
   then 2.
+
+  ota sizes the OTA from the tables in DIR (default lut) for the
+  specification's targets, prints its devices and predicted figures, and
+  writes the cells ota, ota_core and ota_bias with their matched groups to
+  DIR/spice/ota.spice (default DIR is build). --devices also prints each
+  device as drawn with its bias point, and the tables' current and gm for
+  it at every corner. A target that the tables cannot reach gives one line
+  naming it and exit status 2.
 
   lut prints every value of the gm/ID table TABLE at one bias point, one
   'name = value' line each, for example
@@ -107,6 +117,106 @@ fn primitives(args: &[String]) -> ExitCode {
     }
     println!("tiles: wrote {} cells to {}", tiles.len(), args.out.display());
     ExitCode::SUCCESS
+}
+
+// ----------------------------------------------------------------------------
+// OTA
+// ----------------------------------------------------------------------------
+
+/// Command line of the committed netlist, named in its header.
+const OTA_COMMAND: &str = "tiles ota --out build, copied to views/ota.spice";
+
+fn ota_command(args: &[String]) -> ExitCode {
+    let mut lut = PathBuf::from("lut");
+    let mut out = PathBuf::from("build");
+    let mut devices = false;
+    let mut it = args.iter();
+    while let Some(a) = it.next() {
+        let target = match a.as_str() {
+            "--lut" => &mut lut,
+            "--out" => &mut out,
+            "--devices" => {
+                devices = true;
+                continue;
+            }
+            other => {
+                eprintln!("tiles: unknown argument '{}'\n{}", other, USAGE);
+                return ExitCode::from(2);
+            }
+        };
+        match it.next() {
+            Some(v) => *target = PathBuf::from(v),
+            None => {
+                eprintln!("tiles: {} needs a folder", a);
+                return ExitCode::from(2);
+            }
+        }
+    }
+    let result = Library::load(&lut)
+        .map_err(|e| e.to_string())
+        .and_then(|library| ota::design(&library, &ota::Targets::specification()).map_err(|e| e.to_string()))
+        .and_then(|design| {
+            let netlist = ota::netlist(&design).map_err(|e| e.to_string())?;
+            Ok((design, netlist))
+        });
+    let (design, netlist) = match result {
+        Ok(r) => r,
+        Err(e) => {
+            if let Ok(sized) = Library::load(&lut)
+                .map_err(ota::DesignError::Sizing)
+                .and_then(|library| ota::design::size(&library, &ota::Targets::specification()))
+            {
+                eprint!("{}", ota::design::summary(&sized));
+            }
+            eprintln!("tiles: {}", e);
+            return ExitCode::from(2);
+        }
+    };
+    let folder = out.join("spice");
+    let path = folder.join("ota.spice");
+    if let Err(e) =
+        std::fs::create_dir_all(&folder).and_then(|_| std::fs::write(&path, ota::text(&netlist, OTA_COMMAND)))
+    {
+        eprintln!("tiles: {}: {}", path.display(), e);
+        return ExitCode::from(1);
+    }
+    print!("{}", ota::design::summary(&design));
+    if devices {
+        match Library::load(&lut).and_then(|library| device_lines(&library, &design)) {
+            Ok(text) => print!("{}", text),
+            Err(e) => {
+                eprintln!("tiles: {}", e);
+                return ExitCode::from(2);
+            }
+        }
+    }
+    println!("tiles: wrote {}", path.display());
+    ExitCode::SUCCESS
+}
+
+/// Each device as drawn with its tt_27c bias point, then the tables' current
+/// and gm for it at every corner.
+fn device_lines(library: &Library, design: &ota::Design) -> Result<String, cliff_tiles::sizing::SizingError> {
+    let mut out = String::new();
+    for d in &design.devices {
+        let bias: Vec<String> = d.bias.iter().map(|(axis, v)| format!("{}={}", axis, v)).collect();
+        out.push_str(&format!(
+            "device {} {} finger={} l={} fingers={} {}\n",
+            d.name,
+            if d.pfet { "pfet_01v8_lvt" } else { "nfet_01v8_lvt" },
+            d.finger,
+            d.l,
+            d.fingers,
+            bias.join(" ")
+        ));
+        for (corner, current, gm) in ota::design::predictions(library, d)? {
+            out.push_str(&format!(
+                "predict {} {} id={:.6e} gm={:.6e}\n",
+                d.name, corner, current, gm
+            ));
+        }
+    }
+    Ok(out)
 }
 
 // ----------------------------------------------------------------------------
@@ -257,6 +367,7 @@ fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     match args.first().map(String::as_str) {
         Some("primitives") => primitives(&args[1..]),
+        Some("ota") => ota_command(&args[1..]),
         Some("lut") => print_values(lut_values(&args[1..])),
         Some("junction") => print_values(junction_values(&args[1..])),
         Some("terminal") => print_values(terminal_values(&args[1..])),

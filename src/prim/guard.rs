@@ -137,6 +137,7 @@ pub fn around(
         name: name.to_string(),
         ports: inner.subckt.ports.clone(),
         elements: inner.subckt.elements.clone(),
+        instances: Vec::new(),
     };
     Tile::new(cell, ports, subckt)
 }

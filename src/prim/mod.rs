@@ -47,6 +47,8 @@ pub struct Subckt {
     pub name: String,
     pub ports: Vec<String>,
     pub elements: Vec<Element>,
+    /// Instances of other subcircuits, as whole SPICE lines.
+    pub instances: Vec<String>,
 }
 
 impl Subckt {
@@ -55,6 +57,7 @@ impl Subckt {
             name: name.to_string(),
             ports: ports.iter().map(|p| p.to_string()).collect(),
             elements,
+            instances: Vec::new(),
         }
     }
 }

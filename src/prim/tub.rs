@@ -283,6 +283,7 @@ fn around_named(
         name: name.to_string(),
         ports: sub_ports,
         elements,
+        instances: Vec::new(),
     };
     Tile::new(cell, ports, subckt)
 }

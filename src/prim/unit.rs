@@ -117,6 +117,7 @@ impl Unit {
                 Element::mos("XM1", self.flavour, ["D", "G", "S", "B"], self.w, self.l)
                     .with_diffusion(finger_diffusion(w, 1, 1, 0)),
             ],
+            instances: Vec::new(),
         };
         Tile::new(cell, ports, subckt)
     }

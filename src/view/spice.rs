@@ -79,6 +79,10 @@ pub fn subckt(s: &Subckt, source: &str) -> String {
             )),
         }
     }
+    for line in &s.instances {
+        out.push_str(line);
+        out.push('\n');
+    }
     out.push_str(&format!(".ends {}\n", s.name));
     out
 }
