@@ -109,11 +109,13 @@ mod tests {
                 l: Nm::new(350).unwrap(),
                 diffusion: None,
             }],
+            instances: vec!["XSUB D G sub".into()],
         };
         let text = subckt(&s, "t.toml");
         assert!(text.contains(".subckt c D G\n"));
         assert!(text.contains("XA1 D G D D sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35\n"));
         assert!(!text.contains(" m="));
+        assert!(text.contains("\nXSUB D G sub\n.ends c\n"), "{}", text);
         assert!(text.ends_with(".ends c\n"));
     }
 
@@ -139,6 +141,7 @@ mod tests {
                     l: Nm::new(4_000).unwrap(),
                 },
             ],
+            instances: Vec::new(),
         };
         let text = subckt(&s, "t.toml");
         assert!(
