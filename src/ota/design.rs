@@ -37,6 +37,11 @@ pub const LOAD_DENSITY: f64 = 6e-9;
 /// for the same density, so VNR stays inside its window there.
 pub const M11_DENSITY: f64 = 9e-9;
 
+/// M6's finger is narrower than the unit by the factor that its PMOS source
+/// exceeds it, so that VL rests a little above VBN and keeps room below it
+/// at sf_85c, where the level shift must sink less than its source gives.
+pub const M6_FINGER: f64 = 8.5;
+
 /// Share of the input device's current that M2 and M3 cancel. Kept well
 /// under one so that the load current is no small difference (R24).
 pub const CANCEL: f64 = 0.5;
@@ -445,7 +450,11 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
     let devices = vec![
         nmos("M9", fingers9, i9, gm_id9, "VBN", point9.clone()),
         nmos("M7", fingers7, i7, gm_id9, "VBN", point9.clone()),
-        nmos("M6", fingers6, i6, gm_id9, "VL", point9.clone()),
+        Device {
+            finger: M6_FINGER,
+            current: DENSITY * M6_FINGER * fingers6 as f64,
+            ..nmos("M6", fingers6, i6, gm_id9, "VL", point9.clone())
+        },
         Device {
             name: "M11",
             pfet: false,
