@@ -4,7 +4,7 @@ cliff-tiles is a Rust library of SKY130 analog layout primitives, from which a 0
 
 ## 1. Status
 
-The primitive library is complete (v0.1). The common-centroid pair, the guard ring, the deep-n-well tub, the ratioed mirror, the resistor pair and the MiM pair are built at three sizes each, and `signoff run signoff/primitives.toml` ends in SIGNOFF PASS for all eighteen cells (`doc/primitives.md`). Every systematic row of the pair, mirror, resistor and MiM benches is met at every corner. The guard ring and the tub have no bench of their own, and the planted fault `tub_without_dnw` must fail their LVS. The gm/ID lookup tables of both lvt devices at the eleven corners (`doc/lut.md`), the sizing library (`doc/sizing.md`) and the study of the bulk rails' range (`doc/bias_range.md`) are built. The study finds that the rails stay inside 0.05 to 0.55 V at every corner at L = 4 um and about 22 nA/um. The OTA is not built yet, and each of its parts stands as a row of `signoff/pending`, which CI prints.
+The primitive library is complete (v0.1). The common-centroid pair, the guard ring, the deep-n-well tub, the ratioed mirror, the resistor pair and the MiM pair are built at three sizes each, and `signoff run signoff/primitives.toml` ends in SIGNOFF PASS for all eighteen cells (`doc/primitives.md`). Every systematic row of the pair, mirror, resistor and MiM benches is met at every corner. The guard ring and the tub have no bench of their own, and the planted fault `tub_without_dnw` must fail their LVS. The gm/ID lookup tables of both lvt devices at the eleven corners (`doc/lut.md`), the sizing library (`doc/sizing.md`) and the study of the bulk rails' range (`doc/bias_range.md`) are built. The study finds that the rails stay inside 0.05 to 0.55 V at every corner at L = 4 um and about 22 nA/um, with the junction share under 1 % when the fingers are at least 10 um wide. The OTA's schematic is built (step 6, first half): `tiles ota` sizes `ota_core` and its bias cell `ota_bias` from the tables and writes `views/ota.spice`, and `signoff run signoff/ota.toml` judges its operating-point bench at the eleven corners on that netlist (`doc/ota.md`). It ends in SIGNOFF OPEN: the quiescent current is met at ten corners and missed at sf_85c and over mismatch, and every row without a bench or a layout yet stands as a row of `signoff/pending`, which CI prints.
 
 | Cell | Device | W per finger | L | Fingers per device |
 |---|---|---|---|---|
@@ -45,16 +45,16 @@ Two commands cover the project on a fresh machine of the `chip` kind, where `PDK
 
 | Purpose | Command |
 |---|---|
-| Set up and run the main job: build every view and sign off the primitives | `make signoff` |
+| Set up and run the main job: build every view and run the sign-off of the primitives and of the OTA | `make signoff` |
 | Set up and pass the tests | `make test` |
 
-`make views` builds the views alone, `make lut` sweeps the gm/ID and junction tables again (outside CI), `tiles lut TABLE AXIS=VALUE ...` prints one interpolated table point, `tiles terminal TABLE JUNCTION SIZES AXIS=VALUE ...` prints the drain, source and bulk currents of a drawn device, `python3 benches/bias_range/run.py OUT [JOBS]` runs the bias range study, `make review` runs the decks of `benches/review`, and `make ci` runs the whole CI job (`.ci/run`), which ends with an `N passed, N failed` line.
+`make views` builds the views alone, `tiles ota --out DIR [--devices]` sizes the OTA and writes its netlist (with each device's bias point and table predictions), `make lut` sweeps the gm/ID and junction tables again (outside CI), `tiles lut TABLE AXIS=VALUE ...` prints one interpolated table point, `tiles terminal TABLE JUNCTION SIZES AXIS=VALUE ...` prints the drain, source and bulk currents of a drawn device, `python3 benches/bias_range/run.py OUT [JOBS]` runs the bias range study, `make review` runs the decks of `benches/review`, and `make ci` runs the whole CI job (`.ci/run`), which ends with an `N passed, N failed` line.
 
 A primitive is described in a TOML file such as `cells/primitives.toml`, with lengths in micrometres. `tiles primitives --cells FILE --out DIR` writes `DIR/gds`, `DIR/spice` and `DIR/lef` for every cell in the file. A missing or garbled description, an unknown kit or device, a length off the 5 nm grid, or a size under a rule gives a message and exit status 2, and nothing is written.
 
 ## 3. Sign-off
 
-The project needs the command `signoff`, which is installed on the machine and is the project's sign-off. `signoff run signoff/primitives.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), LEF, extraction with resistance and capacitance, and the specification rows. Only a last line that reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the command `signoff`, which is installed on the machine and is the project's sign-off. `signoff run signoff/primitives.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), LEF, extraction with resistance and capacitance, and the specification rows. `signoff run signoff/ota.toml` runs the OTA's rows on its schematic netlist until it has a layout, and compares `views/ota.spice` with the netlist just built. Only a last line that reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 The specification and the pending list are locked. The project keeps copies of the limits in `signoff/*.limits.toml`, and `signoff lock` compares them with the locked originals.
 
