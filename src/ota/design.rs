@@ -37,6 +37,12 @@ pub const LOAD_DENSITY: f64 = 6e-9;
 /// for the same density, so VNR stays inside its window there.
 pub const M11_DENSITY: f64 = 9e-9;
 
+/// Finger of M11 and M12. R1 is chosen for their share of the conductance
+/// at X, so a wider finger means a smaller R1 and an X level that follows
+/// less of any difference in the level-shift current; at 1 um stage 1
+/// latched at fs_0c, and 0.75 um keeps VNR inside its window at sf_85c.
+pub const M11_FINGER: f64 = 0.75;
+
 /// M6's finger is narrower than the unit by the factor that its PMOS source
 /// exceeds it, so that VL rests a little above VBN and keeps room below it
 /// at sf_85c, where the level shift must sink less than its source gives.
@@ -361,7 +367,7 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
     // Stage 1 cross-coupled pair at the unit density and the smallest pair
     // the primitive draws, two minimum fingers a side; R1 then sets its
     // share of the positive conductance at X
-    let finger11 = MIN_FINGER;
+    let finger11 = M11_FINGER;
     let i11 = M11_DENSITY * 2.0 * finger11;
     let gm11 = gm_id9 * i11;
     let g_dev1 = gds_id9 * (i9 + i11) + gds_id1 * i1 + gds_id2 * i2;
@@ -666,6 +672,7 @@ pub fn summary(design: &Design) -> String {
         ));
     }
     let p = &design.predicted;
+    out.push_str(&format!("# weakest gm/ID of M9 at {}\n", p.ugf_weakest_corner));
     for (name, value) in [
         ("r1_mohm", design.r1_ohms() / 1e6),
         ("r2_mohm", design.r2_ohms() / 1e6),
