@@ -30,5 +30,5 @@ The weaknesses below are known and have no case that fails yet.
 | `sizing` | The tables hold one width (10 um) and five lengths. An OTA device under 7 um wide, or at a length between the grid's, is predicted with errors of a few per cent (the listed misses above). | the step 6 design check of every device against a fresh operating point at its own width and length |
 | bias range study | R1, the PMOS source into VX and the NPN's area scaling are idealised, and the junction share is taken from the MOS model's junction alone. The drawn pairs of section 9 were run at 21, 22 and 25 nA/um only, and `VL` was not run with drawn fingers (`doc/bias_range.md`, section 10). | the replica bias cell of step 6 at fs_85c and fs_0c, with its own source and the drawn diffusion |
 | extraction | Magic gives a second diffusion of the same net `as=0 ps=0`, and the kit's model then computes a junction far larger than the drawn one: a 3.75/4 nfet with `as=0 ps=0` on its source draws 137 nA from its bulk at 0.5 V forward bias at fs_0c, against 0.40 nA with the drawn `as=0.525 ps=4.03` (one ngspice operating point, outside the tests). In the pairs this falls on the dummies' second diffusions, which sit on the drain; a device with both diffusions on a forward-biased source would carry it at full bias. The sizing library refuses a perimeter shorter than the width for this reason. | the bulk current of each rail on the extracted OTA against the schematic at fs_0c (step 12) |
-| OTA | X's common-mode level follows VX plus the level-shift current through R1 and R2 (10.6 MOhm), so a 1 % difference between M6 and MS moves it by about 20 mV. Over 40 mismatch samples at tt_27c it spreads 60 mV rms and the quiescent current reaches 75.4 uA (`doc/ota.md`, section 6). | the rows `quiescent_current_mismatch/schematic` and `quiescent_current/schematic` (sf_85c) in `signoff/pending` |
-| OTA | The stage 1 cross-coupled pair is two 0.42 um fingers a side, because a pair of 10 um fingers would latch stage 1. At that size the junction current of `VNR`'s devices is 2 to 4 % of their channel current by the tables (fs_0c, fs_85c), over the 1 % rule of the bias range note. | the operating-point check of step 6, second half, which measures each rail's bulk share on the netlist |
+| OTA | X's common-mode level follows VX plus the level-shift current through R1 and R2 (3.5 MOhm), so mismatch between the core's and the replica's level-shift currents moves it. Over 40 mismatch samples at tt_27c it spreads 21 mV rms and the quiescent current reaches 15.3 uA (`doc/ota.md`, section 6). | the row `quiescent_current_mismatch/schematic` in `signoff/pending` |
+| OTA | The stage 1 cross-coupled pair is two 0.75 um fingers a side, because a pair of 10 um fingers would latch stage 1. At that size the junction current of `VNR`'s devices is 2.3 to 4.6 % of their design current by the tables (fs_0c, fs_85c), over the 1 % rule of the bias range note. | the operating-point check of step 6, second half, which measures each rail's bulk share on the netlist |

@@ -2,7 +2,7 @@
 
 The OTA is a 0.6 V two-stage pseudo-differential amplifier with bulk-biased lvt NMOS and bulk-on-gate lvt PMOS, after the thesis "Design and TCAD Simulation of a ULV/P OTA" (sections Topology and Ultra-Low-Voltage Design Technique). The cell `ota` holds the core `ota_core` and the bias cell `ota_bias`, which servoes the three NMOS bulk rails `VBN`, `VL` and `VNR` from one reference current. Both are sized by `src/ota/design.rs` from the gm/ID and junction tables of `lut/` and written by `tiles ota --out build`, whose output is committed as `views/ota.spice`. The matched groups are instances of the primitives' own subcircuits, written from the same descriptions that will draw them.
 
-Every figure in this note comes from commit 16fa572. The design figures were printed by `build/target/release/tiles ota --out build`. The operating points come from `signoff run signoff/ota.toml` and the mismatch figures from `signoff sim signoff/ota.toml op --corner tt_27c --schematic --samples 40`, both on the schematic netlist.
+Every figure in this note comes from commit b6e9452. The design figures were printed by `build/target/release/tiles ota --out build`. The operating points come from `signoff run signoff/ota.toml` and the mismatch figures from `signoff sim signoff/ota.toml op --corner tt_27c --schematic --samples 40`, both on the schematic netlist.
 
 ## 1. Ports
 
@@ -38,7 +38,7 @@ VCM is taken from a divider of two matched res_xhigh_po strings from `VDD`, whos
 
 The input, correction and level-shift NMOS use L = 4 um, 10 um fingers and 22 nA per um of width. These are the length, finger width and density that keep `VBN` inside 0.05 to 0.55 V with junction and NPN current under 1 % of the drain current at every corner (bias range note, section 9). A 10 um finger is also the tables' own width.
 
-The stage 1 cross-coupled pair sets the design. A pair at the unit density and the finger width of the other NMOS carries as much current as the input pair, and its gm of 10.7 uS is about seventy times the 0.15 uS that the stage's devices give at X, so the stage would latch at every corner. M11 and M12 are therefore the smallest pair the primitive draws, two fingers of 0.42 um a side. R1 is then chosen so that their gm is 0.75 of the conductance at X at tt_27c, and they run at 9 nA/um, where `VNR` stays inside its window. The bias range note's rule that every rail keeps junction and NPN current under 1 % of its devices' current cannot hold for such small devices. The tables put the junction current of one 0.42 um finger at 2 % of its channel current at fs_0c and at 4 % at fs_85c, at the `VNR` of the schematic run. The project's operating-point check of step 6 measures this share on the netlist.
+The stage 1 cross-coupled pair sets the design. A pair at the unit density and the finger width of the other NMOS carries as much current as the input pair, and its gm of 10.7 uS is about seventy times the 0.15 uS that the stage's devices give at X, so the stage would latch at every corner. M11 and M12 are therefore small, two fingers of 0.75 um a side at 9 nA/um, where `VNR` stays inside its window. R1 is then chosen so that their gm is 0.75 of the conductance at X at tt_27c. R1 also sets how far X's level follows a difference between the level-shift currents of the core and of the replica, and a smaller M11 needs a larger R1. With fingers of 0.42 um (commit 16fa572), R1 was 10.6 MOhm, X's level spread 60 mV rms over 40 mismatch samples and the quiescent current reached 75 uA. In runs outside the tests, 1 um fingers latched stage 1 at fs_0c, and 0.6 um fingers voided one mismatch sample with an ngspice error. The bias range note's rule that every rail keeps junction and NPN current under 1 % of its devices' current cannot hold for such small devices. By the junction tables, the junction current of one 0.75 um finger at the `VNR` of the schematic run is 2.3 % of its design current at fs_0c and 4.6 % at fs_85c. The project's operating-point check of step 6 measures this share on the netlist.
 
 The PMOS loads run near the low end of their density window (5.5 nA/um at L = 4 um), so that their VSG at sf_0c still leaves M6 and M7 their drain voltage. M2 and M3 cancel half of the input pair's current, so the load current is no small difference (design review R24). The correction PMOS use L = 2 um for the VCMC pole (R25).
 
@@ -55,7 +55,7 @@ The devices are listed in the table below, with their design current at tt_27c. 
 | M9, M10 | nfet_01v8_lvt | 10 um | 4 um | 2 each | 0.440 uA | 24.2 /V | 22 nA/um | `VBN` |
 | M7, M8 | nfet_01v8_lvt | 10 um | 4 um | 2 each | 0.440 uA | 24.2 /V | 22 nA/um | `VBN` |
 | M6 | nfet_01v8_lvt | 8.5 um | 4 um | 2 | 0.374 uA | 24.2 /V | 22 nA/um | `VL` |
-| M11, M12 | nfet_01v8_lvt | 0.42 um | 4 um | 2 each | 7.6 nA | 26.1 /V | 9 nA/um | `VNR` |
+| M11, M12 | nfet_01v8_lvt | 0.75 um | 4 um | 2 each | 13.5 nA | 26.1 /V | 9 nA/um | `VNR` |
 | M1, M4 | pfet_01v8_lvt | 10 um | 4 um | 4 each | 0.220 uA | 18.2 /V | 5.5 nA/um | VX |
 | M5 | pfet_01v8_lvt | 4.5 um | 2 um | 16 | 0.880 uA | 18.2 /V | 12.2 nA/um | VCMC |
 | M2, M3 | pfet_01v8_lvt | 4.5 um | 2 um | 4 each | 0.220 uA | 18.2 /V | 12.2 nA/um | VCMC |
@@ -73,8 +73,8 @@ The passives are listed in the table below. The resistances are the kit model's 
 
 | Element | Value | Drawn as |
 |---|---|---|
-| R1, R2 | 10.60 MOhm each | resistor pair, 8 strips of 0.35 by 179.7 um res_xhigh_po each |
-| R1S, R2S | 21.20 MOhm each | resistor pair, 16 strips of 179.7 um each |
+| R1, R2 | 3.505 MOhm each | resistor pair, 4 strips of 0.35 by 118.8 um res_xhigh_po each |
+| R1S, R2S | 7.010 MOhm each | resistor pair, 6 strips of 158.4 um each |
 | Rc | 129.2 kOhm each side | resistor pair, 2 strips of 8.785 um each |
 | Cc | 0.655 pF each side | MiM pair, two 12.65 um units each, with a ring of dummies |
 | VCM divider | 6.0 MOhm each half | resistor pair, 6 strips of 135.6 um each |
@@ -85,12 +85,12 @@ The design code sizes for the binding rows of the specification, with CL = 2 pF.
 
 | Figure | Target | Predicted |
 |---|---|---|
-| DC gain at `OUT` | at least 60 dB | 75.9 dB (stage 1 175, stage 2 71, halved at a single output) |
+| DC gain at `OUT` | at least 60 dB | 69.6 dB (stage 1 98, stage 2 62, halved at a single output) |
 | Unity-gain frequency | at least 1 MHz | 1.29 MHz at tt_27c, 1.15 MHz at fs_85c |
 | Output pole | above the UGF | 2.30 MHz |
 | Stage 1 cross-coupled ratio | at most 0.75 at tt_27c | 0.75 |
-| Stage 2 cross-coupled ratio | at most 0.5 at its strongest corner | 0.25 at sf_85c |
-| Quiescent current | at most 10 uA | 8.67 uA, junction currents included |
+| Stage 2 cross-coupled ratio | at most 0.5 at its strongest corner | 0.21 at sf_85c |
+| Quiescent current | at most 10 uA | 8.69 uA, junction currents included |
 
 The gain and the phase margin are measured by the loop bench of step 7, and the figures above are the design code's only.
 
@@ -100,23 +100,23 @@ The `op` bench runs the OTA as a unity-gain buffer with `INP` at 0.3 V and 2 pF 
 
 | Corner | Iq (uA) | Offset (mV) | `VBN` (V) | `VNR` (V) | `VL` (V) | X level (V) | Stage 2 level (V) |
 |---|---|---|---|---|---|---|---|
-| tt_27c | 8.40 | -0.0007 | 0.340 | 0.406 | 0.369 | 0.302 | 0.303 |
-| tt_0c | 8.08 | -0.0009 | 0.410 | 0.467 | 0.442 | 0.301 | 0.304 |
-| tt_85c | 8.99 | 0.0013 | 0.177 | 0.257 | 0.195 | 0.303 | 0.299 |
-| ss_0c | 7.25 | 0.0001 | 0.458 | 0.511 | 0.502 | 0.301 | 0.304 |
-| ss_85c | 8.34 | 0.0017 | 0.225 | 0.302 | 0.265 | 0.309 | 0.292 |
-| ff_0c | 8.50 | -0.0013 | 0.353 | 0.400 | 0.376 | 0.301 | 0.303 |
-| ff_85c | 9.72 | 0.0019 | 0.112 | 0.177 | 0.108 | 0.302 | 0.297 |
-| sf_0c | 8.10 | -0.0007 | 0.318 | 0.341 | 0.359 | 0.301 | 0.306 |
-| sf_85c | 10.29 | 0.0095 | 0.056 | 0.080 | 0.061 | 0.318 | 0.278 |
-| fs_0c | 7.28 | -0.0003 | 0.478 | 0.530 | 0.515 | 0.302 | 0.299 |
-| fs_85c | 9.09 | 0.0104 | 0.260 | 0.336 | 0.276 | 0.311 | 0.233 |
+| tt_27c | 8.40 | -0.0015 | 0.340 | 0.364 | 0.370 | 0.301 | 0.305 |
+| tt_0c | 8.09 | -0.0023 | 0.410 | 0.431 | 0.448 | 0.301 | 0.307 |
+| tt_85c | 8.86 | 0.0013 | 0.177 | 0.203 | 0.179 | 0.302 | 0.299 |
+| ss_0c | 7.10 | -0.0006 | 0.458 | 0.483 | 0.512 | 0.298 | 0.309 |
+| ss_85c | 7.92 | 0.0010 | 0.225 | 0.260 | 0.261 | 0.305 | 0.301 |
+| ff_0c | 8.50 | -0.0016 | 0.353 | 0.367 | 0.373 | 0.301 | 0.304 |
+| ff_85c | 9.83 | 0.0036 | 0.112 | 0.127 | 0.071 | 0.304 | 0.292 |
+| sf_0c | 8.17 | -0.0024 | 0.318 | 0.319 | 0.377 | 0.300 | 0.311 |
+| sf_85c | 8.81 | 0.0016 | 0.056 | 0.054 | 0.066 | 0.305 | 0.300 |
+| fs_0c | 7.36 | -0.0001 | 0.478 | 0.508 | 0.507 | 0.303 | 0.300 |
+| fs_85c | 9.05 | 0.0271 | 0.260 | 0.305 | 0.225 | 0.312 | 0.246 |
 
-Every rail stays inside 0.05 to 0.55 V, and the level of X stays within 18 mV of 0.3 V. The quiescent current is met at ten corners and missed at sf_85c by 0.29 uA. There the replica's X sits at 0.299 V but the core's at 0.318 V. Both levels follow VX plus the level-shift current through R1 or R2, and at 10.6 MOhm a difference of 1 % between M6's and MS's currents in the core and in the replica moves X by about 20 mV. Stage 2, whose inputs sit at X, draws the rest. Stage 2's level is not servoed and falls to 0.233 V at fs_85c.
+Every rail stays inside 0.05 to 0.55 V, `VNR` by 4 mV at sf_85c, and the level of X stays within 12 mV of 0.3 V. The quiescent current is met at every corner, with 9.83 uA at ff_85c the highest. Stage 2's level is not servoed and falls to 0.246 V at fs_85c.
 
-Over 40 mismatch samples at tt_27c the same sensitivity dominates. The level of X spreads from 0.151 to 0.442 V (60 mV rms), and the quiescent current from 4.44 to 75.4 uA, with 18 samples over 10 uA. The offset spreads 1.43 mV rms, inside the 3 mV stretch row. Both quiescent-current rows stand in `signoff/pending` with these figures. The second half of step 6 must give X a stiffer common-mode level, for instance by a smaller R1 with a stronger cross-coupled pair, or a level-shift current that no longer flows through R1 and R2.
+Over 40 mismatch samples at tt_27c, X's level spreads from 0.257 to 0.340 V (21 mV rms), because X follows VX plus the level-shift current through R1 or R2, and the core's and the replica's level-shift currents differ by their mismatch. Stage 2, whose inputs sit at X, turns that into current: the quiescent current spreads from 5.16 to 15.3 uA, with 9 samples over 10 uA. The row `quiescent_current_mismatch/schematic` stands in `signoff/pending` with that figure. The offset spreads 1.27 mV rms, inside the 3 mV stretch row.
 
-The bench also runs at 0.2 V and 0.4 V input, where the figures are not judged. At tt_27c the quiescent current is 24.3 uA at 0.2 V, where X rises to 0.58 V and the buffer's offset is -160 mV, and 16.6 uA at 0.4 V. The input pair has no tail, so its current follows the input level.
+The bench also runs at 0.2 V and 0.4 V input, where the figures are not judged. At tt_27c the quiescent current is 47.6 uA at 0.2 V, where the buffer's offset is -179 mV, and 16.6 uA at 0.4 V, where X's level falls to 0.188 V. The input pair has no tail, so its current follows the input level, and the buffer does not follow a 0.2 V input yet.
 
 ## 7. Design Check
 
@@ -124,4 +124,4 @@ The design check compares each device's current and gm from the tables at its tt
 
 ## 8. Not Covered
 
-The loop gain, phase margin, rejection, noise, start-up and power-down benches are not built yet, and neither is the layout. The servo loops are not stable yet. In a transient run from `EN` rising at tt_27c (pytest `test_ota_settle.py`, a listed miss), `VL` swings from rail to rail at about 0.7 MHz and `VBN` by 59 mV. With `VL` held by a source the rails settle, so the `VL` loop is the one that oscillates: its error amplifier has a gain near 80 and the replica's X and VX sit at megaohms with picofarads of well capacitance, which puts three poles close together. Capacitors of 5 and 20 pF on `VL`, and 1 pF from `VL` to the replica's X, did not stop it in runs outside the tests. The second half of step 6 must make this loop settle, with the rails' 10 pF observation load (design review R16). The operating-point check of the second half of step 6 is not built, so the conductance ratios and the bulk current shares on the netlist are the design code's and the tables' only.
+The loop gain, phase margin, rejection, noise, start-up and power-down benches are not built yet, and neither is the layout. The servo loops are not stable yet. In a transient run from `EN` rising at tt_27c (pytest `test_ota_settle.py`, a listed miss), `VL` swings from rail to rail at about 0.7 MHz and `VBN` by 59 mV. With `VL` held by a source the rails settle, so the `VL` loop is the one that oscillates: its error amplifier has a gain near 80 and the replica's X and VX sit at megaohms with picofarads of well capacitance, which puts three poles close together. Capacitors of 5 and 20 pF on `VL`, 2 or 5 pF on the replica's X, and 1 pF from `VL` to the replica's X did not stop it in runs outside the tests. An AC run with a voltage injected at the error amplifier's gate gives a loop gain of 43.7 dB at low frequency that peaks again at 31 dB near 0.3 MHz with its phase through 180 deg, which points to an underdamped loop inside the replica's half circuit. The second half of step 6 must make this loop settle, with the rails' 10 pF observation load (design review R16). The operating-point check of the second half of step 6 is not built, so the conductance ratios and the bulk current shares on the netlist are the design code's and the tables' only.
