@@ -32,7 +32,7 @@ The bias cell holds the three servo loops.
 | `VNR` | one M11 device, gate at VCM | its bulk is tied to its drain, fed in proportion to M11's design current |
 | `VL` | stage 1's half circuit: M9, M1, R1, M2 with M7 and half of M5, M11 gated by its own X, half of M6 and of MS | a 10 um M9 finger with its gate at the replica's X drives `VL` from its drain against a 0.22 uA source, so the replica's X settles where that finger carries the unit density, at VCM |
 
-VCM is taken from a divider of two matched res_xhigh_po strings from `VDD`, whose foot is switched by `EN`. `IREF` enters an NMOS diode, which is mirrored into the PMOS diode that sets PB, the gate and n-well of every PMOS source. The enable logic is an inverter from `EN` to ENB, a PMOS header from `VDD` to the internal supply VDDA (eight fingers of 10/0.35 um, n-well on `VDD`), and NMOS pull-downs on every high-impedance node of the core and the bias cell. With `EN` low, `IREF` still flows to `VSS` through its diode. No path through R1, R2 or Rc remains.
+VCM is taken from a divider of two matched res_xhigh_po strings from `VDD`, whose foot is switched by `EN`. `IREF` enters an NMOS diode, which is mirrored into the PMOS diode that sets PB, the gate and n-well of every PMOS source. The enable logic is an inverter from `EN` to ENB, a PMOS header from `VDD` to the internal supply VDDA (eight fingers of 10/0.35 um, n-well on `VDD`), and NMOS pull-downs on every high-impedance node of the core and the bias cell. With `EN` low, `IREF` still flows to `VSS` through its diode. No path through R1, R2 or Rc remains. With `EN` high the switches add no current: with the header replaced by a short and the pull-downs removed, the `op` bench's quiescent current was 0.05 to 1.43 % higher at the eleven corners (ss_0c the most), because the header's drop lowers VDDA by a few millivolts (runs outside the tests).
 
 ## 3. Design Choices
 
