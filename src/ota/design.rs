@@ -24,10 +24,12 @@ pub const NMOS_FINGER: f64 = 10.0;
 pub const DENSITY: f64 = 22e-9;
 
 /// PMOS loads, correction mirror and sources, gate length and finger width.
+/// Every finger is 10 um wide, the tables' own width: a 4.5 um PMOS finger
+/// lies in another width bin and carries 32 % more at the same bias.
 pub const LOAD_L: f64 = 4.0;
 pub const LOAD_FINGER: f64 = 10.0;
 pub const MIRROR_L: f64 = 2.0;
-pub const MIRROR_FINGER: f64 = 4.5;
+pub const MIRROR_FINGER: f64 = 10.0;
 pub const MIRROR_DENSITY: f64 = 13e-9;
 pub const LOAD_DENSITY: f64 = 6e-9;
 
