@@ -35,11 +35,9 @@ DEVICES = ("M9", "M7", "M6", "M11", "M1", "M5", "M2", "MS", "M9S", "M1S", "M2S",
 
 # Listed misses (doc/misses.md): the tables are swept at W = 10 um, in the
 # model's bin from 7 um up, so a finger in another width bin misses
-NARROW = pytest.mark.xfail(reason="listed miss: 0.42 um finger, in the model's 0.42 to 1 um width bin, "
+NARROW = pytest.mark.xfail(reason="listed miss: finger under 1 um, in the model's 0.42 to 1 um width bin, "
                                   "against the 10 um table", strict=False)
-MIRROR = pytest.mark.xfail(reason="listed miss: 4.5 um finger, in the model's 3 to 5 um width bin, "
-                                  "against the 10 um table", strict=False)
-LISTED_MISSES = {"M11": NARROW, "M11S": NARROW, "M5": MIRROR, "M2": MIRROR, "M2S": MIRROR}
+LISTED_MISSES = {"M11": NARROW, "M11S": NARROW}
 
 
 class CheckError(Exception):

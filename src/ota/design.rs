@@ -31,7 +31,7 @@ pub const LOAD_FINGER: f64 = 10.0;
 pub const MIRROR_L: f64 = 2.0;
 pub const MIRROR_FINGER: f64 = 10.0;
 pub const MIRROR_DENSITY: f64 = 13e-9;
-pub const LOAD_DENSITY: f64 = 6e-9;
+pub const LOAD_DENSITY: f64 = 7.5e-9;
 
 /// Stage 1 cross-coupled devices run well under the unit density: their
 /// minimum fingers would otherwise outweigh the stage's positive
@@ -41,8 +41,8 @@ pub const M11_DENSITY: f64 = 9e-9;
 
 /// Finger of M11 and M12. R1 is chosen for their share of the conductance
 /// at X, so a wider finger means a smaller R1 and an X level that follows
-/// less of any difference in the level-shift current; at 1 um stage 1
-/// latched at fs_0c, and 0.75 um keeps VNR inside its window at sf_85c.
+/// less of any difference in the level-shift current; 0.75 um keeps VNR
+/// inside its window at sf_85c.
 pub const M11_FINGER: f64 = 0.75;
 
 /// M6's finger is narrower than the unit by the factor that its PMOS source
@@ -55,8 +55,9 @@ pub const M6_FINGER: f64 = 8.5;
 pub const CANCEL: f64 = 0.5;
 
 /// Stated bound of stage 1's cross-coupled conductance over its positive
-/// conductance at tt_27c, and of stage 2's at its strongest corner.
-pub const STAGE1_RATIO: f64 = 0.75;
+/// conductance at tt_27c, and of stage 2's at its strongest corner. At 0.75
+/// one of 40 mismatch samples latched stage 1.
+pub const STAGE1_RATIO: f64 = 0.65;
 pub const STAGE2_RATIO: f64 = 0.5;
 
 /// Smallest finger of the kit's lvt devices, um.
@@ -71,6 +72,9 @@ pub const POLE_SPLIT: f64 = 1.6;
 /// Capacitance of a cap_mim_m3_1 unit, F per (um + dw)^2, and its dw.
 pub const MIM_CA: f64 = 2e-15;
 pub const MIM_DW: f64 = 0.15;
+
+/// Each half of the VCM divider, Ohm.
+pub const VCM_DIVIDER: f64 = 20e6;
 
 /// Smallest MiM unit side that the design uses, um.
 pub const MIN_MIM_UNIT: f64 = 4.0;
@@ -431,7 +435,7 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
 
     // Bias cell: IREF and its diode, PB diode, VBN and VNR replicas, the
     // stage 1 half circuit and its error amplifier, the VCM divider
-    let vcm_strips = strips_for(6e6);
+    let vcm_strips = strips_for(VCM_DIVIDER);
     let divider = VDD / (2.0 * strips_ohms(vcm_strips));
     let half = i9 + i7 + i6 / 2.0;
     let bias = iref + iref + unit + i11 + half + unit + divider;
