@@ -4,14 +4,15 @@ A test case that fails stays in the tests and is listed here. A listed miss does
 
 ## 1. Failing Cases
 
-Eight pytest cases fail (counting each parametrised device or terminal) and are marked as expected failures, so that they do not stop `make test`. They are listed in the table below. No other case fails.
+Ten pytest cases fail (counting each parametrised device or terminal) and are marked as expected failures, so that they do not stop `make test`. They are listed in the table below. No other case fails.
 
 | Case | What fails | Reason |
 |---|---|---|
 | `test_lut.py::test_table_point_against_fresh_op_of_20um[n]` | nfet current per width of the 10 um table against a 20 um device, -1.08 % against a 1 % limit | the model's current per width moves within one width bin |
 | `test_lut.py::test_table_point_against_fresh_op_in_another_width_bin[n]` and `[p]` | the 10 um table against a 5 um device in the bin from 5 to 7 um: nfet current -1.32 %, pfet current -3.30 % and gm/ID +6.18 % | one table width cannot follow the model's width bins; the same case failed the other way round with the first tables at 5 um against a 10 um device |
 | `test_junction.py::test_input_device_finger_against_fresh_op[drain]` and `[source]` | drain and source current of a 3.75 um nfet finger at fs_0c, L 4 um, vgs 0.3, vds 0.3, vsb -0.5 V, from the 10 um table and the junction table: 20.54 against 14.56 nA (+41 %), against a 2 % limit | the finger lies in the model's width bin from 3 to 5 um, where the channel current per um is 41 % under the 10 um table's; the bulk current, which the junction table gives, agrees to 0.012 % |
-| `test_ota_settle.py::test_rails_and_output_settle_after_enable` | 60 to 100 us after `EN` rises at tt_27c, `VBN` still swings 59 mV against a 10 mV limit, and `VL` swings from rail to rail | the `VL` servo of `ota_bias` oscillates at about 0.7 MHz: with `VL` held by a source the rails settle, and 5 or 20 pF on `VL` or 1 pF from `VL` to the replica's X did not stop it (runs outside the tests). The replica's nodes sit at megaohms with picofarads of well capacitance, so the loop has three poles near one another |
+| `test_ota_design.py::test_device_within_bound[M11]` and `[M11S]` | the tables' current and gm for M11 (0.75 um fingers) and M11S (0.42 um) at their tt_27c bias point, against a fresh operating point of each as drawn: +71 % and +111 % at tt_27c, up to +108 % and +204 % at ss_0c, against a 5 % bound | fingers under 1 um lie in the model's width bin from 0.42 to 1 um, where the current per um is half of the 10 um table's or less; their currents are held by their own replica (M11) or sized at the tables' overstated strongest corner (M11S) |
+| `test_ota_settle.py::test_rails_and_output_settle_after_enable` | 60 to 100 us after `EN` rises at tt_27c, `VBN` still swings 95 mV against a 10 mV limit, and `VL` swings from rail to rail | the `VL` servo of `ota_bias` oscillates at about 0.7 MHz: with `VL` held by a source the rails settle, and 5 or 20 pF on `VL` or 1 pF from `VL` to the replica's X did not stop it (runs outside the tests). The replica's nodes sit at megaohms with picofarads of well capacitance, so the loop has three poles near one another |
 | `test_lut_interpolation.py::test_midpoint_against_fresh_op[n]` and `[p]` | midway on every axis (L 1.5 um), current -7.7 % (nfet, ss_0c) and +6.0 % (pfet, ff_85c) against a 5 % limit | linear interpolation along the gate length between 1 and 2 um |
 
 Two cases on `pair_l` failed at commit a3a72a7, where the dummies' leakage into `DA` read 0.061 uV on the matched schematic pair. They pass since the dummies were tied so that they carry no current (`doc/pair.md`, section 4).
@@ -27,8 +28,8 @@ The weaknesses below are known and have no case that fails yet.
 | `pair` | The OTA's highest current density (1 uA/um) is a planning bound until the sizing exists. | the gm/ID sizing of step 6 reports the density of every device against 1 uA/um |
 | `resistors` | The ratio error carries the model's substrate voltage coefficient, which follows the bias: 0.0115 % of the -0.0132 % that `resistors_l` reads at tt comes from A sitting higher above `SUB` than B (design review P1). No row separates the bias term from the layout term. | the bench run with A and B swapped in potential, which would flip the sign of the bias term and leave the wiring term |
 | `mim` | The bottom plate carries about six times the top plate's capacitance to the substrate (15.6 fF on `BA` of `mim_l`), and no row judges on which node the OTA puts it (design review P2). | the OTA's loop bench on the extracted layout with a Cc turned round |
-| `sizing` | The tables hold one width (10 um) and five lengths. An OTA device under 7 um wide, or at a length between the grid's, is predicted with errors of a few per cent (the listed misses above). | the step 6 design check of every device against a fresh operating point at its own width and length |
+| `sizing` | The tables hold one width (10 um) and five lengths. A device under 7 um wide, or at a length between the grid's, is predicted with errors of a few per cent or, under 1 um, of a factor of two (the listed misses above). | the design check of every OTA device, `tests/test_ota_design.py` |
 | bias range study | R1, the PMOS source into VX and the NPN's area scaling are idealised, and the junction share is taken from the MOS model's junction alone. The drawn pairs of section 9 were run at 21, 22 and 25 nA/um only, and `VL` was not run with drawn fingers (`doc/bias_range.md`, section 10). | the replica bias cell of step 6 at fs_85c and fs_0c, with its own source and the drawn diffusion |
 | extraction | Magic gives a second diffusion of the same net `as=0 ps=0`, and the kit's model then computes a junction far larger than the drawn one: a 3.75/4 nfet with `as=0 ps=0` on its source draws 137 nA from its bulk at 0.5 V forward bias at fs_0c, against 0.40 nA with the drawn `as=0.525 ps=4.03` (one ngspice operating point, outside the tests). In the pairs this falls on the dummies' second diffusions, which sit on the drain; a device with both diffusions on a forward-biased source would carry it at full bias. The sizing library refuses a perimeter shorter than the width for this reason. | the bulk current of each rail on the extracted OTA against the schematic at fs_0c (step 12) |
-| OTA | X's common-mode level follows VX plus the level-shift current through R1 and R2 (3.5 MOhm), so mismatch between the core's and the replica's level-shift currents moves it. Over 40 mismatch samples at tt_27c it spreads 21 mV rms and the quiescent current reaches 15.3 uA (`doc/ota.md`, section 6). | the row `quiescent_current_mismatch/schematic` in `signoff/pending` |
+| OTA | X's common-mode level follows VX plus the level-shift current through R1 and R2 (2.8 MOhm), so mismatch between the core's and the replica's level-shift currents moves it. Over 40 mismatch samples at tt_27c it spreads 19 mV rms and the quiescent current reaches 13.6 uA (`doc/ota.md`, section 6). | the row `quiescent_current_mismatch/schematic` in `signoff/pending` |
 | OTA | The stage 1 cross-coupled pair is two 0.75 um fingers a side, because a pair of 10 um fingers would latch stage 1. At that size the junction current of `VNR`'s devices is 2.3 to 4.6 % of their design current by the tables (fs_0c, fs_85c), over the 1 % rule of the bias range note. | the operating-point check of step 6, second half, which measures each rail's bulk share on the netlist |
