@@ -147,4 +147,4 @@ Every device with 10 um fingers, whose width is the tables' own, is inside 3 %. 
 
 ## 8. Not Covered
 
-The loop gain, phase margin, rejection, noise, start-up and power-down benches are not built yet, and neither is the layout. The servo loops are not stable yet. In a transient run from `EN` rising at tt_27c (pytest `test_ota_settle.py`, a listed miss), `VL` swings from rail to rail at about 0.7 MHz and `VBN` by 95 mV. With `VL` held by a source the rails settle, so the `VL` loop is the one that oscillates: its error amplifier has a gain near 80 and the replica's X and VX sit at megaohms with picofarads of well capacitance, which puts three poles close together. Capacitors of 5 and 20 pF on `VL`, 2 or 5 pF on the replica's X, and 1 pF from `VL` to the replica's X did not stop it in runs outside the tests. An AC run with a voltage injected at the error amplifier's gate gives a loop gain of 43.7 dB at low frequency that peaks again at 31 dB near 0.3 MHz with its phase through 180 deg, which points to an underdamped loop inside the replica's half circuit. The second half of step 6 must make this loop settle, with the rails' 10 pF observation load (design review R16). The operating-point check of the second half of step 6 is not built, so the conductance ratios and the bulk current shares on the netlist are the design code's and the tables' only.
+The loop gain, phase margin, rejection, noise, start-up and power-down benches are not built yet, and neither is the layout. The servo loops are not stable yet. In a transient run from `EN` rising at tt_27c (pytest `test_ota_settle.py`, a listed miss), `VL` swings from rail to rail at about 0.7 MHz and `VBN` by 95 mV. With `VL` held by a source the rails settle, so the `VL` loop is the one that oscillates: its error amplifier has a gain near 80 and the replica's X and VX sit at megaohms with picofarads of well capacitance, which puts three poles close together. In runs outside the tests at commits 16fa572 and b6e9452, capacitors of 5 and 20 pF on `VL`, 2 or 5 pF on the replica's X, and 1 pF from `VL` to the replica's X did not stop it. An AC run at b6e9452 with a voltage injected at the error amplifier's gate gives a loop gain of 43.7 dB at low frequency that peaks again at 31 dB near 0.3 MHz with its phase through 180 deg, which points to an underdamped loop inside the replica's half circuit. The second half of step 6 must make this loop settle, with the rails' 10 pF observation load (design review R16). The operating-point check of the second half of step 6 is not built, so the conductance ratios and the bulk current shares on the netlist are the design code's and the tables' only.
