@@ -677,3 +677,61 @@ keeps them open.
        the caveat beside the gain.
      - Step 6. Pending: ``unbuilt:ota:netlist``,
        ``unbuilt:ota:view:datasheet``.
+
+8. Findings of Step 6, First Half
+=================================
+
+The OTA's schematic was sized, written and run at the eleven corners and
+over 40 mismatch samples in the first half of step 6. The findings below
+come from those runs and from the design check of every device against a
+fresh operating point (``doc/ota.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - A stage 1 cross-coupled pair at the input devices' density and
+       finger width has a gm of 10.7 uS against 0.15 uS of device
+       conductance at X, so stage 1 latches at every corner. A pair small
+       enough for the conductance bound breaks the rail rule of R20: by the
+       junction tables, the junction current of a 0.75 um finger at
+       ``VNR`` is 2.3 to 4.6 % of its design current (fs_0c, fs_85c).
+     - high
+     - M11 and M12 are two 0.75 um fingers a side at 9 nA/um, and R1 sets
+       their share at 0.65 of the conductance at X. The rail rule stays
+       open for ``VNR``; the operating-point check of the second half
+       measures the share on the netlist.
+     - ``doc/ota.md``, section 3; ``doc/misses.md``; step 6, second half.
+   * - D2
+     - X's level is VX plus the level-shift current through R1 or R2, so a
+       difference between the core's and the replica's level-shift
+       currents moves it. With R1 at 10.6 MOhm X spread 60 mV rms over 40
+       mismatch samples and the quiescent current reached 75 uA.
+     - high
+     - Wider M11 fingers and a lower ratio brought R1 to 2.8 MOhm: 19 mV
+       rms and up to 13.6 uA, still 8 samples over 10 uA.
+     - Pending row ``ota:spec:quiescent_current_mismatch/schematic``.
+   * - D3
+     - The ``VL`` servo of ``ota_bias`` oscillates at about 0.7 MHz after
+       ``EN`` rises; ``VBN`` swings 95 mV. Capacitors on ``VL`` and on the
+       replica's X did not stop it.
+     - high
+     - None yet: the second half of step 6 must make the loop settle with
+       the rails' 10 pF observation load (R16).
+     - pytest ``test_ota_settle.py``, a listed miss;
+       ``unbuilt:ota:bench:startup``.
+   * - D4
+     - The tables, swept at 10 um, predict a 4.5 um PMOS finger 32 % low
+       and a finger under 1 um up to three times too high at the same bias.
+     - medium
+     - Every PMOS and every input, correction and level-shift NMOS uses
+       fingers of 8.5 um or more; M11 and M11S stay narrow, and their
+       currents are held by their replica or sized at the tables'
+       overstated strongest corner.
+     - pytest ``test_ota_design.py``, with M11 and M11S as listed misses.
