@@ -33,10 +33,9 @@ pub const MIRROR_FINGER: f64 = 10.0;
 pub const MIRROR_DENSITY: f64 = 13e-9;
 pub const LOAD_DENSITY: f64 = 7.5e-9;
 
-/// Stage 1 cross-coupled devices run well under the unit density: their
-/// minimum fingers would otherwise outweigh the stage's positive
-/// conductance, and a minimum finger needs more bulk bias than a 10 um one
-/// for the same density, so VNR stays inside its window there.
+/// Stage 1 cross-coupled devices run well under the unit density, because a
+/// narrow finger needs more bulk bias than a 10 um one for the same
+/// density, and VNR stays inside its window there.
 pub const M11_DENSITY: f64 = 9e-9;
 
 /// Finger of M11 and M12. R1 is chosen for their share of the conductance
@@ -161,7 +160,7 @@ pub struct Design {
     pub cc_units: u32,
     /// Divider of VCM, strips of each half.
     pub vcm_strips: (u32, f64),
-    /// Stage 2 scale against stage 1's input pair.
+    /// Fingers of each stage 2 input device.
     pub stage2_fingers: u32,
     pub predicted: Predicted,
 }
@@ -370,9 +369,8 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
     let (_, gm_id5, gds_id2) = pmos_values(library, "tt_27c", MIRROR_L, mirror_density, VDD - VCM)?;
     let (_, gm_id_ms, _) = pmos_values(library, "tt_27c", LOAD_L, iref / LOAD_FINGER, VDD - VCM)?;
 
-    // Stage 1 cross-coupled pair at the unit density and the smallest pair
-    // the primitive draws, two minimum fingers a side; R1 then sets its
-    // share of the positive conductance at X
+    // Stage 1 cross-coupled pair of two narrow fingers a side; R1 then sets
+    // its share of the positive conductance at X
     let finger11 = M11_FINGER;
     let i11 = M11_DENSITY * 2.0 * finger11;
     let gm11 = gm_id9 * i11;
@@ -400,8 +398,8 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
     let r2_strips = strips_for(r1 * 2.0);
     let g_pos2 = g_dev2 + 1.0 / strips_ohms(r2_strips);
 
-    // Stage 2 cross-coupled pair, bulk-driven: one minimum-length-4 finger,
-    // judged at sf_85c where it is strongest
+    // Stage 2 cross-coupled pair, bulk-driven: one minimum-width finger at
+    // L = 4 um, judged at sf_85c where it is strongest
     let finger11s = MIN_FINGER;
     let sf = library.table("nfet_01v8_lvt", "sf_85c")?;
     let at = Point::new(&[("l_um", NMOS_L), ("vgs", VCM), ("vds", VCM), ("vsb", -VCM)]);
