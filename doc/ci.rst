@@ -7,7 +7,7 @@ CI Budget
 
 The CI job (``.ci/run``) prints the time of each stage, and every budget must
 hold on a machine of 2 cores. The job was run on a fresh clone of commit
-0c6d6a8 with an empty ``HOME`` under ``taskset -c 0,1``, and its stage times
+a6ce84f with an empty ``HOME`` under ``taskset -c 0,1``, and its stage times
 are listed below.
 
 .. list-table::
@@ -18,28 +18,34 @@ are listed below.
      - Time
      - Budget
    * - packages, tools, set-up
-     - 4 s
+     - 2 s
      -
-   * - views (crates fetched and built)
-     - 48 s
-     - 10 s for ``tiles primitives`` and ``tiles ota`` together
-   * - tests (``cargo test`` and pytest, 174 cases passed and 5 listed
+   * - build (crates fetched and built)
+     - 50 s
+     -
+   * - views (``tiles primitives`` and ``tiles ota``)
+     - under 1 s
+     - 10 s
+   * - tests (``cargo test`` and pytest, 284 cases passed and 10 listed
        misses)
-     - 238 s
+     - 440 s
+     -
+   * - ``signoff run signoff/ota.toml``, the schematic at eleven corners and
+       40 mismatch samples
+     - 38 s
      -
    * - ``signoff run signoff/primitives.toml``, eighteen cells, four
        benches and one fault
-     - 42 s
+     - 38 s
      - 6 min
    * - whole job
-     - 332 s
+     - 568 s
      - 45 min, never more than 60 min
 
-The views stage is mostly the compilation of the crate and its
-dependencies. The ``tiles primitives`` run inside it wrote the eighteen cells
-in 0.03 s or less on the same two cores, run alone three times after the job.
-Most of the test stage is ngspice: the pair, mirror, resistor and MiM benches
-with planted errors, one extraction each for the resistor and MiM hand
-values, and one corner of the bias range study. An earlier run of the same
-job at commit 656aa52, before the tables and the study, took 470 s, of which
-325 s were the tests; the cause of the difference was not looked into.
+The build stage is the compilation of the crate and its dependencies, and the
+views stage the two ``tiles`` runs alone. Most of the test stage is ngspice:
+the pair, mirror, resistor and MiM benches with planted errors, one
+extraction each for the resistor and MiM hand values, one corner of the bias
+range study, the grid node of every table's corner, the junction checks, the
+OTA's design check at eleven corners and its enable transient. The run at
+commit 0c6d6a8, before the OTA, took 332 s, of which 238 s were the tests.
