@@ -26,7 +26,9 @@ const USAGE: &str = "usage: tiles primitives [--cells FILE] [--out DIR]
   ota sizes the OTA from the tables in DIR (default lut) for the
   specification's targets, prints its devices and predicted figures, and
   writes the cells ota, ota_core and ota_bias with their matched groups to
-  DIR/spice/ota.spice (default DIR is build). --devices also prints each
+  DIR/spice/ota.spice (default DIR is build), and the same netlist with
+  every res_xhigh_po at its value at 0, 27 and 85 C to
+  DIR/spice/ota_tcT.spice. --devices also prints each
   device as drawn with its bias point, and the tables' current and gm for
   it at every corner. A target that the tables cannot reach gives one line
   naming it and exit status 2.
@@ -179,6 +181,26 @@ fn ota_command(args: &[String]) -> ExitCode {
     {
         eprintln!("tiles: {}: {}", path.display(), e);
         return ExitCode::from(1);
+    }
+
+    // The same netlist with the resistors at their value at 0, 27 and 85 C
+    for temp in [0, 27, 85] {
+        let scaled = match ota::netlist(&design.at_temperature(temp as f64)) {
+            Ok(n) => n,
+            Err(e) => {
+                eprintln!("tiles: {}", e);
+                return ExitCode::from(2);
+            }
+        };
+        let command = format!(
+            "tiles ota --out build, resistors at {} C by the model card's tc1 and tc2",
+            temp
+        );
+        let scaled_path = folder.join(format!("ota_tc{}.spice", temp));
+        if let Err(e) = std::fs::write(&scaled_path, ota::text(&scaled, &command)) {
+            eprintln!("tiles: {}: {}", scaled_path.display(), e);
+            return ExitCode::from(1);
+        }
     }
     print!("{}", ota::design::summary(&design));
     if devices {

@@ -190,6 +190,35 @@ impl Design {
     }
 }
 
+/// Temperature coefficients of res_xhigh_po on the kit's model card, per K
+/// and per K2, about 25 C. ngspice drops them (design review R32), so the
+/// operating-point check also runs netlists with the resistors scaled here.
+pub const RES_TC1: f64 = -2.47e-3;
+pub const RES_TC2: f64 = 2.7e-6;
+pub const RES_TNOM: f64 = 25.0;
+
+/// Factor of a res_xhigh_po resistance at `temp_c` against its 25 C value.
+pub fn resistor_factor(temp_c: f64) -> f64 {
+    let dt = temp_c - RES_TNOM;
+    1.0 + RES_TC1 * dt + RES_TC2 * dt * dt
+}
+
+impl Design {
+    /// The same design with every res_xhigh_po string redrawn for its value
+    /// at `temp_c` by the card's coefficients.
+    pub fn at_temperature(&self, temp_c: f64) -> Design {
+        let factor = resistor_factor(temp_c);
+        let scaled = |strips: (u32, f64)| strips_for(strips_ohms(strips) * factor);
+        Design {
+            r1_strips: scaled(self.r1_strips),
+            r2_strips: scaled(self.r2_strips),
+            rc_strips: scaled(self.rc_strips),
+            vcm_strips: scaled(self.vcm_strips),
+            ..self.clone()
+        }
+    }
+}
+
 /// A target that the tables and the design rules cannot reach.
 #[derive(Debug, Clone, PartialEq)]
 pub enum DesignError {
@@ -746,4 +775,31 @@ pub fn predictions(library: &Library, device: &Device) -> Result<Vec<(String, f6
             ))
         })
         .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn resistor_factor_follows_the_card() {
+        assert!((resistor_factor(25.0) - 1.0).abs() < 1e-12);
+        assert!((resistor_factor(0.0) - 1.0634).abs() < 1e-4);
+        assert!((resistor_factor(85.0) - 0.8615).abs() < 1e-4);
+    }
+
+    #[test]
+    fn strips_hold_their_value() {
+        for ohms in [1.3e5, 2.8e6, 5.7e6, 20e6] {
+            let strips = strips_for(ohms);
+            assert_eq!(strips.0 % 2, 0);
+            assert!(strips.1 <= 200.0);
+            assert!(
+                (strips_ohms(strips) / ohms - 1.0).abs() < 1e-3,
+                "{} {:?}",
+                ohms,
+                strips
+            );
+        }
+    }
 }
