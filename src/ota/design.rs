@@ -36,7 +36,7 @@ pub const LOAD_DENSITY: f64 = 7.5e-9;
 /// Stage 1 cross-coupled devices run well under the unit density, because a
 /// narrow finger needs more bulk bias than a 10 um one for the same
 /// density, and VNR stays inside its window there.
-pub const M11_DENSITY: f64 = 9e-9;
+pub const M11_DENSITY: f64 = 12e-9;
 
 /// Finger of M11 and M12. R1 is chosen for their share of the conductance
 /// at X, so a wider finger means a smaller R1 and an X level that follows
@@ -162,6 +162,8 @@ pub struct Design {
     pub vcm_strips: (u32, f64),
     /// Fingers of each stage 2 input device.
     pub stage2_fingers: u32,
+    /// Fingers of the VNR replica, each of M11's width.
+    pub vnr_fingers: u32,
     pub predicted: Predicted,
 }
 
@@ -400,8 +402,12 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
 
     // Stage 1 cross-coupled pair of two narrow fingers a side; R1 then sets
     // its share of the positive conductance at X
+    // The VNR replica has fingers of M11's own width, as many as one PMOS
+    // source finger feeds at about M11_DENSITY; its density is M11's
     let finger11 = M11_FINGER;
-    let i11 = M11_DENSITY * 2.0 * finger11;
+    let vnr_fingers = (iref / (finger11 * M11_DENSITY)).round().max(1.0) as u32;
+    let density11 = iref / (vnr_fingers as f64 * finger11);
+    let i11 = density11 * 2.0 * finger11;
     let gm11 = gm_id9 * i11;
     let g_dev1 = gds_id9 * (i9 + i11) + gds_id1 * i1 + gds_id2 * i2;
     let conductance_r1 = gm11 / STAGE1_RATIO - g_dev1;
@@ -465,7 +471,7 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
     let vcm_strips = strips_for(VCM_DIVIDER);
     let divider = VDD / (2.0 * strips_ohms(vcm_strips));
     let half = i9 + i7 + i6 / 2.0;
-    let bias = iref + iref + unit + i11 + half + unit + divider;
+    let bias = iref + iref + unit + iref + half + unit + divider;
     let core = 2.0 * (i9 + i11) + i5 + i6 + 2.0 * (i9s + i11s) + i5 + i6 / 2.0;
     let iq = core + bias;
 
@@ -474,7 +480,7 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
         let fixed = Point::new(&[("l_um", NMOS_L), ("vgs", VCM), ("vds", VCM)]);
         fixed
             .clone()
-            .with("vsb", tt.vsb_for_current_density(M11_DENSITY, &fixed)?)
+            .with("vsb", tt.vsb_for_current_density(density11, &fixed)?)
     };
     let pmos_point = |l: f64, density: f64, diode: bool| -> Result<Point, SizingError> {
         let (vsg, _, _) = pmos_values(library, "tt_27c", l, density, VDD - VCM)?;
@@ -604,6 +610,7 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
         cc_units,
         vcm_strips,
         stage2_fingers,
+        vnr_fingers,
         predicted,
     })
 }

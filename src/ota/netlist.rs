@@ -279,18 +279,14 @@ pub fn netlist(design: &Design) -> Result<Netlist, BuildError> {
     bias.elements
         .extend(device_row(unit, 1, "XMR9", ["VBN", "VCM", "VSS", "VBN"]));
 
-    // VNR: an M11 device, fed in proportion to its width
-    let q11 = (ms.finger * m11.current / design.iref).max(MIN_FINGER);
-    bias.elements.extend(row(
-        "XMQ11",
-        true,
-        (q11 * 200.0).round() / 200.0,
-        ms.l,
-        1,
-        ["VNR", "PB", "VDDA", "PB"],
+    // VNR: fingers of M11's width, fed by one PMOS source finger
+    bias.elements.extend(q("XMQ11", 1, "VNR"));
+    bias.elements.extend(device_row(
+        m11,
+        design.vnr_fingers,
+        "XMR11",
+        ["VNR", "VCM", "VSS", "VNR"],
     ));
-    bias.elements
-        .extend(device_row(m11, 2, "XMR11", ["VNR", "VCM", "VSS", "VNR"]));
 
     // VL: stage 1's half circuit with X held at VCM by an M9 finger as the
     // error amplifier; the shared devices at half their width
