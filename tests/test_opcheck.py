@@ -18,20 +18,21 @@ _spec.loader.exec_module(opcheck)
 CORNERS = list(opcheck.CORNERS)
 KINDS = ("plain", "tc")
 
-# Listed misses (doc/misses.md), with the figures of the run at commit a1c1e04
+# Listed misses (doc/misses.md), with the figures of the design of step 6's
+# first half after the VNR replica was mended. At ff_85c and fs_85c VL stands
+# at its floor, X rises and M11 with it.
 LISTED_MISSES = {
-    ("plain", "stage1_ratio"): "listed miss: stage 1 ratio over 0.9 at 10 corners and over 1 at 5, "
-                               "1.133 at fs_85c and 1.043 at tt_27c, where the note gives 0.65. M11 carries "
-                               "11.1 nA a finger against 6.75 nA by design, because the VNR replica's source "
-                               "MQ11 (1.225 um) gives 22.6 nA where its width's share of MPB is 13.2 nA",
-    ("plain", "rail_share"): "listed miss: VNR share 1.75 to 5.22 % at ss_0c, ss_85c, fs_0c and fs_85c, "
-                             "VL share 1.36 to 2.16 % at ss_0c, ss_85c and fs_0c, "
-                             "nearly all junction current",
-    ("tc", "rails"): "listed miss: VL 0.0471 V at ff_85c with R1 and R2 at their 85 C value",
-    ("tc", "stage1_ratio"): "listed miss: stage 1 ratio over 0.9 at 7 corners, all over 1, "
-                            "1.132 at ff_0c and 1.040 at tt_27c",
-    ("tc", "rail_share"): "listed miss: VNR share 1.74 to 5.14 % at ss_0c, ss_85c, fs_0c and fs_85c, "
-                          "VL share 1.33 to 2.12 % at ss_0c, ss_85c and fs_0c",
+    ("plain", "rails"): "listed miss: VNR 0.043 V at sf_85c and VL 0.028 V at ff_85c, under 0.05 V",
+    ("plain", "x_level"): "listed miss: X 23.3 mV above 0.3 V at ff_85c, where VL stands at its floor",
+    ("plain", "stage1_ratio"): "listed miss: stage 1 ratio 0.934 at ff_85c and 0.906 at fs_85c, over 0.9; "
+                               "0.53 to 0.64 at the other corners",
+    ("plain", "rail_share"): "listed miss: VNR share 1.30 to 2.84 % at ss_85c, fs_0c and fs_85c, "
+                             "VL share 1.24 to 2.61 % at ss_0c, ss_85c and fs_0c, nearly all junction current",
+    ("tc", "rails"): "listed miss: VNR 0.043 V at sf_85c, VL 0.022 V at ff_85c and 0.032 V at fs_85c",
+    ("tc", "x_level"): "listed miss: X 33.7 mV above 0.3 V at ff_85c and 31.5 mV at fs_85c",
+    ("tc", "stage1_ratio"): "listed miss: stage 1 ratio 1.009 at ff_85c and 1.050 at fs_85c, latched",
+    ("tc", "rail_share"): "listed miss: VNR share 1.30 to 2.47 % at ss_85c, fs_0c and fs_85c, "
+                          "VL share 1.19 to 2.53 % at ss_0c, ss_85c and fs_0c",
 }
 
 
