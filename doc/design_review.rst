@@ -735,3 +735,71 @@ fresh operating point (``doc/ota.md``).
        currents are held by their replica or sized at the tables'
        overstated strongest corner.
      - pytest ``test_ota_design.py``, with M11 and M11S as listed misses.
+
+9. Review of the OTA Circuit
+============================
+
+One fresh reviewer read the plan's requirements for the OTA (sections 4, 6.1,
+6.2 and 6.4) and the change at commit a1c1e04 (the design note, the netlist,
+the ``op`` bench and the sign-off configuration), ran its own decks at the
+worst corners and stopped at five findings. Each is given below with its
+fix or the reason for none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - Stage 1 was latched at tt_27c: gm of M11 0.525 uS against 0.503 uS
+       of positive conductance at X (ratio 1.04, the note gave 0.65), and
+       the loop gain had the wrong sign at five corners while the ``op``
+       bench passed. The ``VNR`` replica's PMOS source, 1.2 um wide, lay in
+       another width bin and fed 1.7 times its share.
+     - high
+     - The ``VNR`` replica is twelve fingers of M11's width fed by one
+       10 um PMOS finger (commit 2ff51df). Stage 1's ratio on the netlist is
+       now 0.53 to 0.64 at nine corners, and 0.93 and 0.91 at ff_85c and
+       fs_85c, where ``VL`` stands at its floor.
+     - pytest ``test_opcheck.py`` (stage 1 ratio on the netlist at every
+       corner; the two hot corners are a listed miss).
+   * - V2
+     - The UGF is 0.40 to 0.61 MHz at every corner against the 1 MHz row,
+       and the phase margin under 55 deg at nine corners. The design code's
+       UGF ignores that the loop closes on ``INN`` alone.
+     - high
+     - None in this step: the loop bench and its rows are step 7, which
+       sizes Cc, the input pair and the correction path on it. The figures
+       are in ``doc/ota.md``, section 8.
+     - ``unbuilt:ota:bench:loop``; pending rows ``ota:spec:ugf`` and
+       ``ota:spec:phase_margin``.
+   * - V3
+     - With the resistors at their 85 C value, ff_85c draws 10.35 uA and
+       ``VL`` falls to 0.047 V, while the sign-off run passes because
+       ngspice holds them at 25 C.
+     - high
+     - The operating-point check now runs the tc netlists and judges the
+       rails, X's level and the ratios there. The level shift's range is
+       the cause, and it was not mended in this step (three attempts in
+       ``doc/ota.md``, section 6).
+     - pytest ``test_opcheck.py``, tc cases (listed misses);
+       ``ota:spec:quiescent_current/schematic``.
+   * - V4
+     - At 0.4 V input the loop is unstable at every corner, and at 0.2 V
+       the buffer has a second, latched stable state.
+     - medium
+     - None in this step: the input range table and its benches are step 7.
+     - ``unbuilt:ota:bench:loop``, ``unbuilt:ota:bench:step``.
+   * - V5
+     - The power-down current is 110 nA to 10.8 uA against the 50 nA
+       stretch row; ``IREF`` alone is 110 nA and the header leaks 1.3 uA a
+       finger at fs_85c.
+     - medium
+     - None in this step: the power-down bench is not built. ``IREF`` must
+       stay on while ``EN`` is low and counts in the figure (R15), so the
+       row needs an ``IREF`` under 50 nA and a longer header.
+     - ``unbuilt:ota:bench:powerdown``.

@@ -39,9 +39,9 @@ pub const LOAD_DENSITY: f64 = 7.5e-9;
 pub const M11_DENSITY: f64 = 12e-9;
 
 /// Finger of M11 and M12. R1 is chosen for their share of the conductance
-/// at X, so a wider finger means a smaller R1 and an X level that follows
-/// less of any difference in the level-shift current; 0.75 um keeps VNR
-/// inside its window at sf_85c.
+/// at X, so a wider finger means a smaller R1, an X level that follows less
+/// of any difference in the level-shift current, and less range for the
+/// level shift.
 pub const M11_FINGER: f64 = 0.75;
 
 /// M6's finger is narrower than the unit by the factor that its PMOS source

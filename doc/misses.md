@@ -4,7 +4,7 @@ A test case that fails stays in the tests and is listed here. A listed miss does
 
 ## 1. Failing Cases
 
-Ten pytest cases fail (counting each parametrised device or terminal) and are marked as expected failures, so that they do not stop `make test`. They are listed in the table below. No other case fails.
+Eighteen pytest cases fail (counting each parametrised device, terminal or criterion) and are marked as expected failures, so that they do not stop `make test`. They are listed in the table below. No other case fails.
 
 | Case | What fails | Reason |
 |---|---|---|
@@ -12,6 +12,10 @@ Ten pytest cases fail (counting each parametrised device or terminal) and are ma
 | `test_lut.py::test_table_point_against_fresh_op_in_another_width_bin[n]` and `[p]` | the 10 um table against a 5 um device in the bin from 5 to 7 um: nfet current -1.32 %, pfet current -3.30 % and gm/ID +6.18 % | one table width cannot follow the model's width bins; the same case failed the other way round with the first tables at 5 um against a 10 um device |
 | `test_junction.py::test_input_device_finger_against_fresh_op[drain]` and `[source]` | drain and source current of a 3.75 um nfet finger at fs_0c, L 4 um, vgs 0.3, vds 0.3, vsb -0.5 V, from the 10 um table and the junction table: 20.54 against 14.56 nA (+41 %), against a 2 % limit | the finger lies in the model's width bin from 3 to 5 um, where the channel current per um is 41 % under the 10 um table's; the bulk current, which the junction table gives, agrees to 0.012 % |
 | `test_ota_design.py::test_device_within_bound[M11]` and `[M11S]` | the tables' current and gm for M11 (0.75 um fingers) and M11S (0.42 um) at their tt_27c bias point, against a fresh operating point of each as drawn: +71 % and +111 % at tt_27c, up to +108 % and +204 % at ss_0c, against a 5 % bound | fingers under 1 um lie in the model's width bin from 0.42 to 1 um, where the current per um is half of the 10 um table's or less; their currents are held by their own replica (M11) or sized at the tables' overstated strongest corner (M11S) |
+| `test_opcheck.py::test_criterion[plain-rails]` and `[tc-rails]` | `VNR` 0.043 V at sf_85c; `VL` 0.028 V at ff_85c, and with the resistors at 85 C 0.022 V at ff_85c and 0.032 V at fs_85c, under 0.05 V | M11 at 12.2 nA/um needs a bulk under the window at sf_85c; the level shift's range is spent where the loads' VSG is small (`doc/ota.md`, section 6) |
+| `test_opcheck.py::test_criterion[plain-x_level]` and `[tc-x_level]` | X 23.3 mV above 0.3 V at ff_85c, and 33.7 and 31.5 mV at ff_85c and fs_85c with the resistors at 85 C, against 20 mV | `VL` at its floor |
+| `test_opcheck.py::test_criterion[plain-stage1_ratio]` and `[tc-stage1_ratio]` | stage 1's ratio 0.934 (ff_85c) and 0.906 (fs_85c), over 0.9; 1.009 and 1.050 with the resistors at 85 C, latched | X high with `VL` at its floor, and R1 13.9 % lower at 85 C |
+| `test_opcheck.py::test_criterion[plain-rail_share]` and `[tc-rail_share]` | `VNR` 1.30 to 2.84 % at ss_85c, fs_0c and fs_85c, `VL` 1.19 to 2.61 % at ss_0c, ss_85c and fs_0c, against 1 % | M11's fingers are narrow; M6's rows have single end columns at a rail near 0.5 V at the cold corners |
 | `test_ota_settle.py::test_rails_and_output_settle_after_enable` | 60 to 100 us after `EN` rises at tt_27c, `VBN` still swings 95 mV against a 10 mV limit, and `VL` swings from rail to rail | the `VL` servo of `ota_bias` oscillates at about 0.7 MHz: with `VL` held by a source the rails settle, and 5 or 20 pF on `VL` or 1 pF from `VL` to the replica's X did not stop it (runs outside the tests). The replica's nodes sit at megaohms with picofarads of well capacitance, so the loop has three poles near one another |
 | `test_lut_interpolation.py::test_midpoint_against_fresh_op[n]` and `[p]` | midway on every axis (L 1.5 um), current -7.7 % (nfet, ss_0c) and +6.0 % (pfet, ff_85c) against a 5 % limit | linear interpolation along the gate length between 1 and 2 um |
 
@@ -31,5 +35,4 @@ The weaknesses below are known and have no case that fails yet.
 | `sizing` | The tables hold one width (10 um) and five lengths. A device under 7 um wide, or at a length between the grid's, is predicted with errors of a few per cent or, under 1 um, of a factor of two (the listed misses above). | the design check of every OTA device, `tests/test_ota_design.py` |
 | bias range study | R1, the PMOS source into VX and the NPN's area scaling are idealised, and the junction share is taken from the MOS model's junction alone. The drawn pairs of section 9 were run at 21, 22 and 25 nA/um only, and `VL` was not run with drawn fingers (`doc/bias_range.md`, section 10). | the replica bias cell of step 6 at fs_85c and fs_0c, with its own source and the drawn diffusion |
 | extraction | Magic gives a second diffusion of the same net `as=0 ps=0`, and the kit's model then computes a junction far larger than the drawn one: a 3.75/4 nfet with `as=0 ps=0` on its source draws 137 nA from its bulk at 0.5 V forward bias at fs_0c, against 0.40 nA with the drawn `as=0.525 ps=4.03` (one ngspice operating point, outside the tests). In the pairs this falls on the dummies' second diffusions, which sit on the drain; a device with both diffusions on a forward-biased source would carry it at full bias. The sizing library refuses a perimeter shorter than the width for this reason. | the bulk current of each rail on the extracted OTA against the schematic at fs_0c (step 12) |
-| OTA | X's common-mode level follows VX plus the level-shift current through R1 and R2 (2.8 MOhm), so mismatch between the core's and the replica's level-shift currents moves it. Over 40 mismatch samples at tt_27c it spreads 19 mV rms and the quiescent current reaches 13.6 uA (`doc/ota.md`, section 6). | the row `quiescent_current_mismatch/schematic` in `signoff/pending` |
-| OTA | The stage 1 cross-coupled pair is two 0.75 um fingers a side, because a pair of 10 um fingers would latch stage 1. At that size the junction current of `VNR`'s devices is 2.3 to 4.6 % of their design current by the tables (fs_0c, fs_85c), over the 1 % rule of the bias range note. | the operating-point check of step 6, second half, which measures each rail's bulk share on the netlist |
+| OTA | X's common-mode level follows VX plus the level-shift current through R1 and R2 (1.9 MOhm), so mismatch between the core's and the replica's level-shift currents moves it. Over 40 mismatch samples at tt_27c it spreads 11 mV rms and the quiescent current reaches 11.8 uA (`doc/ota.md`, section 6). | the row `quiescent_current_mismatch/schematic` in `signoff/pending` |

@@ -2,7 +2,7 @@
 
 The OTA is a 0.6 V two-stage pseudo-differential amplifier with bulk-biased lvt NMOS and bulk-on-gate lvt PMOS, after the thesis "Design and TCAD Simulation of a ULV/P OTA" (sections Topology and Ultra-Low-Voltage Design Technique). The cell `ota` holds the core `ota_core` and the bias cell `ota_bias`, which servoes the three NMOS bulk rails `VBN`, `VL` and `VNR` from one reference current. Both are sized by `src/ota/design.rs` from the gm/ID and junction tables of `lut/` and written by `tiles ota --out build`, whose output is committed as `views/ota.spice`. The matched groups are instances of the primitives' own subcircuits, written from the same descriptions that will draw them.
 
-Every figure in this note comes from commit c8c2e7f, except where a figure names another. The design figures were printed by `build/target/release/tiles ota --out build`. The operating points come from `signoff run signoff/ota.toml` and the mismatch figures from `signoff sim signoff/ota.toml op --corner tt_27c --schematic --samples 40`, both on the schematic netlist.
+Every figure in this note comes from commit 2ff51df, except where a figure names another. The design figures were printed by `build/target/release/tiles ota --out build`. The operating points and the check's figures come from `python3 benches/opcheck/opcheck.py OUT --netlist plain` and `--netlist tc` (section 6), the same corners as `signoff run signoff/ota.toml`, and the mismatch figures from `signoff sim signoff/ota.toml op --corner tt_27c --schematic --samples 40`, all on the schematic netlist.
 
 ## 1. Ports
 
@@ -29,7 +29,7 @@ The bias cell holds the three servo loops.
 | Rail | Replica | How it is held |
 |---|---|---|
 | `VBN` | one 10 um finger of M9, gate at VCM | its bulk is tied to its drain, which takes 0.22 uA from a PMOS source |
-| `VNR` | one M11 device, gate at VCM | its bulk is tied to its drain, fed in proportion to M11's design current |
+| `VNR` | twelve fingers of M11's width, gate at VCM | their bulk is tied to their drain, which takes one PMOS source finger's 0.11 uA |
 | `VL` | stage 1's half circuit: M9, M1, R1, M2 with M7 and half of M5, M11 gated by its own X, half of M6 and of MS | a 10 um M9 finger with its gate at the replica's X drives `VL` from its drain against a 0.22 uA source, so the replica's X settles where that finger carries the unit density, at VCM |
 
 VCM is taken from a divider of two matched res_xhigh_po strings from `VDD`, whose foot is switched by `EN`. `IREF` enters an NMOS diode, which is mirrored into the PMOS diode that sets PB, the gate and n-well of every PMOS source. The enable logic is an inverter from `EN` to ENB, a PMOS header from `VDD` to the internal supply VDDA (eight fingers of 10/0.35 um, n-well on `VDD`), and NMOS pull-downs on every high-impedance node of the core and the bias cell. With `EN` low, `IREF` still flows to `VSS` through its diode. No path through R1, R2 or Rc remains. With `EN` high the switches add no current: with the header replaced by a short and the pull-downs removed, the `op` bench's quiescent current was 0.03 to 1.67 % higher at the eleven corners (ss_0c the most), because the header's drop lowers VDDA by a few millivolts (runs outside the tests).
@@ -38,13 +38,14 @@ VCM is taken from a divider of two matched res_xhigh_po strings from `VDD`, whos
 
 The input, correction and level-shift NMOS use L = 4 um, 10 um fingers and 22 nA per um of width. These are the length, finger width and density that keep `VBN` inside 0.05 to 0.55 V with junction and NPN current under 1 % of the drain current at every corner (bias range note, section 9). A 10 um finger is also the tables' own width.
 
-The stage 1 cross-coupled pair sets the design. A pair at the unit density and the finger width of the other NMOS carries as much current as the input pair, and its gm of 10.7 uS is about seventy times the 0.15 uS that the stage's devices give at X, so the stage would latch at every corner. M11 and M12 are therefore small, two fingers of 0.75 um a side at 9 nA/um, where `VNR` stays inside its window. R1 is then chosen so that their gm is 0.65 of the conductance at X at tt_27c. R1 also sets how far X's level follows a difference between the level-shift currents of the core and of the replica, and a smaller M11 needs a larger R1. Three earlier choices show the trade, each judged by the 40 mismatch samples at tt_27c:
+The stage 1 cross-coupled pair sets the design. A pair at the unit density and the finger width of the other NMOS carries as much current as the input pair, and its gm of 10.7 uS is about seventy times the 0.15 uS that the stage's devices give at X, so the stage would latch at every corner. M11 and M12 are therefore small, two fingers of 0.75 um a side at 12.2 nA/um. R1 is then chosen so that their gm is 0.65 of the conductance at X at tt_27c, which gives 1.88 MOhm. R1 also sets how far X's level follows a difference between the level-shift currents of the core and of the replica, and a smaller M11 needs a larger R1. Three earlier choices show the trade, each judged by the 40 mismatch samples at tt_27c:
 
 - Fingers of 0.42 um and a ratio of 0.75 (commit 16fa572): R1 of 10.6 MOhm, X's level spread 60 mV rms and the quiescent current reached 75 uA.
 - Fingers of 0.75 um and a ratio of 0.75 (commit 6bce712): R1 of 3.5 MOhm, an offset of 44 mV rms and up to 37 uA.
 - In runs outside the tests, 1 um fingers latched stage 1 at fs_0c, and 0.6 um fingers voided one mismatch sample with an ngspice error.
+- All three fed the `VNR` replica, one M11 device, from a PMOS source of 1.2 um. That source lies in another width bin and gave 1.7 times its share of the PMOS diode's current, so M11 ran at 1.7 times its design current and stage 1 was latched at five corners, 1.04 at tt_27c (the design review of step 6 and the operating-point check both found it). The replica is now twelve fingers of M11's width fed by one 10 um PMOS finger, and M11's density was raised from 9 to 12.2 nA/um to keep `VNR` near its window.
 
-The bias range note's rule that every rail keeps junction and NPN current under 1 % of its devices' current cannot hold for such small devices. By the junction tables, the junction current of one 0.75 um finger at the `VNR` of the schematic run is 2.3 % of its design current at fs_0c and 4.6 % at fs_85c. The project's operating-point check of step 6 measures this share on the netlist.
+The bias range note's rule that every rail keeps junction and NPN current under 1 % of its devices' current cannot hold for such small devices. The operating-point check measures the share on the netlist: 1.48 % at fs_0c and 2.84 % at fs_85c (section 6).
 
 The PMOS loads run near the low end of their density window (5.5 and 7.3 nA/um at L = 4 um, against a window of 4.9 to 25 nA/um), so that their VSG at sf_0c still leaves M6 and M7 their drain voltage. Every PMOS finger is 10 um wide, the tables' own width, because a 4.5 um finger lies in another width bin and carries 32 % more at the same bias. M2 and M3 cancel half of the input pair's current, so the load current is no small difference (design review R24). The correction PMOS use L = 2 um for the VCMC pole (R25).
 
@@ -61,7 +62,7 @@ The devices are listed in the table below, with their design current at tt_27c. 
 | M9, M10 | nfet_01v8_lvt | 10 um | 4 um | 2 each | 0.440 uA | 24.2 /V | 22 nA/um | `VBN` |
 | M7, M8 | nfet_01v8_lvt | 10 um | 4 um | 2 each | 0.440 uA | 24.2 /V | 22 nA/um | `VBN` |
 | M6 | nfet_01v8_lvt | 8.5 um | 4 um | 2 | 0.374 uA | 24.2 /V | 22 nA/um | `VL` |
-| M11, M12 | nfet_01v8_lvt | 0.75 um | 4 um | 2 each | 13.5 nA | 26.1 /V | 9 nA/um | `VNR` |
+| M11, M12 | nfet_01v8_lvt | 0.75 um | 4 um | 2 each | 18.3 nA | 25.5 /V | 12.2 nA/um | `VNR` |
 | M1, M4 | pfet_01v8_lvt | 10 um | 4 um | 4 each | 0.220 uA | 18.2 /V | 5.5 nA/um | VX |
 | M5 | pfet_01v8_lvt | 10 um | 2 um | 8 | 0.880 uA | 18.4 /V | 11 nA/um | VCMC |
 | M2, M3 | pfet_01v8_lvt | 10 um | 2 um | 2 each | 0.220 uA | 18.4 /V | 11 nA/um | VCMC |
@@ -79,8 +80,8 @@ The passives are listed in the table below. The resistances are the kit model's 
 
 | Element | Value | Drawn as |
 |---|---|---|
-| R1, R2 | 2.844 MOhm each | resistor pair, 2 strips of 0.35 by 192.8 um res_xhigh_po each |
-| R1S, R2S | 5.688 MOhm each | resistor pair, 4 strips of 192.8 um each |
+| R1, R2 | 1.883 MOhm each | resistor pair, 2 strips of 0.35 by 127.7 um res_xhigh_po each |
+| R1S, R2S | 3.766 MOhm each | resistor pair, 4 strips of 127.7 um each |
 | Rc | 129.2 kOhm each side | resistor pair, 2 strips of 8.785 um each |
 | Cc | 0.655 pF each side | MiM pair, two 12.65 um units each, with a ring of dummies |
 | VCM divider | 20.0 MOhm each half | resistor pair, 14 strips of 193.7 um each |
@@ -91,38 +92,79 @@ The design code sizes for the binding rows of the specification, with CL = 2 pF.
 
 | Figure | Target | Predicted |
 |---|---|---|
-| DC gain at `OUT` | at least 60 dB | 65.0 dB (stage 1 61, stage 2 59, halved at a single output) |
+| DC gain at `OUT` | at least 60 dB | 61.3 dB (stage 1 45, stage 2 52, halved at a single output) |
 | Unity-gain frequency | at least 1 MHz | 1.29 MHz at tt_27c, 1.15 MHz at fs_85c |
 | Output pole | above the UGF | 2.30 MHz |
 | Stage 1 cross-coupled ratio | at most 0.65 at tt_27c | 0.65 |
-| Stage 2 cross-coupled ratio | at most 0.5 at its strongest corner | 0.21 at sf_85c |
-| Quiescent current | at most 10 uA | 8.65 uA, junction currents included |
+| Stage 2 cross-coupled ratio | at most 0.5 at its strongest corner | 0.18 at sf_85c |
+| Quiescent current | at most 10 uA | 8.76 uA, junction currents included |
 
 The gain and the phase margin are measured by the loop bench of step 7, and the figures above are the design code's only.
 
 ## 6. Operating Point
 
-The `op` bench runs the OTA as a unity-gain buffer with `INP` at 0.3 V and 2 pF at `OUT`, with `IREF` fed from its own 0.6 V source. It prints only port currents and net voltages. The table below gives its figures at the eleven corners, with the common-mode levels of X1 and X2 and of `OUT` and Y2.
+The operating-point check (`benches/opcheck/opcheck.py`, run by pytest `tests/test_opcheck.py`) runs the OTA as in the `op` bench, a unity-gain buffer with `INP` at 0.3 V and 2 pF at `OUT`, with one `.op` at each corner and the kit's resistor and capacitor corners as `signoff` sets them. It reads device figures by name on the schematic netlist, which a judged bench cannot do (design review R28). It fails when a rail leaves 0.05 to 0.55 V, when X's level is more than 20 mV from 0.3 V, when stage 1's ratio of negative to positive conductance exceeds 0.9 at any corner, when stage 2's exceeds 0.5 at its strongest corner, or when a rail's junction and NPN current exceed 1 % of its devices' drain current. It runs the same check on the netlists whose resistors are redrawn for their value at each corner's temperature (`ota_tc0`, `ota_tc27`, `ota_tc85`, design review R32). Stage 1's ratio is gm of M11 over the gds of M9, M1, M2 and M11 on X1 plus 1/R1. Stage 2's is gmb of M11S over the gds of M9S, M1S, M2S and M11S on `OUT` plus 1/R2. The core's current is measured through a 0 V source in front of `ota_core`'s supply, in a wrapper of the check's own.
 
-| Corner | Iq (uA) | Offset (mV) | `VBN` (V) | `VNR` (V) | `VL` (V) | X level (V) | Stage 2 level (V) |
-|---|---|---|---|---|---|---|---|
-| tt_27c | 8.32 | 0.0006 | 0.342 | 0.366 | 0.372 | 0.300 | 0.291 |
-| tt_0c | 8.01 | 0.0004 | 0.412 | 0.433 | 0.451 | 0.300 | 0.294 |
-| tt_85c | 8.76 | 0.0008 | 0.178 | 0.204 | 0.175 | 0.302 | 0.283 |
-| ss_0c | 6.90 | -0.0009 | 0.460 | 0.484 | 0.517 | 0.295 | 0.297 |
-| ss_85c | 7.80 | -0.0004 | 0.226 | 0.262 | 0.262 | 0.304 | 0.287 |
-| ff_0c | 8.41 | 0.0014 | 0.354 | 0.368 | 0.374 | 0.300 | 0.291 |
-| ff_85c | 9.93 | 0.0053 | 0.113 | 0.128 | 0.059 | 0.305 | 0.273 |
-| sf_0c | 8.13 | 0.0001 | 0.319 | 0.320 | 0.385 | 0.300 | 0.299 |
-| sf_85c | 8.60 | 0.0009 | 0.056 | 0.055 | 0.068 | 0.303 | 0.287 |
-| fs_0c | 7.17 | -0.0010 | 0.480 | 0.509 | 0.507 | 0.301 | 0.285 |
-| fs_85c | 8.81 | 0.0177 | 0.261 | 0.306 | 0.206 | 0.310 | 0.220 |
+The table below gives the levels and currents at every corner on the plain netlist. The X and stage 2 levels are given against 0.3 V.
 
-Every rail stays inside 0.05 to 0.55 V, `VNR` by 5 mV and `VL` by 9 mV at their lowest (sf_85c, ff_85c), and the level of X stays within 10 mV of 0.3 V. The quiescent current is met at every corner, with 9.93 uA at ff_85c the highest, where `VL` nears its floor. Stage 2's level is not servoed and falls to 0.220 V at fs_85c.
+| Corner | `VBN` (V) | `VNR` (V) | `VL` (V) | X level (mV) | Stage 2 level (mV) | I(M2)/I(M9) | I(M1) (nA) | Iq (uA) | Core (uA) | Bias from `VDD` (uA) | `IREF` (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27c | 0.342 | 0.335 | 0.372 | +0.3 | -9.0 | 0.499 | 228.7 | 8.39 | 6.55 | 1.73 | 0.110 |
+| tt_0c | 0.412 | 0.403 | 0.456 | -0.5 | -5.0 | 0.491 | 245.4 | 8.09 | 6.28 | 1.70 | 0.110 |
+| tt_85c | 0.178 | 0.171 | 0.156 | +1.9 | -20.6 | 0.515 | 185.2 | 8.78 | 6.89 | 1.78 | 0.110 |
+| ss_0c | 0.460 | 0.471 | 0.525 | -7.7 | -1.1 | 0.480 | 246.2 | 6.82 | 5.13 | 1.58 | 0.110 |
+| ss_85c | 0.226 | 0.249 | 0.257 | +3.2 | -13.0 | 0.503 | 192.7 | 7.80 | 6.10 | 1.58 | 0.110 |
+| ff_0c | 0.354 | 0.327 | 0.371 | +0.2 | -11.0 | 0.503 | 216.5 | 8.46 | 6.61 | 1.74 | 0.110 |
+| ff_85c | 0.113 | 0.084 | 0.028 | +23.3 | -32.8 | 0.528 | 178.3 | 12.46 | 10.32 | 2.02 | 0.110 |
+| sf_0c | 0.319 | 0.297 | 0.400 | -0.8 | +2.6 | 0.468 | 320.1 | 8.29 | 6.45 | 1.73 | 0.110 |
+| sf_85c | 0.055 | 0.043 | 0.070 | +1.0 | -10.2 | 0.494 | 248.5 | 8.41 | 6.67 | 1.63 | 0.110 |
+| fs_0c | 0.480 | 0.490 | 0.497 | +3.0 | -18.4 | 0.515 | 143.9 | 7.35 | 5.69 | 1.55 | 0.110 |
+| fs_85c | 0.260 | 0.289 | 0.061 | +16.9 | -117.1 | 0.564 | 75.0 | 9.16 | 7.09 | 1.96 | 0.110 |
 
-Over 40 mismatch samples at tt_27c, X's level spreads from 0.234 to 0.334 V (19 mV rms), because X follows VX plus the level-shift current through R1 or R2, and the core's and the replica's level-shift currents differ by their mismatch. Stage 2, whose inputs sit at X, turns that into current: the quiescent current spreads from 5.11 to 13.6 uA, with 8 samples over 10 uA. The row `quiescent_current_mismatch/schematic` stands in `signoff/pending` with that figure. The offset spreads 1.50 mV rms, inside the 3 mV stretch row.
+The table below gives the conductances at the stage outputs and the VCMC pole, gm of M5 over the capacitance at VCMC from the `.op` capacitances. The n-well's capacitance to the substrate is not in the model, so the pole is an upper bound.
 
-The bench also runs at 0.2 V and 0.4 V input, where the figures are not judged. At tt_27c the quiescent current is 15.0 uA at 0.2 V, with an offset of -1.3 mV and X at 0.347 V, and 16.7 uA at 0.4 V, with X at 0.190 V. The input pair has no tail, so its current follows the input level.
+| Corner | R1 (MOhm) | gm M11 (nS) | g at X1 (nS) | Stage 1 ratio | R2 (MOhm) | gmb M11S (nS) | g at `OUT` (nS) | Stage 2 ratio | gm M5 (uS) | C at VCMC (fF) | VCMC pole (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27c | 1.883 | 429.8 | 681.1 | 0.631 | 3.766 | 18.76 | 837.9 | 0.022 | 15.36 | 409 | 5.98 |
+| tt_0c | 1.883 | 425.7 | 685.9 | 0.621 | 3.766 | 11.48 | 837.3 | 0.014 | 15.22 | 405 | 5.98 |
+| tt_85c | 1.883 | 421.9 | 670.1 | 0.630 | 3.766 | 39.33 | 829.6 | 0.047 | 15.12 | 422 | 5.71 |
+| ss_0c | 2.165 | 321.5 | 603.5 | 0.533 | 4.331 | 4.41 | 675.5 | 0.007 | 13.57 | 446 | 4.84 |
+| ss_85c | 2.165 | 376.6 | 585.6 | 0.643 | 4.330 | 22.95 | 731.6 | 0.031 | 12.86 | 439 | 4.66 |
+| ff_0c | 1.600 | 468.1 | 783.6 | 0.597 | 3.201 | 23.30 | 921.8 | 0.025 | 16.18 | 374 | 6.88 |
+| ff_85c | 1.600 | 730.4 | 781.7 | 0.934 | 3.201 | 93.84 | 1226.1 | 0.077 | 16.45 | 405 | 6.46 |
+| sf_0c | 1.883 | 433.2 | 697.6 | 0.621 | 3.766 | 31.13 | 855.3 | 0.036 | 15.02 | 498 | 4.80 |
+| sf_85c | 1.883 | 430.2 | 673.2 | 0.639 | 3.766 | 84.00 | 811.5 | 0.104 | 14.33 | 459 | 4.97 |
+| fs_0c | 1.883 | 425.8 | 660.7 | 0.644 | 3.766 | 3.92 | 801.5 | 0.005 | 13.49 | 361 | 5.95 |
+| fs_85c | 1.883 | 589.1 | 650.3 | 0.906 | 3.765 | 8.07 | 891.0 | 0.009 | 13.24 | 391 | 5.40 |
+
+The table below gives each rail's junction and NPN current over its devices' drain current, in per cent.
+
+| Corner | `VBN` Junction | `VBN` NPN | `VBN` Share | `VNR` Junction | `VNR` NPN | `VNR` Share | `VL` Junction | `VL` NPN | `VL` Share |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27c | 0.053 | 0.000 | 0.054 | 0.125 | 0.000 | 0.125 | 0.263 | 0.002 | 0.266 |
+| tt_0c | 0.040 | 0.000 | 0.040 | 0.087 | -0.000 | 0.087 | 0.290 | 0.003 | 0.293 |
+| tt_85c | 0.066 | 0.001 | 0.067 | 0.162 | 0.001 | 0.164 | 0.106 | 0.001 | 0.107 |
+| ss_0c | 0.239 | 0.003 | 0.242 | 0.871 | 0.007 | 0.878 | 2.566 | 0.040 | 2.606 |
+| ss_85c | 0.260 | 0.004 | 0.264 | 1.285 | 0.015 | 1.300 | 1.224 | 0.016 | 1.240 |
+| ff_0c | 0.006 | -0.000 | 0.005 | 0.010 | -0.000 | 0.010 | 0.020 | -0.000 | 0.020 |
+| ff_85c | 0.008 | 0.000 | 0.008 | 0.011 | -0.000 | 0.011 | 0.001 | -0.000 | 0.001 |
+| sf_0c | 0.002 | -0.000 | 0.002 | 0.006 | -0.000 | 0.006 | 0.038 | -0.000 | 0.037 |
+| sf_85c | 0.001 | -0.000 | 0.001 | 0.002 | -0.000 | 0.002 | 0.008 | -0.000 | 0.008 |
+| fs_0c | 0.398 | 0.007 | 0.405 | 1.464 | 0.019 | 1.482 | 1.540 | 0.023 | 1.563 |
+| fs_85c | 0.534 | 0.012 | 0.546 | 2.790 | 0.051 | 2.841 | 0.019 | -0.000 | 0.019 |
+
+The check fails in four ways, each a listed miss with its figures:
+
+- `VL` stands at its floor at ff_85c (0.028 V) and nearly at fs_85c (0.061 V). There the loads' VSG is small, VX sits above X, and the level shift must sink less than its PMOS source gives. M6 cannot: its own corner spread already takes the rail's window. X then rises 23 mV, M11 with it, and stage 1's ratio reaches 0.93 at ff_85c and 0.91 at fs_85c. The quiescent current reaches 12.46 uA at ff_85c, the one corner where `quiescent_current/schematic` is missed.
+- `VNR` falls to 0.043 V at sf_85c. M11 runs at 12.2 nA/um with 0.75 um fingers. A higher density keeps `VNR` in its window but needs a smaller R1, which takes the level shift further out of its range and the predicted gain under 60 dB (16 nA/um gave 57.7 dB).
+- The junction share of `VNR` reaches 2.84 % (fs_85c) and that of `VL` 2.61 % (ss_0c). M11's fingers are narrow, and M6's rows have single end columns at a rail that sits near 0.5 V at the cold corners.
+- With the resistors at their 85 C value, R1 falls to 1.38 MOhm at ff_85c, `VL` falls to 0.022 V, X rises 34 mV, stage 1 latches (ratio 1.01 at ff_85c and 1.05 at fs_85c) and the current reaches 14.36 uA.
+
+The three attempts at the quiescent current at ff_85c are recorded in section 3: M6 narrower than its source (commit 16fa572 onward), R1 set through M11's finger and ratio (commits b6e9452 to c8c2e7f), and the mended `VNR` replica with M11 at 12.2 nA/um (commit 2ff51df). The level shift's range is the cause in each. A larger R1 gives it more range but needs a smaller M11, which the `VNR` window does not allow, and a larger level-shift current costs about 1 uA that the current row does not have.
+
+Over 40 mismatch samples at tt_27c, X's level spreads from 0.281 to 0.321 V (11 mV rms) and the quiescent current from 6.47 to 11.8 uA, with 7 samples over 10 uA. The row `quiescent_current_mismatch/schematic` stands in `signoff/pending` with that figure. The offset spreads 1.37 mV rms, inside the 3 mV stretch row.
+
+The `op` bench also runs at 0.2 V and 0.4 V input, where the figures are not judged. At tt_27c the buffer latches at 0.2 V (offset -179 mV, 45.5 uA), and draws 16.8 uA at 0.4 V with X at 0.195 V. The input pair has no tail, so its current follows the input level.
 
 ## 7. Design Check
 
@@ -133,7 +175,7 @@ The design check compares each device's current and gm from the tables at its tt
 | M9 | 10 | 4 | 2 | -0.01% | -0.02% | ff_0c | +0.02% | +0.04% | tt_0c | -0.04% | -0.03% |
 | M7 | 10 | 4 | 2 | -0.01% | -0.02% | ff_0c | +0.02% | +0.04% | tt_0c | -0.04% | -0.03% |
 | M6 | 8.5 | 4 | 2 | +0.39% | +0.36% | ss_0c | +0.66% | +0.64% | fs_0c | +0.63% | +0.60% |
-| M11 | 0.75 | 4 | 2 | +71.28% | +74.99% | ss_0c | +102.83% | +108.25% | fs_0c | +94.12% | +100.12% |
+| M11 | 0.75 | 4 | 2 | +70.66% | +73.88% | ss_0c | +101.43% | +106.08% | fs_0c | +92.78% | +98.01% |
 | M1 | 10 | 4 | 4 | -0.05% | -0.08% | fs_0c | -0.10% | -0.11% | ff_0c | -0.07% | -0.10% |
 | M5 | 10 | 2 | 8 | -0.54% | -0.69% | fs_0c | -0.92% | -1.00% | ff_0c | -0.72% | -0.99% |
 | M2 | 10 | 2 | 2 | -0.54% | -0.69% | fs_0c | -0.92% | -1.00% | ff_0c | -0.72% | -0.99% |
@@ -147,4 +189,4 @@ Every device with 10 um fingers, whose width is the tables' own, is inside 3 %. 
 
 ## 8. Not Covered
 
-The loop gain, phase margin, rejection, noise, start-up and power-down benches are not built yet, and neither is the layout. The servo loops are not stable yet. In a transient run from `EN` rising at tt_27c (pytest `test_ota_settle.py`, a listed miss), `VL` swings from rail to rail at about 0.7 MHz and `VBN` by 95 mV. With `VL` held by a source the rails settle, so the `VL` loop is the one that oscillates: its error amplifier has a gain near 80 and the replica's X and VX sit at megaohms with picofarads of well capacitance, which puts three poles close together. In runs outside the tests at commits 16fa572 and b6e9452, capacitors of 5 and 20 pF on `VL`, 2 or 5 pF on the replica's X, and 1 pF from `VL` to the replica's X did not stop it. An AC run at b6e9452 with a voltage injected at the error amplifier's gate gives a loop gain of 43.7 dB at low frequency that peaks again at 31 dB near 0.3 MHz with its phase through 180 deg, which points to an underdamped loop inside the replica's half circuit. The second half of step 6 must make this loop settle, with the rails' 10 pF observation load (design review R16). The operating-point check of the second half of step 6 is not built, so the conductance ratios and the bulk current shares on the netlist are the design code's and the tables' only.
+The loop gain, phase margin, rejection, noise, start-up and power-down benches are not built yet, and neither is the layout. A loop run outside the tests, with the loop broken at `INN` through 1e12 H and closed at AC through 1 F as the design review of this step did, gives at 0.3 V input a gain of 56.5 to 60.0 dB at ten corners and 74 dB at ff_85c, a UGF of 0.40 to 0.65 MHz and a phase margin of 40 to 54 deg. The UGF row (1 MHz) and the phase margin row (55 deg) are missed at every corner, and the gain row at most. The design code's UGF, gm9 over 4 pi Cc, is 2.4 times too high at tt_27c, because the loop closes on `INN` alone and half of its drive is common mode, which the common-mode correction and the slow VX node take (design review R25). Step 7 must size Cc, the input pair and the correction path on the loop bench itself. The design review also measured the power-down current at 110 nA to 10.8 uA over the corners against the 50 nA stretch row: `IREF` alone is 110 nA, and the header's eight 10/0.35 um fingers leak 1.3 uA each at fs_85c. The servo loops are not stable yet. In a transient run from `EN` rising at tt_27c (pytest `test_ota_settle.py`, a listed miss), `VL` swings from rail to rail at about 0.7 MHz and `VBN` by 95 mV. With `VL` held by a source the rails settle, so the `VL` loop is the one that oscillates: its error amplifier has a gain near 80 and the replica's X and VX sit at megaohms with picofarads of well capacitance, which puts three poles close together. In runs outside the tests at commits 16fa572 and b6e9452, capacitors of 5 and 20 pF on `VL`, 2 or 5 pF on the replica's X, and 1 pF from `VL` to the replica's X did not stop it. An AC run at b6e9452 with a voltage injected at the error amplifier's gate gives a loop gain of 43.7 dB at low frequency that peaks again at 31 dB near 0.3 MHz with its phase through 180 deg, which points to an underdamped loop inside the replica's half circuit. The second half of step 6 must make this loop settle, with the rails' 10 pF observation load (design review R16). The operating-point check of the second half of step 6 is not built, so the conductance ratios and the bulk current shares on the netlist are the design code's and the tables' only.
