@@ -36,14 +36,14 @@ VCM is taken from a divider of two matched res_xhigh_po strings from `VDD`, whos
 
 ## 3. Design Choices
 
-The input, correction and level-shift NMOS use L = 4 um, 10 um fingers and 22 nA per um of width. These are the length, finger width and density that keep `VBN` inside 0.05 to 0.55 V with junction and NPN current under 1 % of the drain current at every corner (bias range note, section 9). A 10 um finger is also the tables' own width.
+The input, correction and level-shift NMOS use L = 4 um, 10 um fingers (8.5 um for M6) and 22 nA per um of width. These are the length, finger width and density that keep `VBN` inside 0.05 to 0.55 V with junction and NPN current under 1 % of the drain current at every corner (bias range note, section 9). A 10 um finger is also the tables' own width.
 
 The stage 1 cross-coupled pair sets the design. A pair at the unit density and the finger width of the other NMOS carries as much current as the input pair, and its gm of 10.7 uS is about seventy times the 0.15 uS that the stage's devices give at X, so the stage would latch at every corner. M11 and M12 are therefore small, two fingers of 0.75 um a side at 12.2 nA/um. R1 is then chosen so that their gm is 0.65 of the conductance at X at tt_27c, which gives 1.88 MOhm. R1 also sets how far X's level follows a difference between the level-shift currents of the core and of the replica, and a smaller M11 needs a larger R1. Three earlier choices show the trade, each judged by the 40 mismatch samples at tt_27c:
 
 - Fingers of 0.42 um and a ratio of 0.75 (commit 16fa572): R1 of 10.6 MOhm, X's level spread 60 mV rms and the quiescent current reached 75 uA.
 - Fingers of 0.75 um and a ratio of 0.75 (commit 6bce712): R1 of 3.5 MOhm, an offset of 44 mV rms and up to 37 uA.
 - In runs outside the tests, 1 um fingers latched stage 1 at fs_0c, and 0.6 um fingers voided one mismatch sample with an ngspice error.
-- All three fed the `VNR` replica, one M11 device, from a PMOS source of 1.2 um. That source lies in another width bin and gave 1.7 times its share of the PMOS diode's current, so M11 ran at 1.7 times its design current and stage 1 was latched at five corners, 1.04 at tt_27c (the design review of step 6 and the operating-point check both found it). The replica is now twelve fingers of M11's width fed by one 10 um PMOS finger, and M11's density was raised from 9 to 12.2 nA/um to keep `VNR` near its window.
+- All three fed the `VNR` replica, one M11 device, from a PMOS source narrower than 3 um, which lies in another width bin of the model. At commit a1c1e04 that source was 1.2 um wide and gave 1.7 times its share of the PMOS diode's current, so M11 ran at 1.7 times its design current and stage 1 was latched at five corners, 1.04 at tt_27c (the design review of step 6 and the operating-point check both found it). The replica is now twelve fingers of M11's width fed by one 10 um PMOS finger, and M11's density was raised from 9 to 12.2 nA/um to keep `VNR` near its window.
 
 The bias range note's rule that every rail keeps junction and NPN current under 1 % of its devices' current cannot hold for such small devices. The operating-point check measures the share on the netlist: 1.48 % at fs_0c and 2.84 % at fs_85c (section 6).
 
