@@ -719,7 +719,7 @@ fresh operating point (``doc/ota.md``).
      - Pending row ``ota:spec:quiescent_current_mismatch/schematic``.
    * - D3
      - The ``VL`` servo of ``ota_bias`` oscillates at about 0.7 MHz after
-       ``EN`` rises; ``VBN`` swings 95 mV. Capacitors on ``VL`` and on the
+       ``EN`` rises; ``VBN`` swings 110 mV. Capacitors on ``VL`` and on the
        replica's X did not stop it.
      - high
      - None yet: the second half of step 6 must make the loop settle with

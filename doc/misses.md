@@ -16,7 +16,7 @@ Eighteen pytest cases fail (counting each parametrised device, terminal or crite
 | `test_opcheck.py::test_criterion[plain-x_level]` and `[tc-x_level]` | X 23.3 mV above 0.3 V at ff_85c, and 33.7 and 31.5 mV at ff_85c and fs_85c with the resistors at 85 C, against 20 mV | `VL` at its floor |
 | `test_opcheck.py::test_criterion[plain-stage1_ratio]` and `[tc-stage1_ratio]` | stage 1's ratio 0.934 (ff_85c) and 0.906 (fs_85c), over 0.9; 1.009 and 1.050 with the resistors at 85 C, latched | X high with `VL` at its floor, and R1 13.9 % lower at 85 C |
 | `test_opcheck.py::test_criterion[plain-rail_share]` and `[tc-rail_share]` | `VNR` 1.30 to 2.84 % at ss_85c, fs_0c and fs_85c, `VL` 1.19 to 2.61 % at ss_0c, ss_85c and fs_0c, against 1 % | M11's fingers are narrow; M6's rows have single end columns at a rail near 0.5 V at the cold corners |
-| `test_ota_settle.py::test_rails_and_output_settle_after_enable` | 60 to 100 us after `EN` rises at tt_27c, `VBN` still swings 95 mV against a 10 mV limit, and `VL` swings from rail to rail | the `VL` servo of `ota_bias` oscillates at about 0.7 MHz: with `VL` held by a source the rails settle, and 5 or 20 pF on `VL` or 1 pF from `VL` to the replica's X did not stop it (runs outside the tests). The replica's nodes sit at megaohms with picofarads of well capacitance, so the loop has three poles near one another |
+| `test_ota_settle.py::test_rails_and_output_settle_after_enable` | 60 to 100 us after `EN` rises at tt_27c, `VBN` still swings 110 mV against a 10 mV limit, and `VL` swings from rail to rail | the `VL` servo of `ota_bias` oscillates at about 0.7 MHz: with `VL` held by a source the rails settle, and 5 or 20 pF on `VL` or 1 pF from `VL` to the replica's X did not stop it (runs outside the tests). The replica's nodes sit at megaohms with picofarads of well capacitance, so the loop has three poles near one another |
 | `test_lut_interpolation.py::test_midpoint_against_fresh_op[n]` and `[p]` | midway on every axis (L 1.5 um), current -7.7 % (nfet, ss_0c) and +6.0 % (pfet, ff_85c) against a 5 % limit | linear interpolation along the gate length between 1 and 2 um |
 
 Two cases on `pair_l` failed at commit a3a72a7, where the dummies' leakage into `DA` read 0.061 uV on the matched schematic pair. They pass since the dummies were tied so that they carry no current (`doc/pair.md`, section 4).

@@ -189,4 +189,4 @@ Every device with 10 um fingers, whose width is the tables' own, is inside 3 %. 
 
 ## 8. Not Covered
 
-The loop gain, phase margin, rejection, noise, start-up and power-down benches are not built yet, and neither is the layout. A loop run outside the tests, with the loop broken at `INN` through 1e12 H and closed at AC through 1 F as the design review of this step did, gives at 0.3 V input a gain of 56.5 to 60.0 dB at ten corners and 74 dB at ff_85c, a UGF of 0.40 to 0.65 MHz and a phase margin of 40 to 54 deg. The UGF row (1 MHz) and the phase margin row (55 deg) are missed at every corner, and the gain row at most. The design code's UGF, gm9 over 4 pi Cc, is 2.4 times too high at tt_27c, because the loop closes on `INN` alone and half of its drive is common mode, which the common-mode correction and the slow VX node take (design review R25). Step 7 must size Cc, the input pair and the correction path on the loop bench itself. The design review also measured the power-down current at 110 nA to 10.8 uA over the corners against the 50 nA stretch row: `IREF` alone is 110 nA, and the header's eight 10/0.35 um fingers leak 1.3 uA each at fs_85c. The servo loops are not stable yet. In a transient run from `EN` rising at tt_27c (pytest `test_ota_settle.py`, a listed miss), `VL` swings from rail to rail at about 0.7 MHz and `VBN` by 95 mV. With `VL` held by a source the rails settle, so the `VL` loop is the one that oscillates: its error amplifier has a gain near 80 and the replica's X and VX sit at megaohms with picofarads of well capacitance, which puts three poles close together. In runs outside the tests at commits 16fa572 and b6e9452, capacitors of 5 and 20 pF on `VL`, 2 or 5 pF on the replica's X, and 1 pF from `VL` to the replica's X did not stop it. An AC run at b6e9452 with a voltage injected at the error amplifier's gate gives a loop gain of 43.7 dB at low frequency that peaks again at 31 dB near 0.3 MHz with its phase through 180 deg, which points to an underdamped loop inside the replica's half circuit. The second half of step 6 must make this loop settle, with the rails' 10 pF observation load (design review R16). The operating-point check of the second half of step 6 is not built, so the conductance ratios and the bulk current shares on the netlist are the design code's and the tables' only.
+The loop gain, phase margin, rejection, noise, start-up and power-down benches are not built yet, and neither is the layout. A loop run outside the tests, with the loop broken at `INN` through 1e12 H and closed at AC through 1 F as the design review of this step did, gives at 0.3 V input a gain of 56.5 to 60.0 dB at ten corners and 74 dB at ff_85c, a UGF of 0.40 to 0.65 MHz and a phase margin of 40 to 54 deg. The UGF row (1 MHz) and the phase margin row (55 deg) are missed at every corner, and the gain row at most. The design code's UGF, gm9 over 4 pi Cc, is 2.4 times too high at tt_27c, because the loop closes on `INN` alone and half of its drive is common mode, which the common-mode correction and the slow VX node take (design review R25). Step 7 must size Cc, the input pair and the correction path on the loop bench itself. The design review also measured the power-down current at 110 nA to 10.8 uA over the corners against the 50 nA stretch row: `IREF` alone is 110 nA, and the header's eight 10/0.35 um fingers leak 1.3 uA each at fs_85c. The servo loops are not stable yet. In a transient run from `EN` rising at tt_27c (pytest `test_ota_settle.py`, a listed miss), `VL` swings from rail to rail at about 0.7 MHz and `VBN` by 110 mV. With `VL` held by a source the rails settle, so the `VL` loop is the one that oscillates: its error amplifier has a gain near 80 and the replica's X and VX sit at megaohms with picofarads of well capacitance, which puts three poles close together. In runs outside the tests between commits 16fa572 and c8c2e7f, capacitors of 5 to 50 pF on `VL`, 2 to 5 pF on the replica's X, 1 to 50 pF across the replica's R1, and 1 to 20 pF from `VL` to the replica's X did not stop it. An AC run at b6e9452 with a voltage injected at the error amplifier's gate gives a loop gain of 43.7 dB at low frequency that peaks again at 31 dB near 0.3 MHz with its phase through 180 deg, which points to an underdamped loop inside the replica's half circuit. It needs a servo whose dominant pole lies well under the replica's own, or faster replica nodes, and the `startup` bench must show it settling with the rails' 10 pF observation load (design review R16).
