@@ -1,0 +1,195 @@
+# ----------------------------------------------------------------------------
+# test_hand_model.py   OTA hand model against the loop at tt_27c
+# ----------------------------------------------------------------------------
+
+import math
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "benches"))
+import hand_model  # noqa: E402
+
+SCRIPT = ROOT / "benches/hand_model.py"
+
+# Listed miss (doc/misses.md). The loop bench does not exist yet, so the
+# comparison runs against hand_loop.sp, the loop broken at INN.
+UGF_MISS = ("listed miss: gm9/(4 pi Cc) gives 1.230 MHz against 0.534 MHz from the loop broken at INN "
+            "(+130.5 %), because half of INN's drive is common mode")
+
+
+# ----------------------------------------------------------------------------
+# The design at tt_27c
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def design(pdk_root, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("hand")
+    netlist = hand_model.NETLIST
+    text = netlist.read_text()
+    groups = hand_model.groups_of(text)
+    values = hand_model.passives(text)
+    dump = hand_model.run_op(folder, pdk_root, netlist)
+    loop_file = hand_model.run_stand_in(folder / "loop", pdk_root, netlist)
+    op = hand_model.read_dump(dump, hand_model.probes(groups))
+    model = hand_model.predict(groups, op, values)
+    return {"groups": groups, "values": values, "dump": dump, "op": op, "model": model,
+            "loop": hand_model.read_loop(loop_file), "folder": folder}
+
+
+def test_report(design):
+    result = hand_model.compare(design["model"], design["loop"])
+    print()
+    print(hand_model.report(design["model"], result))
+
+
+def test_gain_agrees_with_the_loop(design):
+    model, bench, error, within = hand_model.compare(design["model"], design["loop"])["gain"]
+    assert within, f"gain {model:.1f} by hand against {bench:.1f}, {100 * error:+.1f} %"
+
+
+@pytest.mark.xfail(reason=UGF_MISS, strict=False)
+def test_ugf_agrees_with_the_loop(design):
+    model, bench, error, within = hand_model.compare(design["model"], design["loop"])["ugf"]
+    assert within, f"UGF {model / 1e6:.3f} MHz by hand against {bench / 1e6:.3f} MHz, {100 * error:+.1f} %"
+
+
+def test_passives_from_the_netlist(design):
+    values = design["values"]
+    assert values["r1"] == pytest.approx(1.883e6, rel=1e-3)
+    assert values["r2"] == pytest.approx(3.766e6, rel=1e-3)
+    assert values["rc"] == pytest.approx(129.2e3, rel=1e-3)
+    assert values["cc"] == pytest.approx(0.655e-12, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Bound
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("figure", ["gain", "ugf"])
+@pytest.mark.parametrize("factor, within", [(1.31, False), (1.29, True), (0.69, False), (0.71, True)])
+def test_bound(figure, factor, within):
+    loop = {"gain_db": 60.0, "ugf_mhz": 1.0}
+    model = {"gain": 1000.0, "ugf": 1e6}
+    model[figure] *= factor
+    assert hand_model.compare(model, loop)[figure][3] is within
+
+
+def loop_file(tmp_path, gain, ugf):
+    path = tmp_path / "loop.txt"
+    path.write_text(f"gain_db = {20 * math.log10(gain)!r}\nugf_mhz = {ugf / 1e6!r}\npm_deg = 50.0\n")
+    return path
+
+
+@pytest.mark.parametrize("factor, code", [(1.31, 1), (1.29, 0), (0.69, 1), (0.71, 0)])
+def test_command_fails_past_the_bound(design, tmp_path, factor, code):
+    model = design["model"]
+    loop = loop_file(tmp_path, model["gain"] / factor, model["ugf"])
+    run = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path), "--op", str(design["dump"]),
+                          "--loop", str(loop)], capture_output=True, text=True, timeout=60)
+    assert run.returncode == code, run.stdout + run.stderr
+    assert ("gain: pass" in run.stdout) is (code == 0)
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+def read_back(design, text, tmp_path):
+    path = tmp_path / "hand_model.op"
+    path.write_text(text)
+    return hand_model.read_dump(path, hand_model.probes(design["groups"]))
+
+
+def test_missing_dump_fails(design, tmp_path):
+    with pytest.raises(hand_model.HandError):
+        hand_model.read_dump(tmp_path / "none.op", hand_model.probes(design["groups"]))
+    run = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path), "--op", str(tmp_path / "none.op"),
+                          "--loop", str(loop_file(tmp_path, 1000.0, 1e6))],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 1 and "none.op" in run.stderr
+
+
+@pytest.mark.parametrize("change", ["value", "nan", "dropped", "twice", "empty"])
+def test_garbled_dump_fails(design, tmp_path, change):
+    lines = design["dump"].read_text().splitlines()
+    last = lines[-1]
+    if change == "value":
+        lines[-1] = last.split("=")[0] + "= 5.0E-0x"
+    elif change == "nan":
+        lines[-1] = last.split("=")[0] + "= nan"
+    elif change == "dropped":
+        lines.pop()
+    elif change == "twice":
+        lines.append(last)
+    else:
+        lines = []
+    with pytest.raises(hand_model.HandError):
+        read_back(design, "\n".join(lines) + "\n", tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "gain_db = 60\n", "ugf_mhz = 0.5\n", "gain_db = 60\nugf_mhz = 0\n",
+                                  "gain_db = sixty\nugf_mhz = 0.5\n", "gain_db = 60\ngain_db = 61\nugf_mhz = 1\n"])
+def test_garbled_loop_file_fails(tmp_path, text):
+    path = tmp_path / "loop.txt"
+    path.write_text(text)
+    with pytest.raises(hand_model.HandError):
+        hand_model.read_loop(path)
+
+
+def test_missing_loop_file_fails(tmp_path):
+    with pytest.raises(hand_model.HandError):
+        hand_model.read_loop(tmp_path / "none.txt")
+
+
+def test_netlist_without_cc_fails(design):
+    text = hand_model.NETLIST.read_text()
+    stripped = "\n".join(line for line in text.splitlines() if not line.startswith("XCC "))
+    with pytest.raises(hand_model.HandError):
+        hand_model.passives(stripped)
+
+
+# ----------------------------------------------------------------------------
+# Planted changes
+# ----------------------------------------------------------------------------
+
+def doubled(design, group, tmp_path):
+    """The dump with the gds of one stage's output devices doubled."""
+    paths = {d["path"] for d in design["groups"][group]}
+    lines = []
+    for line in design["dump"].read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] in paths and words[1] == "gds":
+            line = f"{words[0]} gds = {2 * float(words[3])!r}"
+        lines.append(line)
+    return read_back(design, "\n".join(lines) + "\n", tmp_path)
+
+
+@pytest.mark.parametrize("stage", ["stage1", "stage2"])
+def test_doubled_gds_lowers_the_gain(design, tmp_path, stage):
+    op = doubled(design, f"{stage}_output", tmp_path)
+    planted = hand_model.predict(design["groups"], op, design["values"])
+    model = design["model"]
+    resistor = design["values"]["r1" if stage == "stage1" else "r2"]
+    gds = model[f"{stage}_conductance"] - 1 / resistor
+    net = model[f"{stage}_conductance"] - model[f"{stage}_negative"]
+    expected = net / (net + gds)
+    assert planted["gain"] < model["gain"]
+    assert planted["gain"] / model["gain"] == pytest.approx(expected, rel=1e-3)
+    assert expected < 0.8
+
+
+def test_latched_stage_fails(design, tmp_path):
+    paths = {d["path"] for d in design["groups"]["stage1_negative"]}
+    lines = []
+    for line in design["dump"].read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] in paths and words[1] == "gm":
+            line = f"{words[0]} gm = 1e-6"
+        lines.append(line)
+    op = read_back(design, "\n".join(lines) + "\n", tmp_path)
+    with pytest.raises(hand_model.HandError, match="latched"):
+        hand_model.predict(design["groups"], op, design["values"])
