@@ -49,8 +49,8 @@ The findings are listed in the table below.
      - ``loop`` prints ``gain_db`` with the sign of Re T at its lowest
        frequency. ``startup`` voids its run when the final difference between
        ``OUT`` and ``INP`` exceeds 30 mV.
-     - ``loop`` (step 6) and ``startup`` (step 7). Pending:
-       ``unbuilt:ota:bench:loop``, ``unbuilt:ota:bench:startup``.
+     - ``loop`` (``benches/loop.sp``, row ``ota:spec:gain/schematic``) and
+       ``startup`` (step 9). Pending: ``unbuilt:ota:bench:startup``.
    * - R3
      - CMRR is close to gm over delta-gm. Forty samples of a 40 um2 input
        device gave a sigma of 3.3 % and a worst case of 8 %, near 30 dB
@@ -166,8 +166,8 @@ The findings are listed in the table below.
        specification states its rows at one condition and a biopotential
        front end holds its input at a fixed reference.
      - The case is shown by ``benches/review/case2_input_swing.sp``. Fix:
-       steps 6 and 7, pending ``unbuilt:ota:bench:loop``,
-       ``unbuilt:ota:bench:op``.
+       ``op`` and ``loop`` print their 0.2 and 0.4 V figures (step 7).
+       Pending: ``unbuilt:ota:bench:step``, ``unbuilt:ota:bench:thd``.
    * - R15
      - The plan cut ``VDD`` and the rails with ``EN`` low but named no state
        for ``IREF``, so an ideal source drives an open node.
@@ -589,8 +589,8 @@ keeps them open.
      - A rule for steps 6 and 7: the correction PMOS are sized for that pole,
        the note gives its frequency, and the stage 2 pair's current stays a
        small share of its stage at every corner.
-     - Steps 6 and 7. Pending: ``unbuilt:ota:netlist``,
-       ``unbuilt:ota:bench:loop``.
+     - Steps 6 and 7. The ``loop`` bench measures the phase margin at
+       every corner. Pending: ``ota:spec:phase_margin/schematic``.
    * - R26
      - The tables store the model's channel current. At nfet sf_85c, L 2 um,
        vgs 0.15 V, vds 0.1 V and vsb -0.45 V the drain terminal carries
@@ -775,8 +775,8 @@ fix or the reason for none.
      - None in this step: the loop bench and its rows are step 7, which
        sizes Cc, the input pair and the correction path on it. The figures
        are in ``doc/ota.md``, section 8.
-     - ``unbuilt:ota:bench:loop``; pending rows ``ota:spec:ugf`` and
-       ``ota:spec:phase_margin``.
+     - ``loop`` at every corner and over mismatch; pending rows
+       ``ota:spec:ugf/schematic`` and ``ota:spec:phase_margin/schematic``.
    * - V3
      - With the resistors at their 85 C value, ff_85c draws 10.35 uA and
        ``VL`` falls to 0.047 V, while the sign-off run passes because
@@ -793,7 +793,8 @@ fix or the reason for none.
        the buffer has a second, latched stable state.
      - medium
      - None in this step: the input range table and its benches are step 7.
-     - ``unbuilt:ota:bench:loop``, ``unbuilt:ota:bench:step``.
+     - ``loop`` prints the 0.2 and 0.4 V figures, not judged, with their
+       measures in its ``may_fail``; ``unbuilt:ota:bench:step``.
    * - V5
      - The power-down current is 110 nA to 10.8 uA against the 50 nA
        stretch row; ``IREF`` alone is 110 nA and the header leaks 1.3 uA a

@@ -187,6 +187,40 @@ The design check compares each device's current and gm from the tables at its tt
 
 Every device with 10 um fingers, whose width is the tables' own, is inside 3 %. MS and M1S sit between grid points on vsg and carry up to 3 % from the interpolation. M11 and M11S, with fingers under 1 um in another width bin of the model, carry about half of the tables' current at the same bias, and up to a third at ss_0c. Both are listed misses. Their currents are still held: the `VNR` replica has M11's own fingers, and M11S is sized at its strongest corner, where the tables overstate it.
 
-## 8. Not Covered
+## 8. Loop Gain
 
-The loop gain, phase margin, rejection, noise, start-up and power-down benches are not built yet, and neither is the layout. A loop run outside the tests, with the loop broken at `INN` through 1e12 H and closed at AC through 1 F as the design review of this step did, gives at 0.3 V input a gain of 56.5 to 60.0 dB at ten corners and 74 dB at ff_85c, a UGF of 0.40 to 0.65 MHz and a phase margin of 40 to 54 deg. The UGF row (1 MHz) and the phase margin row (55 deg) are missed at every corner, and the gain row at most. The design code's UGF, gm9 over 4 pi Cc, is 2.4 times too high at tt_27c, because the loop closes on `INN` alone and half of its drive is common mode, which the common-mode correction and the slow VX node take (design review R25). Step 7 must size Cc, the input pair and the correction path on the loop bench itself. The design review also measured the power-down current at 110 nA to 10.8 uA over the corners against the 50 nA stretch row: `IREF` alone is 110 nA, and the header's eight 10/0.35 um fingers leak 1.3 uA each at fs_85c. The servo loops are not stable yet. In a transient run from `EN` rising at tt_27c (pytest `test_ota_settle.py`, a listed miss), `VL` swings from rail to rail at about 0.7 MHz and `VBN` by 110 mV. With `VL` held by a source the rails settle, so the `VL` loop is the one that oscillates: its error amplifier has a gain near 80 and the replica's X and VX sit at megaohms with picofarads of well capacitance, which puts three poles close together. In runs outside the tests between commits 16fa572 and c8c2e7f, capacitors of 5 to 50 pF on `VL`, 2 to 5 pF on the replica's X, 1 to 50 pF across the replica's R1, and 1 to 20 pF from `VL` to the replica's X did not stop it. An AC run at b6e9452 with a voltage injected at the error amplifier's gate gives a loop gain of 43.7 dB at low frequency that peaks again at 31 dB near 0.3 MHz with its phase through 180 deg, which points to an underdamped loop inside the replica's half circuit. It needs a servo whose dominant pole lies well under the replica's own, or faster replica nodes, and the `startup` bench must show it settling with the rails' 10 pF observation load (design review R16).
+The `loop` bench (`benches/loop.sp`) runs the OTA as a unity-gain buffer with `INP` at 0.3 V, 2 pF at `OUT` and `IREF` from its own 0.6 V source, as in the `op` bench. The loop is broken between `OUT` and `INN` by Tian's probe, a 0 V source in series with the loop and a current source into `OUT`. Two AC runs, one with each injection, give the voltage and current loop gains Tv and Ti, which are combined into T = (Tv Ti - 1)/(Tv + Ti + 2), so the loading of `OUT` by `INN` is kept. `gain_db` is |T| at 0.1 Hz in dB with the sign of the real part of T there, so a flipped loop around a latched stage prints a negative gain (design review R2). `ugf_mhz` is the first falling crossing of 0 dB and `pm_deg` is 180 deg plus the continuous phase of T there. The bench then repeats at 0.2 V and 0.4 V input and prints the same figures under their own names, which are not judged. A measure that fails at 0.3 V voids the run. At 0.2 and 0.4 V the buffer can be latched or never reach unity gain, so the UGF and phase margin measures there are listed in the bench's `may_fail`.
+
+The figures at every corner, from `signoff run signoff/ota.toml` on the schematic netlist of this design, are given in the table below. A figure marked none was not measured, because T never falls through 0 dB below 100 MHz.
+
+| Corner | Gain (dB) | UGF (MHz) | PM (deg) | Gain at 0.2 V (dB) | UGF at 0.2 V (MHz) | PM at 0.2 V (deg) | Gain at 0.4 V (dB) | UGF at 0.4 V (MHz) | PM at 0.4 V (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27c | 60.03 | 0.489 | 41.3 | 52.64 | none | none | 46.03 | 0.638 | -62.1 |
+| tt_0c | 59.71 | 0.491 | 39.5 | -31.80 | 0.084 | 73.1 | 45.61 | 0.657 | -70.9 |
+| tt_85c | 59.62 | 0.467 | 43.4 | 89.14 | none | none | 40.93 | 0.581 | -48.0 |
+| ss_0c | 57.41 | 0.393 | 39.2 | -110.86 | none | none | 42.21 | 0.557 | -88.3 |
+| ss_85c | 59.52 | 0.376 | 47.9 | -34.15 | 0.088 | 64.2 | 43.84 | 0.526 | -43.8 |
+| ff_0c | 58.48 | 0.554 | 33.7 | 124.86 | none | none | 43.36 | 0.711 | -73.0 |
+| ff_85c | 74.39 | 0.608 | 47.2 | 38.41 | none | none | 41.37 | 0.666 | -35.1 |
+| sf_0c | 59.85 | 0.495 | 39.5 | -34.10 | 0.082 | 74.7 | -13.32 | none | none |
+| sf_85c | 59.99 | 0.456 | 43.0 | 52.15 | none | none | 44.72 | 0.614 | -44.4 |
+| fs_0c | 59.06 | 0.438 | 37.9 | 105.15 | none | none | 42.31 | 0.588 | -78.6 |
+| fs_85c | 56.52 | 0.488 | 48.8 | 85.23 | none | none | 25.05 | 0.521 | 14.2 |
+
+Over the 40 mismatch samples at tt_27c the figures spread as given in the table below.
+
+| Figure | At 0.3 V | At 0.2 V | At 0.4 V |
+|---|---|---|---|
+| Gain (dB) | -77.86 to 85.09 | -167.80 to 126.56 | 39.78 to 51.66 |
+| UGF (MHz) | 0.405 to 0.623 | 0.050 to 0.127 (13 of 40) | 0.589 to 0.763 |
+| PM (deg) | 28.4 to 53.3 | 57.7 to 78.5 (13 of 40) | -83.3 to -34.1 |
+
+At 0.3 V the UGF row (1 MHz) and the phase margin row (55 deg) are missed at every corner and in every sample, and the gain row at nine corners. The gain of 74.4 dB at ff_85c goes with stage 1's ratio of 0.93 there, close to latching. Sample 10 prints -77.9 dB, a flipped loop around a latched stage, and is the sample that draws 11.8 uA in the `op` bench. The design code's UGF, gm9 over 4 pi Cc, is 2.6 times the measured one at tt_27c, because the loop closes on `INN` alone and half of its drive is common mode, which the common-mode correction and the slow VX node take (design review R25). Cc, the input pair and the correction path must therefore be sized on this bench. At 0.4 V the phase margin is negative at nine corners, 14.2 deg at fs_85c, and the loop is flipped at sf_0c. At 0.2 V the loop is flipped or never crosses unity at every corner (design review V4). The rows stand in `signoff/pending` with these figures.
+
+A second measurement at tt_27c checks the probe (pytest `tests/test_loopcheck.py`, `benches/loopcheck/loopcheck.py`). It runs `benches/loopcheck/middlebrook.sp`, Middlebrook's double injection with the voltage injected between two 0 V sense sources and the current injected on the `INN` side, and fails when the two methods differ by more than 0.5 dB in gain, 3 % in UGF or 2 deg in phase margin. They agree within 0.0001 dB, MHz and deg (60.03 dB, 0.489 MHz, 41.3 deg).
+
+The break used by the design review, `INN` held at DC through 1e12 H from `OUT` and driven at AC through 1 F, reads high at tt_27c: 0.534 MHz and 47.6 deg (a run outside the tests). It leaves off `OUT` the load of `INN`, which the same run gives as 0.68 to 0.78 pF between 10 Hz and 0.5 MHz, against the 2 pF of CL. The figures of that break in the earlier version of this note are therefore superseded by the table above.
+
+## 9. Not Covered
+
+The rejection, noise, start-up and power-down benches are not built yet, and neither is the layout. The design review also measured the power-down current at 110 nA to 10.8 uA over the corners against the 50 nA stretch row: `IREF` alone is 110 nA, and the header's eight 10/0.35 um fingers leak 1.3 uA each at fs_85c. The servo loops are not stable yet. In a transient run from `EN` rising at tt_27c (pytest `test_ota_settle.py`, a listed miss), `VL` swings from rail to rail at about 0.7 MHz and `VBN` by 110 mV. With `VL` held by a source the rails settle, so the `VL` loop is the one that oscillates: its error amplifier has a gain near 80 and the replica's X and VX sit at megaohms with picofarads of well capacitance, which puts three poles close together. In runs outside the tests between commits 16fa572 and c8c2e7f, capacitors of 5 to 50 pF on `VL`, 2 to 5 pF on the replica's X, 1 to 50 pF across the replica's R1, and 1 to 20 pF from `VL` to the replica's X did not stop it. An AC run at b6e9452 with a voltage injected at the error amplifier's gate gives a loop gain of 43.7 dB at low frequency that peaks again at 31 dB near 0.3 MHz with its phase through 180 deg, which points to an underdamped loop inside the replica's half circuit. It needs a servo whose dominant pole lies well under the replica's own, or faster replica nodes, and the `startup` bench must show it settling with the rails' 10 pF observation load (design review R16).
