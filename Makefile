@@ -12,7 +12,7 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 PYLIB  := build/pylib
 TILES  := $(CARGO_TARGET_DIR)/release/tiles
 
-.PHONY: all setup tiles views test signoff ci review lut clean
+.PHONY: all setup tiles views test signoff ci review crossings lut clean
 
 all: views
 
@@ -63,6 +63,15 @@ review:
 
 ci:
 	bash .ci/run
+
+# Not part of CI: the OTA's crossings of plan section 6.3 on the schematic,
+# one ngspice run per thread on two cores (doc/crossings.md). signoff sim
+# exits with an error while a crossing misses a row.
+CROSSINGS := ss_0c_v057,ff_85c_v057,ss_0c_rclow,ff_85c_rchigh,ss_0c_rlow,ss_0c_clow
+
+crossings: views
+	signoff sim benches/crossings/crossings.toml op loop --schematic \
+	  --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings
 
 # ----------------------------------------------------------------------------
 # Lookup tables

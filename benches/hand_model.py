@@ -13,10 +13,10 @@ conductance (gm of M11, gmbs of M11S). The gain at OUT is half the product
 of the stage gains, and the UGF is gm9 over 4 pi Cc.
 
 The loop figures come from a file of 'name = value' lines holding gain_db
-and ugf_mhz, or with --stand-in from hand_loop.sp, which breaks the loop at
-INN through 1e12 H and 1 F.
+and ugf_mhz, or with --bench from the loop bench itself (benches/loop.sp,
+Tian's probe) at tt_27c.
 
-usage: hand_model.py OUT (--loop FILE | --stand-in) [--op FILE] [--netlist FILE]
+usage: hand_model.py OUT (--loop FILE | --bench) [--op FILE] [--netlist FILE]
 """
 
 import argparse
@@ -36,7 +36,6 @@ import opcheck  # noqa: E402
 from resistor_hand import HandError, strip_ohms  # noqa: E402
 
 DECK = HERE / "hand_model.sp"
-LOOP_DECK = HERE / "hand_loop.sp"
 NETLIST = ROOT / "views/ota.spice"
 OP_DUMP = "hand_model.op"
 
@@ -240,12 +239,17 @@ def run_op(folder, pdk_root, netlist):
     return dump
 
 
-def run_stand_in(folder, pdk_root, netlist):
-    """The loop broken at INN; writes its figures as a loop file."""
-    log = ngspice(folder, deck(LOOP_DECK, pdk_root, netlist.resolve()), "hand_loop.sp")
-    lines = [line.strip() for line in log.splitlines() if LOOP_LINE.match(line.strip())]
-    path = folder / "loop_stand_in.txt"
-    path.write_text("".join(f"{line}\n" for line in lines))
+def run_bench(folder, pdk_root, netlist):
+    """The loop bench (benches/loop.sp, Tian's probe) at tt_27c; writes its
+    0.3 V figures as a loop file."""
+    sys.path.insert(0, str(HERE / "loopcheck"))
+    import loopcheck  # noqa: E402
+    try:
+        figures = loopcheck.run(folder, pdk_root, "tian", netlist.resolve())
+    except loopcheck.CheckError as error:
+        raise HandError(str(error)) from None
+    path = folder / "loop_bench.txt"
+    path.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
     return path
 
 
@@ -378,12 +382,12 @@ def main(argv):
     parser.add_argument("out", type=pathlib.Path)
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--loop", type=pathlib.Path)
-    source.add_argument("--stand-in", action="store_true")
+    source.add_argument("--bench", action="store_true")
     parser.add_argument("--op", type=pathlib.Path)
     parser.add_argument("--netlist", type=pathlib.Path, default=NETLIST)
     args = parser.parse_args(argv[1:])
     pdk_root = os.environ.get("PDK_ROOT", "")
-    needs_kit = args.op is None or args.stand_in
+    needs_kit = args.op is None or args.bench
     if needs_kit and not (pathlib.Path(pdk_root) / "sky130A/libs.tech/combined").is_dir():
         print("hand_model.py: PDK_ROOT does not hold sky130A", file=sys.stderr)
         return 1
@@ -392,7 +396,7 @@ def main(argv):
         groups = groups_of(text)
         values = passives(text)
         dump = args.op or run_op(args.out, pdk_root, args.netlist)
-        loop_file = run_stand_in(args.out / "loop", pdk_root, args.netlist) if args.stand_in else args.loop
+        loop_file = run_bench(args.out / "loop", pdk_root, args.netlist) if args.bench else args.loop
         op = read_dump(dump, probes(groups))
         loop = read_loop(loop_file)
         model = predict(groups, op, values)

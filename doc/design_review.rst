@@ -772,9 +772,8 @@ fix or the reason for none.
        and the phase margin under 55 deg at nine corners. The design code's
        UGF ignores that the loop closes on ``INN`` alone.
      - high
-     - None in this step: the loop bench and its rows are step 7, which
-       sizes Cc, the input pair and the correction path on it. The figures
-       are in ``doc/ota.md``, section 8.
+     - None in this step. Step 7 built the loop bench and found the cause
+       (L1 in section 10); the figures are in ``doc/ota.md``, section 8.
      - ``loop`` at every corner and over mismatch; pending rows
        ``ota:spec:ugf/schematic`` and ``ota:spec:phase_margin/schematic``.
    * - V3
@@ -804,3 +803,63 @@ fix or the reason for none.
        stay on while ``EN`` is low and counts in the figure (R15), so the
        row needs an ``IREF`` under 50 nA and a longer header.
      - ``unbuilt:ota:bench:powerdown``.
+
+10. Findings of Step 7
+======================
+
+The loop bench, the hand model, the two planted faults and the crossings of
+step 7 showed the faults below. No design change was kept in this step, so no
+reviewer was asked; the findings come from the runs named in
+``doc/ota.md``, sections 8 to 11, and ``doc/crossings.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The plan's UGF, gm9 over 4 pi Cc (section 5.3), is 1.230 MHz at
+       tt_27c against 0.489 MHz from the loop bench. ``OUT`` is driven from
+       X1, which ``INN`` reaches only through the correction mirror, and
+       with X1 held at AC ground the current into it is 2.72 uS per volt of
+       ``INN`` at 0.5 MHz, a quarter of gm9 (10.13 uS), not half.
+     - high
+     - None in this step: halving Cc, doubling stage 2's current and
+       raising the cancelled share did not reach 1 MHz and 55 deg together
+       (``doc/ota.md``, section 8.2). The cure changes the topology of the
+       plan's section 4 and needs its own issue and a fresh review.
+     - ``loop`` at every corner; pytest
+       ``test_hand_model.py::test_ugf_agrees_with_the_loop`` (a listed
+       miss); ``ota:spec:ugf/schematic``.
+   * - L2
+     - At ss 0 C with low resistance and capacitance, ngspice's operating
+       point has ``VL`` at 0.037 V, X 142 mV low and 2.92 uA, while a
+       ``.nodeset`` gives 6.64 uA with ``VL`` at 0.532 V: the circuit has
+       two operating points there.
+     - high
+     - None in this step: the ``startup`` bench must show which one the OTA
+       reaches from ``EN`` rising, and the level shift's range is the lever
+       (as in V3).
+     - ``make crossings`` (``doc/crossings.md``, row C2), outside CI;
+       ``unbuilt:ota:bench:startup``.
+   * - L3
+     - At ss 0 C and 0.57 V, ``VL`` stands 21 mV under ``VDD``, X is 111 mV
+       low, the gain is 38.1 dB and the phase margin -13.6 deg.
+     - high
+     - None in this step, for the same lever as L2.
+     - ``make crossings`` (``doc/crossings.md``, row C1), outside CI;
+       ``unbuilt:ota:study:crossings`` for the extracted run.
+   * - L4
+     - ``cc_quarter`` and ``m6_shrink`` cannot be shown: ``signoff`` counts
+       a fault only on a row that passes without it, and the phase margin
+       and gain rows fail at baseline.
+     - medium
+     - None: the design is not weakened for a fault. Their figures under
+       the fault are in ``doc/ota.md``, section 10, and each moves its row
+       the expected way.
+     - ``ota:faults:cc_quarter`` and ``ota:faults:m6_shrink`` in
+       ``signoff/pending``.

@@ -15,10 +15,9 @@ import hand_model  # noqa: E402
 
 SCRIPT = ROOT / "benches/hand_model.py"
 
-# Listed miss (doc/misses.md). The loop bench does not exist yet, so the
-# comparison runs against hand_loop.sp, the loop broken at INN.
-UGF_MISS = ("listed miss: gm9/(4 pi Cc) gives 1.230 MHz against 0.534 MHz from the loop broken at INN "
-            "(+130.5 %), because half of INN's drive is common mode")
+# Listed miss (doc/misses.md), against the loop bench at tt_27c
+UGF_MISS = ("listed miss: gm9/(4 pi Cc) gives 1.230 MHz against 0.489 MHz from the loop bench "
+            "(+152 %); near the UGF about a quarter of gm9 drives Cc, not half (doc/ota.md, 8.2)")
 
 
 # ----------------------------------------------------------------------------
@@ -33,7 +32,7 @@ def design(pdk_root, tmp_path_factory):
     groups = hand_model.groups_of(text)
     values = hand_model.passives(text)
     dump = hand_model.run_op(folder, pdk_root, netlist)
-    loop_file = hand_model.run_stand_in(folder / "loop", pdk_root, netlist)
+    loop_file = hand_model.run_bench(folder / "loop", pdk_root, netlist)
     op = hand_model.read_dump(dump, hand_model.probes(groups))
     model = hand_model.predict(groups, op, values)
     return {"groups": groups, "values": values, "dump": dump, "op": op, "model": model,

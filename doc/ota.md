@@ -189,6 +189,8 @@ Every device with 10 um fingers, whose width is the tables' own, is inside 3 %. 
 
 ## 8. Loop Gain
 
+### 8.1 Figures
+
 The `loop` bench (`benches/loop.sp`) runs the OTA as a unity-gain buffer with `INP` at 0.3 V, 2 pF at `OUT` and `IREF` from its own 0.6 V source, as in the `op` bench. The loop is broken between `OUT` and `INN` by Tian's probe, a 0 V source in series with the loop and a current source into `OUT`. Two AC runs, one with each injection, give the voltage and current loop gains Tv and Ti, which are combined into T = (Tv Ti - 1)/(Tv + Ti + 2), so the loading of `OUT` by `INN` is kept. `gain_db` is |T| at 0.1 Hz in dB with the sign of the real part of T there, so a flipped loop around a latched stage prints a negative gain (design review R2). `ugf_mhz` is the first falling crossing of 0 dB and `pm_deg` is 180 deg plus the continuous phase of T there. The bench then repeats at 0.2 V and 0.4 V input and prints the same figures under their own names, which are not judged. A measure that fails at 0.3 V voids the run. At 0.2 and 0.4 V the buffer can be latched or never reach unity gain, so the UGF and phase margin measures there are listed in the bench's `may_fail`.
 
 The figures at every corner, from `signoff run signoff/ota.toml` on the schematic netlist of this design, are given in the table below. A figure marked none was not measured, because T never falls through 0 dB below 100 MHz.
@@ -207,20 +209,84 @@ The figures at every corner, from `signoff run signoff/ota.toml` on the schemati
 | fs_0c | 59.06 | 0.438 | 37.9 | 105.15 | none | none | 42.31 | 0.588 | -78.6 |
 | fs_85c | 56.52 | 0.488 | 48.8 | 85.23 | none | none | 25.05 | 0.521 | 14.2 |
 
-Over the 40 mismatch samples at tt_27c the figures spread as given in the table below.
+The table below gives the four binding rows of this step at 0.3 V input with the margin of each to its limit, from the same run. A negative margin is a miss.
+
+| Corner | Gain (dB) | Margin (dB) | UGF (MHz) | Margin | PM (deg) | Margin (deg) | Iq (uA) | Margin (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27c | 60.03 | +0.03 | 0.489 | -51.1 % | 41.3 | -13.7 | 8.39 | +1.61 |
+| tt_0c | 59.71 | -0.29 | 0.491 | -50.9 % | 39.5 | -15.5 | 8.09 | +1.91 |
+| tt_85c | 59.62 | -0.38 | 0.467 | -53.3 % | 43.4 | -11.6 | 8.78 | +1.22 |
+| ss_0c | 57.41 | -2.59 | 0.393 | -60.7 % | 39.2 | -15.8 | 6.82 | +3.18 |
+| ss_85c | 59.52 | -0.48 | 0.376 | -62.4 % | 47.9 | -7.1 | 7.80 | +2.20 |
+| ff_0c | 58.48 | -1.52 | 0.554 | -44.6 % | 33.7 | -21.3 | 8.46 | +1.54 |
+| ff_85c | 74.39 | +14.39 | 0.608 | -39.2 % | 47.2 | -7.8 | 12.46 | -2.46 |
+| sf_0c | 59.85 | -0.15 | 0.495 | -50.5 % | 39.5 | -15.5 | 8.29 | +1.71 |
+| sf_85c | 59.99 | -0.01 | 0.456 | -54.4 % | 43.0 | -12.0 | 8.41 | +1.59 |
+| fs_0c | 59.06 | -0.94 | 0.438 | -56.2 % | 37.9 | -17.1 | 7.35 | +2.65 |
+| fs_85c | 56.52 | -3.48 | 0.488 | -51.2 % | 48.8 | -6.2 | 9.16 | +0.84 |
+
+Over the 40 mismatch samples at tt_27c the figures spread as given in the table below. The current is the `op` bench's.
 
 | Figure | At 0.3 V | At 0.2 V | At 0.4 V |
 |---|---|---|---|
 | Gain (dB) | -77.86 to 85.09 | -167.80 to 126.56 | 39.78 to 51.66 |
 | UGF (MHz) | 0.405 to 0.623 | 0.050 to 0.127 (13 of 40) | 0.589 to 0.763 |
 | PM (deg) | 28.4 to 53.3 | 57.7 to 78.5 (13 of 40) | -83.3 to -34.1 |
+| Iq (uA) | 6.47 to 11.82 | not kept | not kept |
 
-At 0.3 V the UGF row (1 MHz) and the phase margin row (55 deg) are missed at every corner and in every sample, and the gain row at nine corners. The gain of 74.4 dB at ff_85c goes with stage 1's ratio of 0.93 there, close to latching. Sample 10 prints -77.9 dB, a flipped loop around a latched stage, and is the sample that draws 11.8 uA in the `op` bench. The design code's UGF, gm9 over 4 pi Cc, is 2.6 times the measured one at tt_27c, because the loop closes on `INN` alone and half of its drive is common mode, which the common-mode correction and the slow VX node take (design review R25). Cc, the input pair and the correction path must therefore be sized on this bench. At 0.4 V the phase margin is negative at nine corners, 14.2 deg at fs_85c, and the loop is flipped at sf_0c. At 0.2 V the loop is flipped or never crosses unity at every corner (design review V4). The rows stand in `signoff/pending` with these figures.
+At 0.3 V the UGF row (1 MHz) and the phase margin row (55 deg) are missed at every corner and in every sample, and the gain row at nine corners. The gain of 74.4 dB at ff_85c goes with stage 1's ratio of 0.93 there, close to latching. Sample 10 prints -77.9 dB, a flipped loop around a latched stage, and is the sample that draws 11.8 uA in the `op` bench. The design code's UGF, gm9 over 4 pi Cc, is 2.5 times the measured one at tt_27c (section 9). Its cause is given in section 8.2. At 0.4 V the phase margin is negative at nine corners, 14.2 deg at fs_85c, and the loop is flipped at sf_0c. At 0.2 V the loop is flipped or never crosses unity at every corner (design review V4). The rows stand in `signoff/pending` with these figures.
+
+### 8.2 Cause and Attempts
+
+`OUT` is the drain of M9S's A side, whose gate is X1, and Cc with Rc runs from X1 to `OUT`. In the buffer `INN` drives X2 through M10. It reaches X1 only through the correction path, where M8 moves M5's current and M2 mirrors CANCEL/2 = 1/4 of it into X1, and at low frequencies through VX and the cross-coupled pair. The design code took half of gm9 as the current that drives Cc, as for a differential input. A run outside the tests at tt_27c held X1 at AC ground through 1 F, broke the loop as the design review did (1e12 H from `OUT` to `INN`, the signal through 1 F), and measured the current into X1 per volt at `INN`: 9.47 uS at 1 kHz, 2.72 uS at 0.5 MHz and 2.40 uS at 1 MHz, against gm9 = 10.13 uS from the hand model's `.op` (section 9). Near the UGF Cc is thus driven by about a quarter of gm9. gm9 over 8 pi Cc is 0.615 MHz, 26 % above the bench's 0.489 MHz; the rest is stage 2's finite gain near the UGF. The phase of that current turns through -180 deg near 0.13 MHz and by about -350 deg at 0.5 MHz. In the closed buffer at AC, VX follows `INN` by 0.38 at 1 kHz, peaks at 0.45 near 0.1 to 0.18 MHz and falls to 0.08 at 0.3 MHz, so the common-mode loop of X and VX rings near 0.15 MHz, below the UGF. `VBN` moves by 0.05 to 0.16 of `INN` between 1 kHz and 0.3 MHz, and every NMOS of the core with its bulk on `VBN` sees it.
+
+Three attempts at the UGF and phase margin rows and one further run were made on a clone of commit 75f9fa8, each with one change to the design, and the loop bench run at three corners. In the clone the design code's current bound was doubled, so that attempt 2, which the design code counts at 12.28 uA, could be written. None of them was kept.
+
+| Run | Change | tt_27c gain, UGF, PM | ss_0c | ff_0c | Result |
+|---|---|---|---|---|---|
+| attempt 1 | Cc halved to 0.327 pF (MiM units of 8.9 um, in the built netlist) | 60.03 dB, 0.625 MHz, 17.3 deg | not run | not run | the UGF rises by 28 % and the phase margin falls by 24 deg: a second pole lies near 0.6 MHz |
+| attempt 2 | stage 2's current doubled (`POLE_SPLIT` 3.2, M9S 16 fingers a side) | 61.46 dB, 0.511 MHz, 48.3 deg | 58.86 dB, 0.409 MHz, 46.1 deg | 59.98 dB, 0.585 MHz, 42.1 deg | the output pole is not the one that limits; 12.28 uA by the design code's count |
+| attempt 3 | `CANCEL` 0.8, which the mirror's finger counts round to 0.67 of M9's current in M2 | 59.12 dB, 0.490 MHz, 50.1 deg | 56.21 dB, 0.393 MHz, 47.7 deg | 57.63 dB, 0.546 MHz, 44.5 deg | 9 deg more phase margin, no more UGF; the loads carry 0.147 uA of M9's 0.44 uA, closer to a small difference of two currents (design review R24) |
+| further run | the PMOS loads at L = 2 um (`LOAD_L` 2) | 59.31 dB, 0.567 MHz, 35.7 deg | 56.42 dB, 0.454 MHz, 35.1 deg | 57.94 dB, 0.652 MHz, 28.2 deg | a faster VX gives 16 % more UGF and 6 deg less phase margin |
+
+The rows need the signal of `INN` on `OUT`'s side at the full transconductance of the pair, for example a stage 2 that turns X1 and X2 into one output through a mirror load, or compensation that takes both sides into `OUT`, and a common-mode loop of X and VX well above the UGF. Both change the topology of the plan's section 4, which needs its own issue and a fresh review. The rows stay in `signoff/pending` with the figures of section 8.1.
+
+### 8.3 Second Measurement
 
 A second measurement at tt_27c checks the probe (pytest `tests/test_loopcheck.py`, `benches/loopcheck/loopcheck.py`). It runs `benches/loopcheck/middlebrook.sp`, Middlebrook's double injection with the voltage injected between two 0 V sense sources and the current injected on the `INN` side, and fails when the two methods differ by more than 0.5 dB in gain, 3 % in UGF or 2 deg in phase margin. They agree within 0.0001 dB, MHz and deg (60.03 dB, 0.489 MHz, 41.3 deg).
 
 The break used by the design review, `INN` held at DC through 1e12 H from `OUT` and driven at AC through 1 F, reads high at tt_27c: 0.534 MHz and 47.6 deg (a run outside the tests). It leaves off `OUT` the load of `INN`, which the same run gives as 0.68 to 0.78 pF between 10 Hz and 0.5 MHz, against the 2 pF of CL. The figures of that break in the earlier version of this note are therefore superseded by the table above.
 
-## 9. Not Covered
+## 9. Hand Model
+
+`benches/hand_model.py` (pytest `tests/test_hand_model.py`) reads the `.op` gm, gds and gmbs of the schematic at tt_27c in the `op` bench's buffer, and R1, R2, Rc and Cc from `views/ota.spice`. Each stage gain is gm of its input device over the conductance at its output, the gds of every device there and 1/R of R1 or R2, less the cross-coupled conductance (gm of M11 in stage 1, gmbs of M11S in stage 2). The gain at `OUT` is half the product of the two, and the UGF is gm9 over 4 pi Cc. Both are compared with the loop bench at tt_27c (`benches/loop.sp` through `benches/loopcheck/loopcheck.py`) as linear values, and each must agree within 30 %. The figures below are from `benches/hand_model.py OUT --bench` at commit 75f9fa8 with this note's changes.
+
+| Figure | Hand model | Loop bench | Disagreement | Within 30 % |
+|---|---|---|---|---|
+| gm9, conductance at X1, gm of M11 | 10.13 uS, 681.05 nS, 429.84 nS | | | |
+| Stage 1 gain | 40.34 | | | |
+| gm9S, conductance at `OUT`, gmbs of M11S | 40.68 uS, 837.84 nS, 18.76 nS | | | |
+| Stage 2 gain | 49.67 | | | |
+| DC gain at `OUT` | 1001.7 (60.01 dB) | 1003.7 (60.03 dB) | -0.2 % | yes |
+| UGF | 1.230 MHz | 0.489 MHz | +151.7 % | no, a listed miss |
+
+The gain agrees. The UGF does not, because near the UGF about a quarter of gm9 drives Cc, not half (section 8.2): gm9 over 8 pi Cc is 0.615 MHz, 26 % above the bench. The model keeps the formula of the plan's section 5.3, and its UGF case is a listed miss in `doc/misses.md`. The tests also check that a disagreement of 31 % fails and one of 29 % passes in both directions, that a missing or garbled `.op` or loop file fails, that doubling the gds at either stage's output lowers the predicted gain by the expected factor, and that a latched stage is refused.
+
+## 10. Faults
+
+Two planted faults of this step are patches in `tests/faults/`, listed in `signoff/ota.toml`, which `signoff run` applies to a copy of the project before it runs `make views` and the benches. `cc_quarter` draws each Cc unit at 6.25 um instead of 12.65 um in the design code, a quarter of the capacitance, and must fail `spec:phase_margin`. `m6_shrink` writes the core's M6 fingers at 1.7 um instead of 8.5 um, with the bias cell's replica of it unchanged, and must fail `spec:gain`.
+
+`signoff run signoff/ota.toml --only faults` at commit 75f9fa8 with this note's changes failed both, because each row already fails without its fault (phase margin 33.7 deg at ff_0c, gain 56.52 dB at fs_85c), so a fault cannot turn it. They stand in `signoff/pending` as `ota:faults:cc_quarter` and `ota:faults:m6_shrink` until the rows pass. The loop bench on each faulted netlist at the eleven corners (`signoff sim` on a clone of the same commit with the patch applied, outside the tests) gives the figures below, so each fault moves its row the expected way.
+
+| Fault | Row | Without the fault | With the fault |
+|---|---|---|---|
+| `cc_quarter` | phase margin | 33.7 to 48.8 deg | -4.7 deg at ff_0c to 16.3 deg; UGF 0.597 to 0.913 MHz |
+| `m6_shrink` | gain | 56.52 to 74.39 dB, two corners met | 24.24 dB at sf_85c to 55.75 dB, every corner missed; current 3.71 to 7.78 uA |
+
+## 11. Crossings
+
+The `op` and `loop` benches at the crossings of the plan's section 6.3 are in `doc/crossings.md`. At ss 0 C and 0.57 V, `VL` runs out of range at the top and the loop is not stable (phase margin -13.6 deg). At ss 0 C with low resistance, ngspice finds a second operating point with `VL` at its floor and X 142 mV low. At ff 85 C with high resistance and capacitance, the current is 10.30 uA.
+
+## 12. Not Covered
 
 The rejection, noise, start-up and power-down benches are not built yet, and neither is the layout. The design review also measured the power-down current at 110 nA to 10.8 uA over the corners against the 50 nA stretch row: `IREF` alone is 110 nA, and the header's eight 10/0.35 um fingers leak 1.3 uA each at fs_85c. The servo loops are not stable yet. In a transient run from `EN` rising at tt_27c (pytest `test_ota_settle.py`, a listed miss), `VL` swings from rail to rail at about 0.7 MHz and `VBN` by 110 mV. With `VL` held by a source the rails settle, so the `VL` loop is the one that oscillates: its error amplifier has a gain near 80 and the replica's X and VX sit at megaohms with picofarads of well capacitance, which puts three poles close together. In runs outside the tests between commits 16fa572 and c8c2e7f, capacitors of 5 to 50 pF on `VL`, 2 to 5 pF on the replica's X, 1 to 50 pF across the replica's R1, and 1 to 20 pF from `VL` to the replica's X did not stop it. An AC run at b6e9452 with a voltage injected at the error amplifier's gate gives a loop gain of 43.7 dB at low frequency that peaks again at 31 dB near 0.3 MHz with its phase through 180 deg, which points to an underdamped loop inside the replica's half circuit. It needs a servo whose dominant pole lies well under the replica's own, or faster replica nodes, and the `startup` bench must show it settling with the rails' 10 pF observation load (design review R16).
