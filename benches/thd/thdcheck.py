@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# thdcheck.py   thd.py against ngspice's fourier at tt_27c
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+NETLIST = ROOT / "build/spice/ota.spice"
+DECK = ROOT / "benches/thd.sp"
+
+sys.path.insert(0, str(HERE))
+import thd  # noqa: E402
+
+# The two figures may differ by 5 % of the lower one, in either order.
+SHARE = 0.05
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FOURIER = re.compile(rf"^\s*No\. Harmonics:\s*(\d+),\s*THD:\s*({NUMBER})\s*%", re.MULTILINE)
+FOURIER_TITLE = re.compile(r"^Fourier analysis for v\(out\):", re.MULTILINE)
+SOLVER_ERROR = re.compile(r"^\s*(.*fatal|.*aborted|.*no convergence|.*timestep too small|.*transient op)",
+                          re.IGNORECASE | re.MULTILINE)
+
+
+class CheckError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def deck_text(pdk_root, netlist=NETLIST):
+    """The thd bench at tt, 27 C and 0.6 V, as the sign-off runs tt_27c."""
+    lines = DECK.read_text().splitlines()
+    return "\n".join([lines[0],
+                      f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+                      ".param vdd=0.6",
+                      ".temp 27",
+                      f".include {netlist}",
+                      *lines[1:]]) + "\n"
+
+
+def fourier_thd(text):
+    """ngspice's THD of v(out), printed exactly once over harmonics 2 to 10."""
+    error = SOLVER_ERROR.search(text)
+    if error:
+        raise CheckError(f"ngspice reported '{error.group(0).strip()}'")
+    titles = FOURIER_TITLE.findall(text)
+    found = FOURIER.findall(text)
+    if len(titles) != 1 or len(found) != 1:
+        raise CheckError(f"fourier of v(out) printed {len(titles)} titles and {len(found)} THD lines")
+    count, value = found[0]
+    if int(count) != thd.HARMONICS + 1:
+        raise CheckError(f"fourier took {count} harmonics, not {thd.HARMONICS + 1}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise CheckError(f"fourier THD is {value}")
+    return value
+
+
+def run(out, pdk_root, netlist=NETLIST):
+    """Runs the bench once and returns thd.py's and fourier's THD in %."""
+    if not netlist.is_file():
+        raise CheckError(f"no netlist {netlist}; run 'make views' first")
+    out.mkdir(parents=True, exist_ok=True)
+    (out / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (out / "thd.sp").write_text(deck_text(pdk_root, netlist))
+    result = subprocess.run(["ngspice", "-b", "thd.sp"], cwd=out, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (out / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise CheckError(f"ngspice exited with {result.returncode}")
+    try:
+        script = thd.analyse(out / thd.WAVEFORM)["thd_pct"]
+    except thd.CheckError as error:
+        raise CheckError(str(error)) from None
+    return script, fourier_thd(log)
+
+
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
+
+def agree(script, fourier):
+    if not (math.isfinite(script) and math.isfinite(fourier)):
+        return False
+    lower = min(script, fourier)
+    return lower > 0 and abs(script - fourier) <= SHARE * lower
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="thd.py against ngspice's fourier at tt_27c")
+    parser.add_argument("out", type=pathlib.Path)
+    args = parser.parse_args(argv[1:])
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    if not (pathlib.Path(pdk_root) / "sky130A/libs.tech/combined").is_dir():
+        print("thdcheck.py: PDK_ROOT does not hold sky130A", file=sys.stderr)
+        return 1
+    try:
+        script, fourier = run(args.out, pdk_root)
+    except CheckError as error:
+        print(f"thdcheck.py: {error}", file=sys.stderr)
+        return 1
+    print(f"thd.py  {script:.4f} %")
+    print(f"fourier {fourier:.4f} %")
+    within = agree(script, fourier)
+    print("agreement: " + ("pass" if within else "MISS"))
+    return 0 if within else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

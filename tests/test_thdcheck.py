@@ -1,0 +1,93 @@
+# ----------------------------------------------------------------------------
+# test_thdcheck.py   thd.py against ngspice's fourier at tt_27c
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import math
+
+import pytest
+
+from conftest import ROOT
+
+_spec = importlib.util.spec_from_file_location("thdcheck", ROOT / "benches/thd/thdcheck.py")
+thdcheck = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(thdcheck)
+
+
+# ----------------------------------------------------------------------------
+# The two methods at tt_27c
+# ----------------------------------------------------------------------------
+
+def test_methods_agree_at_tt_27c(pdk_root, built, tmp_path):
+    script, fourier = thdcheck.run(tmp_path, pdk_root)
+    print()
+    print(f"thd.py {script:.4f} %, fourier {fourier:.4f} %")
+    assert thdcheck.agree(script, fourier), f"thd.py {script:.4f} % against fourier {fourier:.4f} %"
+
+
+# ----------------------------------------------------------------------------
+# Bound
+# ----------------------------------------------------------------------------
+
+def test_equal_figures_agree():
+    assert thdcheck.agree(16.0, 16.0)
+
+
+@pytest.mark.parametrize("other", [10.49, 9.53])
+@pytest.mark.parametrize("order", ["script_off", "fourier_off"])
+def test_inside_the_bound_agrees(other, order):
+    pair = (other, 10.0) if order == "script_off" else (10.0, other)
+    assert thdcheck.agree(*pair)
+
+
+@pytest.mark.parametrize("other", [10.51, 9.52])
+@pytest.mark.parametrize("order", ["script_off", "fourier_off"])
+def test_just_past_the_bound_is_a_miss(other, order):
+    pair = (other, 10.0) if order == "script_off" else (10.0, other)
+    assert not thdcheck.agree(*pair)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, 0.0])
+@pytest.mark.parametrize("side", ["script", "fourier"])
+def test_missing_or_zero_figure_is_a_miss(value, side):
+    pair = (value, 10.0) if side == "script" else (10.0, value)
+    assert not thdcheck.agree(*pair)
+
+
+# ----------------------------------------------------------------------------
+# Reading fourier
+# ----------------------------------------------------------------------------
+
+PRINTED = """No. of Data Rows : 52061
+Fourier analysis for v(out):
+  No. Harmonics: 11, THD: 16.2783 %, Gridsize: 20000, Interpolation Degree: 1
+
+Harmonic Frequency   Magnitude   Phase       Norm. Mag   Norm. Phase
+-------- ---------   ---------   -----       ---------   -----------
+ 0       0           0.300512    0           0           0
+ 1       1000        0.105561    -0.79       1           0
+"""
+
+
+def test_fourier_thd_is_read():
+    assert thdcheck.fourier_thd(PRINTED) == 16.2783
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    PRINTED.replace("  No. Harmonics: 11, THD: 16.2783 %, Gridsize: 20000, Interpolation Degree: 1\n", ""),
+    PRINTED.replace("16.2783", "-nan"),
+    PRINTED.replace("No. Harmonics: 11", "No. Harmonics: 10"),
+    PRINTED.replace("v(out)", "v(inp)"),
+    PRINTED + PRINTED,
+    PRINTED + "doAnalyses: TRAN:  Timestep too small; time = 0.000189395\n",
+    PRINTED + "tran simulation(s) aborted\n",
+])
+def test_missing_or_garbled_fourier_fails(text):
+    with pytest.raises(thdcheck.CheckError):
+        thdcheck.fourier_thd(text)
+
+
+def test_missing_netlist_fails(tmp_path, pdk_root):
+    with pytest.raises(thdcheck.CheckError):
+        thdcheck.run(tmp_path, pdk_root, netlist=tmp_path / "ota.spice")
