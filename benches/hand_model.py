@@ -284,26 +284,34 @@ def read_dump(path, wanted):
     return found
 
 
-def read_loop(path):
-    """gain_db and ugf_mhz from a file of 'name = value' lines."""
+def read_named(path, pattern, names, label):
+    """Figures from a file of 'name = value' lines, each line matching
+    pattern and every one of names present."""
     try:
         text = pathlib.Path(path).read_text()
     except OSError as error:
-        raise HandError(f"loop figures: {error}") from None
+        raise HandError(f"{label}: {error}") from None
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith(("#", "*")):
             continue
-        match = LOOP_LINE.match(line.strip())
+        match = pattern.match(line.strip())
         if not match:
             raise HandError(f"{path}, line {number}: garbled line '{line.strip()}'")
         name, value = match.groups()
         if name in found:
             raise HandError(f"{path}, line {number}: {name} given twice")
         found[name] = float(value)
-    for name in LOOP_FIGURES:
+    for name in names:
         if name not in found:
             raise HandError(f"{path}: no {name}")
+    return found
+
+
+def read_loop(path):
+    """gain_db and ugf_mhz from a file of 'name = value' lines."""
+    found = read_named(path, LOOP_LINE, LOOP_FIGURES, "loop figures")
+    for name in LOOP_FIGURES:
         if not math.isfinite(found[name]):
             raise HandError(f"{path}: {name} is {found[name]}")
     if not found["ugf_mhz"] > 0:

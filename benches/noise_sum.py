@@ -213,23 +213,7 @@ def read_noise(path, groups):
 
 def read_figure(path):
     """vn_nv from a file of 'name = value' lines."""
-    try:
-        text = pathlib.Path(path).read_text()
-    except OSError as error:
-        raise HandError(f"bench figure: {error}") from None
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith(("#", "*")):
-            continue
-        match = FIGURE_LINE.match(line.strip())
-        if not match:
-            raise HandError(f"{path}, line {number}: garbled line '{line.strip()}'")
-        name, value = match.groups()
-        if name in found:
-            raise HandError(f"{path}, line {number}: {name} given twice")
-        found[name] = float(value)
-    if "vn_nv" not in found:
-        raise HandError(f"{path}: no vn_nv")
+    found = hand_model.read_named(path, FIGURE_LINE, ["vn_nv"], "bench figure")
     if not (math.isfinite(found["vn_nv"]) and found["vn_nv"] > 0):
         raise HandError(f"{path}: vn_nv is {found['vn_nv']}")
     return found["vn_nv"]

@@ -21,24 +21,19 @@ set noaskquit
 * 0.35 V input, so the step is held at 50 ns, about 28 points a cycle. At a
 * 1 us step gear damps both out and reads 0.32 % at tt_27c instead of 16 %,
 * and trap stops with a timestep too small. The oscillations start within
-* 0.1 ms at tt_27c and the two kept periods agree within 2 % at every corner,
-* so one millisecond of settling is enough.
+* 0.1 ms at tt_27c, and in runs of 3 ms the last two periods agreed within
+* 2 % at every corner, so one period is kept after one millisecond.
 option method=gear
-tran 50n 3m 1m 50n
+tran 50n 2m 1m 50n
 
 * Incomplete run
 let finish = time[length(time) - 1]
-if finish < 2.99999e-3
+if finish < 1.99999e-3
   echo thd.sp: transient stopped at $&finish s
   quit 1
 end
 
-* ngspice's own figure, last period
-set nfreqs = 11
-set fourgridsize = 20000
-fourier 1k v(out)
-
-* Analysed periods on a uniform grid
+* Analysed period on a uniform grid
 linearize v(out)
 set wr_singlescale
 set wr_vecnames

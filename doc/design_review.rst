@@ -804,13 +804,14 @@ fix or the reason for none.
        row needs an ``IREF`` under 50 nA and a longer header.
      - ``unbuilt:ota:bench:powerdown``.
 
-10. Findings of Step 7
-======================
+10. Findings of Steps 7 and 8
+=============================
 
 The loop bench, the hand model, the two planted faults and the crossings of
-step 7 showed the faults below. No design change was kept in this step, so no
+step 7, and the rejection, noise and distortion benches of step 8, showed
+the faults below. No design change was kept in this step, so no
 reviewer was asked; the findings come from the runs named in
-``doc/ota.md``, sections 8 to 11, and ``doc/crossings.md``.
+``doc/ota.md``, sections 8 to 14, and ``doc/crossings.md``.
 
 .. list-table::
    :header-rows: 1
@@ -863,3 +864,25 @@ reviewer was asked; the findings come from the runs named in
        the expected way.
      - ``ota:faults:cc_quarter`` and ``ota:faults:m6_shrink`` in
        ``signoff/pending``.
+   * - L5
+     - CMRR is 59.2 dB at best and 35.9 dB at fs_85c without mismatch.
+       ``OUT`` is single-ended and follows X1's common mode through stage 2
+       at 0.85 V/V at tt_27c, while the rejection to the difference of X1
+       and X2 is 73.0 dB. Over mismatch, every matched pair of stage 1
+       converts the common mode, not only the input pair (R3 counted only
+       the pair).
+     - high
+     - None in this step: the same change of stage 2 as L1 would take
+       ``OUT`` from both sides. The study of step 10 covers the mismatch.
+     - ``rejection`` at every corner and over mismatch; pytest
+       ``test_cmrr_hand.py`` (a listed miss); ``ota:spec:cmrr/schematic``
+       and ``ota:spec:cmrr_mismatch/schematic``.
+   * - L6
+     - THD is 1.9 to 23.7 % against the 1 % stretch row. The ``VL`` servo's
+       oscillation reaches ``OUT`` at nine corners, the buffer oscillates
+       near 0.7 MHz above about 0.35 V input at ten corners, and fs_85c has
+       a static error of 33 mV at both ends of the swing.
+     - medium
+     - None in this step: the servo (D3) and the phase margin at 0.4 V
+       (V4) are the levers. The row is a stretch row and gates nothing.
+     - ``thd`` at every corner; pytest ``test_thdcheck.py``.

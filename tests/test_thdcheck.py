@@ -91,3 +91,25 @@ def test_missing_or_garbled_fourier_fails(text):
 def test_missing_netlist_fails(tmp_path, pdk_root):
     with pytest.raises(thdcheck.CheckError):
         thdcheck.run(tmp_path, pdk_root, netlist=tmp_path / "ota.spice")
+
+
+# ----------------------------------------------------------------------------
+# Check deck
+# ----------------------------------------------------------------------------
+
+def test_check_deck_runs_two_periods_with_fourier():
+    lines = thdcheck.deck_text("/pdk").splitlines()
+    assert thdcheck.CHECK_TRAN in lines and thdcheck.BENCH_TRAN not in lines
+    assert thdcheck.CHECK_FINISH in lines
+    assert lines.index("fourier 1k v(out)") < lines.index("linearize v(out)")
+
+
+@pytest.mark.parametrize("old, new", [
+    (thdcheck.BENCH_TRAN, "tran 50n 4m 1m 50n"),
+    (thdcheck.BENCH_FINISH, "if finish < 3.99999e-3"),
+    ("linearize v(out)", "linearize v(out) v(inp)"),
+])
+def test_bench_without_an_expected_line_fails(old, new):
+    bench = thdcheck.DECK.read_text().replace(old, new)
+    with pytest.raises(thdcheck.CheckError, match="no single line"):
+        thdcheck.deck_text("/pdk", bench=bench)

@@ -37,15 +37,37 @@ class CheckError(Exception):
 # Run
 # ----------------------------------------------------------------------------
 
-def deck_text(pdk_root, netlist=NETLIST):
-    """The thd bench at tt, 27 C and 0.6 V, as the sign-off runs tt_27c."""
-    lines = DECK.read_text().splitlines()
-    return "\n".join([lines[0],
+# The bench keeps one period, and fourier needs more than one, so the check
+# runs two periods after the same settling and takes fourier on the last.
+BENCH_TRAN = "tran 50n 2m 1m 50n"
+BENCH_FINISH = "if finish < 1.99999e-3"
+CHECK_TRAN = "tran 50n 3m 1m 50n"
+CHECK_FINISH = "if finish < 2.99999e-3"
+FOURIER_LINES = ["set nfreqs = 11", "set fourgridsize = 20000", "fourier 1k v(out)"]
+
+
+def deck_text(pdk_root, netlist=NETLIST, bench=None):
+    """The thd bench at tt, 27 C and 0.6 V, as the sign-off runs tt_27c,
+    over two periods and with ngspice's fourier before the record."""
+    lines = (DECK.read_text() if bench is None else bench).splitlines()
+    for old in (BENCH_TRAN, BENCH_FINISH, "linearize v(out)"):
+        if sum(line.strip() == old for line in lines) != 1:
+            raise CheckError(f"the thd bench has no single line '{old}'")
+    changed = []
+    for line in lines:
+        if line.strip() == BENCH_TRAN:
+            line = CHECK_TRAN
+        elif line.strip() == BENCH_FINISH:
+            line = CHECK_FINISH
+        elif line.strip() == "linearize v(out)":
+            changed.extend(FOURIER_LINES)
+        changed.append(line)
+    return "\n".join([changed[0],
                       f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt",
                       ".param vdd=0.6",
                       ".temp 27",
                       f".include {netlist}",
-                      *lines[1:]]) + "\n"
+                      *changed[1:]]) + "\n"
 
 
 def fourier_thd(text):

@@ -4,7 +4,7 @@ A test case that fails stays in the tests and is listed here. A listed miss does
 
 ## 1. Failing Cases
 
-Nineteen pytest cases fail (counting each parametrised device, terminal or criterion) and are marked as expected failures, so that they do not stop `make test`. They are listed in the table below. No other case fails.
+Twenty pytest cases fail (counting each parametrised device, terminal or criterion) and are marked as expected failures, so that they do not stop `make test`. They are listed in the table below. No other case fails.
 
 | Case | What fails | Reason |
 |---|---|---|
@@ -18,6 +18,7 @@ Nineteen pytest cases fail (counting each parametrised device, terminal or crite
 | `test_opcheck.py::test_criterion[plain-rail_share]` and `[tc-rail_share]` | `VNR` 1.30 to 2.84 % at ss_85c, fs_0c and fs_85c, `VL` 1.19 to 2.61 % at ss_0c, ss_85c and fs_0c, against 1 % | M11's fingers are narrow; M6's rows have single end columns at a rail near 0.5 V at the cold corners |
 | `test_ota_settle.py::test_rails_and_output_settle_after_enable` | 60 to 100 us after `EN` rises at tt_27c, `VBN` still swings 110 mV against a 10 mV limit, and `VL` swings from rail to rail | the `VL` servo of `ota_bias` oscillates at about 0.7 MHz: with `VL` held by a source the rails settle, and 5 or 20 pF on `VL` or 1 pF from `VL` to the replica's X did not stop it (runs outside the tests). The replica's nodes sit at megaohms with picofarads of well capacitance, so the loop has three poles near one another |
 | `test_hand_model.py::test_ugf_agrees_with_the_loop` | the hand model's UGF, gm9 over 4 pi Cc, 1.230 MHz against 0.489 MHz from the loop bench at tt_27c (+151.7 %), against 30 % | `OUT` is driven from X1, which `INN` reaches through the correction mirror, so near the UGF about a quarter of gm9 drives Cc, not half; gm9 over 8 pi Cc is 0.615 MHz, +26 % (`doc/ota.md`, sections 8.2 and 9) |
+| `test_cmrr_hand.py::test_cmrr_agrees_with_gm_over_delta_gm` | CMRR of the draw of seed 3 at tt_27c, 42.77 dB from the rejection bench against 35.35 dB from gm over delta-gm of M9 and M10 (1.71 %), +7.42 dB against 3 dB | X, VX and VCMC follow the input common mode, so M2 and M3, M1 and M4 and M11 and M12 turn it into differential currents as large as the pair's; their sum predicts 43.60 dB at X against 43.67 dB measured there (`doc/ota.md`, section 12) |
 | `test_lut_interpolation.py::test_midpoint_against_fresh_op[n]` and `[p]` | midway on every axis (L 1.5 um), current -7.7 % (nfet, ss_0c) and +6.0 % (pfet, ff_85c) against a 5 % limit | linear interpolation along the gate length between 1 and 2 um |
 
 Two cases on `pair_l` failed at commit a3a72a7, where the dummies' leakage into `DA` read 0.061 uV on the matched schematic pair. They pass since the dummies were tied so that they carry no current (`doc/pair.md`, section 4).
@@ -47,4 +48,5 @@ The weaknesses below are known and have no case that fails yet.
 | extraction | Magic gives a second diffusion of the same net `as=0 ps=0`, and the kit's model then computes a junction far larger than the drawn one: a 3.75/4 nfet with `as=0 ps=0` on its source draws 137 nA from its bulk at 0.5 V forward bias at fs_0c, against 0.40 nA with the drawn `as=0.525 ps=4.03` (one ngspice operating point, outside the tests). In the pairs this falls on the dummies' second diffusions, which sit on the drain; a device with both diffusions on a forward-biased source would carry it at full bias. The sizing library refuses a perimeter shorter than the width for this reason. | the bulk current of each rail on the extracted OTA against the schematic at fs_0c (step 12) |
 | OTA | At ss 0 C with low resistance and capacitance the circuit has two operating points: ngspice's default one has `VL` at 0.037 V, X 142 mV low and 2.92 uA, and a `.nodeset` gives 6.64 uA with `VL` at 0.532 V (`doc/crossings.md`, row C2). Which one the OTA reaches from `EN` rising is not known, and the loop bench's `ac` runs land on the low one. | the `startup` bench at ss_0c with low resistance and capacitance |
 | OTA | At ss 0 C and 0.57 V `VL` stands 21 mV under `VDD`, X is 111 mV low and the phase margin is -13.6 deg (`doc/crossings.md`, row C1). The crossings are not judged by `signoff run`. | `make crossings`, outside CI |
+| OTA noise | The hand sum agrees with the `noise` bench within 1.5 % at tt_27c, but group by group its thermal part (2q Id) is 0.50 to 1.56 times the model's (`tnoimod` = 1), and the errors partly cancel (`doc/ota.md`, section 13). | the hand sum at a corner where the PMOS groups' share is larger, for example ss_85c |
 | OTA | X's common-mode level follows VX plus the level-shift current through R1 and R2 (1.9 MOhm), so mismatch between the core's and the replica's level-shift currents moves it. Over 40 mismatch samples at tt_27c it spreads 11 mV rms and the quiescent current reaches 11.8 uA (`doc/ota.md`, section 6). | the row `quiescent_current_mismatch/schematic` in `signoff/pending` |

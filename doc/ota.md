@@ -287,6 +287,86 @@ Two planted faults of this step are patches in `tests/faults/`, listed in `signo
 
 The `op` and `loop` benches at the crossings of the plan's section 6.3 are in `doc/crossings.md`. At ss 0 C and 0.57 V, `VL` runs out of range at the top and the loop is not stable (phase margin -13.6 deg). At ss 0 C with low resistance, ngspice finds a second operating point with `VL` at its floor and X 142 mV low. At ff 85 C with high resistance and capacitance, the current is 10.30 uA.
 
-## 12. Not Covered
+## 12. Rejection
 
-The rejection, noise, start-up and power-down benches are not built yet, and neither is the layout. The design review also measured the power-down current at 110 nA to 10.8 uA over the corners against the 50 nA stretch row: `IREF` alone is 110 nA, and the header's eight 10/0.35 um fingers leak 1.3 uA each at fs_85c. The servo loops are not stable yet. In a transient run from `EN` rising at tt_27c (pytest `test_ota_settle.py`, a listed miss), `VL` swings from rail to rail at about 0.7 MHz and `VBN` by 110 mV. With `VL` held by a source the rails settle, so the `VL` loop is the one that oscillates: its error amplifier has a gain near 80 and the replica's X and VX sit at megaohms with picofarads of well capacitance, which puts three poles close together. In runs outside the tests between commits 16fa572 and c8c2e7f, capacitors of 5 to 50 pF on `VL`, 2 to 5 pF on the replica's X, 1 to 50 pF across the replica's R1, and 1 to 20 pF from `VL` to the replica's X did not stop it. An AC run at b6e9452 with a voltage injected at the error amplifier's gate gives a loop gain of 43.7 dB at low frequency that peaks again at 31 dB near 0.3 MHz with its phase through 180 deg, which points to an underdamped loop inside the replica's half circuit. It needs a servo whose dominant pole lies well under the replica's own, or faster replica nodes, and the `startup` bench must show it settling with the rails' 10 pF observation load (design review R16).
+The `rejection` bench (`benches/rejection.sp`) closes the buffer's loop at DC from `OUT` to `INN` through 1e12 H, which holds the operating point, and opens it at AC through 1 F at `INN`. In that one set-up three AC runs at 1 kHz give the differential gain (over the measured v(`INP`) - v(`INN`)), the gain from a common-mode signal on both inputs and the gain from `VDD`, all to `OUT`, with `INP` at 0.3 V and 2 pF at `OUT`. `cmrr_db` is the differential gain over the common-mode gain and `psrr_db` the differential gain over the supply gain, both in dB, so good rejection is positive. The figures below are from `signoff run signoff/ota.toml` on the schematic netlist, at commit 7a039e3 with the bench added to the configuration.
+
+| Corner | CMRR (dB) | PSRR (dB) |
+|---|---|---|
+| tt_27c | 58.74 | 75.39 |
+| tt_0c | 58.70 | 77.77 |
+| tt_85c | 57.62 | 68.53 |
+| ss_0c | 56.59 | 75.30 |
+| ss_85c | 56.99 | 69.97 |
+| ff_0c | 58.23 | 75.13 |
+| ff_85c | 53.47 | 50.63 |
+| sf_0c | 58.61 | 102.97 |
+| sf_85c | 59.24 | 68.62 |
+| fs_0c | 56.49 | 63.18 |
+| fs_85c | 35.92 | 39.10 |
+
+CMRR is under the 60 dB row at every corner, also without mismatch. Stage 1 turns the input common mode into X's common mode: per volt of input common mode at 1 kHz, X1 and X2 move by -0.96 and -0.82 V, VX by -0.78 V and VCMC by -0.94 V (runs outside the tests at tt_27c). The rejection from the input to the difference of X1 and X2 is 73.0 dB without mismatch. `OUT` is single-ended, and it follows X1's common mode through stage 2 at 0.85 V/V, which caps CMRR near 59 dB at tt_27c whatever the matching. At fs_85c, where `VL` stands at its floor and stage 2's level is 117 mV low (section 6), CMRR falls to 35.9 dB and PSRR to 39.1 dB. PSRR is a stretch row of 50 dB and is missed at fs_85c alone.
+
+Over the 40 mismatch samples at tt_27c, CMRR spreads from 29.49 dB (sample 14) to 60.92 dB (sample 28), with three samples at 60 dB or more. Sample 10, whose stage 1 is latched (section 8.1), prints 41.63 dB. The `cmrr_mismatch` row is expected to miss (design review R3). Its study belongs to step 10 (`unbuilt:ota:study:cmrr_mismatch`).
+
+A second calculation compares one draw's CMRR with gm over delta-gm of the input pair (pytest `tests/test_cmrr_hand.py`, `benches/cmrr_hand.py`). It runs the bench at tt_27c with mismatch on and the seeds of samples 1 to 3, which give the same draws as the sign-off's samples (the figures agree to every printed digit), and compares the draw whose pair has the largest delta-gm over gm, seed 3, within 3 dB. The bench gives 42.77 dB against 35.35 dB from the pair's gm over delta-gm (1.71 %), +7.42 dB, a listed miss. Because X, VX and VCMC follow the input common mode, the other matched pairs of stage 1 convert it too. In that draw the differential currents per volt of common mode are 173.7 nS from M9 and M10, 180.3 nS of the opposite sign from M2 and M3, 30.4 nS from M1 and M4 and 30.5 nS from M11 and M12. Their sum, 67.5 nS, predicts 43.60 dB at X against 43.67 dB measured there (runs outside the tests). The formula of design review R3 therefore holds only for the input pair's share.
+
+## 13. Noise
+
+The `noise` bench (`benches/noise.sp`) runs `.noise` of the buffer with `INP` at 0.3 V and prints the input-referred density at 1 kHz, `vn_nv`. The kit's res_xhigh_po has a noiseless body in ngspice, so the figure leaves out the thermal noise of R1, R2 and Rc. The estimate 4kT/R1 on each side, referred through gm9, would add about 171 nV2/Hz, about 1 % on `vn_nv` (not run). The figures below are from `signoff run signoff/ota.toml` on the schematic netlist, at commit 7a039e3 with the bench added to the configuration. Every corner meets the stretch row of 200 nV/rtHz.
+
+| Corner | Input noise (nV/rtHz) |
+|---|---|
+| tt_27c | 89.0 |
+| tt_0c | 84.5 |
+| tt_85c | 99.6 |
+| ss_0c | 88.1 |
+| ss_85c | 106.1 |
+| ff_0c | 82.0 |
+| ff_85c | 97.3 |
+| sf_0c | 85.5 |
+| sf_85c | 101.8 |
+| fs_0c | 86.9 |
+| fs_85c | 104.6 |
+
+A hand sum at tt_27c checks the bench within 20 % (pytest `tests/test_noise_sum.py`, `benches/noise_sum.py`). It takes the `.op` of the same netlist. The thermal part of each device is 2q|Id|, the weak-inversion form, referred to the input through the `.op` gm of the input device on its side (10.13 uS). The flicker part is taken from ngspice's own per-device contributions at 1 kHz, which `noise` keeps when its fifth argument is not zero (`onoise.m.PATH.1overf`). The sum holds M9 and M10, the loads M1 and M4, the correction mirror M2 and M3 with M5, M7 and M8 that feed it, and M11 and M12. By ngspice's per-device totals these carry 99.96 % of the output noise power, and a test checks that they carry over 99 %. Stage 2 is referred through stage 1's gain of about 40. The level shift, the bias cell and the rails reach X1 and X2 in common mode.
+
+The table below gives the hand sum at tt_27c in nV2/Hz at the input.
+
+| Group | Thermal, 2q Id | Flicker, from ngspice | Share of the sum |
+|---|---|---|---|
+| M9, M10 | 2597 | 1071 | 47.8 % |
+| M2, M3 | 1295 | 901 | 28.6 % |
+| M1, M4 | 1428 | 250 | 21.8 % |
+| M11, M12 | 111 | 28 | 1.8 % |
+| M5, M7, M8 | under 0.001 | under 0.001 | 0 % |
+
+The sum is 87.64 nV/rtHz against 89.01 nV/rtHz from the bench, -1.5 %. The agreement of the groups is looser than that of the total. The kit's model (`tnoimod` = 1) gives the input pair 1.56 times 2qId and M11 and M12 1.45 times, while the PMOS loads and mirror, nearer moderate inversion at a gm/ID of about 18, get 0.50 to 0.57 times. These errors partly cancel in the total.
+
+## 14. Distortion
+
+The `thd` bench (`benches/thd.sp`) drives the buffer's `INP` with a 1 kHz sine of 200 mVpp around 0.3 V, with 2 pF at `OUT`. The transient uses gear integration with the step held at 50 ns, runs for 2 ms, and keeps the second period, which is written on a uniform grid. The step must stay that fine because `OUT` carries oscillations near 0.7 MHz (below). At a 1 us step, gear damps them out and reads 0.32 % at tt_27c instead of 16 %, and trap stopped with its timestep too small. With a step of 25, 50 and 100 ns, tt_27c reads 16.1 %, 16.3 to 16.45 % and 16.3 to 16.7 %. In runs of 3 ms the periods from 1 to 2 ms and from 2 to 3 ms agreed within 0.2 points at every corner but fs_0c, where they read 23.97 and 23.49 %. These were runs outside the tests. One period keeps the bench's run near 2.3 minutes a corner on one core. The post script `benches/thd/thd.py` projects the record on the fundamental and its harmonics 2 to 10 over its whole periods, and prints `thd_pct`, the root sum square of harmonics 2 to 10 over the fundamental. It also prints `residual_mv`, the peak of `OUT` less its mean and harmonics 1 to 10, which shows an oscillation. It refuses a missing or garbled record, uneven steps, a record that is not a whole number of periods, and fewer than 100 points a period. Its tests cover a pure sine (under 0.01 %), a planted 1 % third and second harmonic (1 % within 0.05) and each refusal (pytest `tests/test_thd.py`).
+
+The THD and the residual below are from `signoff sim` of this bench alone, with the committed deck and the locked limits, at the eleven corners on the schematic netlist. The columns on the right are from runs of 3 ms outside the tests: the peak-to-peak swing of `VL`, the servo's oscillation at `OUT` in the half of the cycle with the input under 0.3 V, and the THD with `VL` held at its operating point through 1 Ohm.
+
+| Corner | THD (%) | Residual at `OUT` (mV) | `VL` peak to peak (mV) | Servo at `OUT`, input under 0.3 V (mV peak) | THD with `VL` held (%) |
+|---|---|---|---|---|---|
+| tt_27c | 16.32 | 44.6 | 447 | 23.3 | 2.80 |
+| tt_0c | 18.33 | 34.3 | 511 | 15.7 | 3.53 |
+| tt_85c | 5.98 | 118.8 | 267 | 19.6 | 1.94 |
+| ss_0c | 22.08 | 38.3 | 557 | 10.8 | 3.89 |
+| ss_85c | 8.12 | 90.2 | 346 | 25.4 | 1.43 |
+| ff_0c | 17.49 | 91.0 | 435 | 36.4 | 5.63 |
+| ff_85c | 1.89 | 60.0 | 10.6 | none (0.4) | 1.91 |
+| sf_0c | 20.83 | 15.7 | 468 | 11.8 | 5.29 |
+| sf_85c | 2.27 | 90.5 | 176 | 12.5 | 1.75 |
+| fs_0c | 23.97 | 116.6 | 533 | 32.8 | 5.38 |
+| fs_85c | 19.78 | 0.7 | 7.1 | none (0.2) | 20.04 |
+
+The stretch row of 1 % is missed at every corner. At nine corners the `VL` servo oscillates at 0.48 to 1.17 MHz (0.74 MHz at tt_27c) with `VL` swinging nearly from rail to rail, and `OUT` carries it over the whole cycle (section 15). Holding `VL` cuts the THD to 1.4 to 5.6 % at those corners. Two effects remain with `VL` held. Above about 0.35 V input `OUT` oscillates at 0.58 to 0.85 MHz at ten corners, which agrees with the negative phase margin at 0.4 V (section 8.1). At fs_85c there is no oscillation, and the 20 % come from a static error: `OUT` sits 32 mV above `INP` at 0.2 V and 33 mV above at 0.4 V.
+
+A second method checks the script at tt_27c (pytest `tests/test_thdcheck.py`, `benches/thd/thdcheck.py`). ngspice's `fourier` needs more than one period, so the check runs the bench's deck for 3 ms, adds `fourier` on `OUT`, and gives the script the last two periods. The run gives 16.347 % from the script against 16.385 % from `fourier` on the last period, -0.23 %, against a bound of 5 %. In the 3 ms runs at the other corners, `fourier` and the script agreed within 1 %.
+
+## 15. Not Covered
+
+The start-up, step and power-down benches are not built yet, and neither is the layout. The design review also measured the power-down current at 110 nA to 10.8 uA over the corners against the 50 nA stretch row: `IREF` alone is 110 nA, and the header's eight 10/0.35 um fingers leak 1.3 uA each at fs_85c. The servo loops are not stable yet. In a transient run from `EN` rising at tt_27c (pytest `test_ota_settle.py`, a listed miss), `VL` swings from rail to rail at about 0.7 MHz and `VBN` by 110 mV. With `VL` held by a source the rails settle, so the `VL` loop is the one that oscillates: its error amplifier has a gain near 80 and the replica's X and VX sit at megaohms with picofarads of well capacitance, which puts three poles close together. In runs outside the tests between commits 16fa572 and c8c2e7f, capacitors of 5 to 50 pF on `VL`, 2 to 5 pF on the replica's X, 1 to 50 pF across the replica's R1, and 1 to 20 pF from `VL` to the replica's X did not stop it. An AC run at b6e9452 with a voltage injected at the error amplifier's gate gives a loop gain of 43.7 dB at low frequency that peaks again at 31 dB near 0.3 MHz with its phase through 180 deg, which points to an underdamped loop inside the replica's half circuit. It needs a servo whose dominant pole lies well under the replica's own, or faster replica nodes, and the `startup` bench must show it settling with the rails' 10 pF observation load (design review R16).
