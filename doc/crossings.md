@@ -4,7 +4,7 @@ The judged corners of the specification pair slow transistors with high resistan
 
 ## 1. Run
 
-`make crossings` runs `signoff sim benches/crossings/crossings.toml op loop --schematic --samples 0` at the six corners of the table below, one ngspice run per thread on two cores, into `build/crossings`. The configuration includes the locked limits, so each row is judged as in sign-off, but the run is not a sign-off. `signoff sim` exits with an error while a crossing misses a row. The figures below are from that run at commit 75f9fa8 with this note's changes (the design of `views/ota.spice` at commit 2ff51df), in 12 s.
+`make crossings` runs `signoff sim benches/crossings/crossings.toml op loop --schematic --samples 0` at the six corners of the table below, one ngspice run per thread on two cores, into `build/crossings`. The configuration includes the locked limits, so each row is judged as in sign-off, but the run is not a sign-off. `signoff sim` exits with an error while a crossing misses a row. The figures below are from that run on the working tree that became commit 27f3261 (the design of `views/ota.spice` at commit 2ff51df), in 12 s.
 
 | Corner | Transistors | Temperature | `VDD` | Resistors | Capacitors |
 |---|---|---|---|---|---|

@@ -259,7 +259,7 @@ The break used by the design review, `INN` held at DC through 1e12 H from `OUT` 
 
 ## 9. Hand Model
 
-`benches/hand_model.py` (pytest `tests/test_hand_model.py`) reads the `.op` gm, gds and gmbs of the schematic at tt_27c in the `op` bench's buffer, and R1, R2, Rc and Cc from `views/ota.spice`. Each stage gain is gm of its input device over the conductance at its output, the gds of every device there and 1/R of R1 or R2, less the cross-coupled conductance (gm of M11 in stage 1, gmbs of M11S in stage 2). The gain at `OUT` is half the product of the two, and the UGF is gm9 over 4 pi Cc. Both are compared with the loop bench at tt_27c (`benches/loop.sp` through `benches/loopcheck/loopcheck.py`) as linear values, and each must agree within 30 %. The figures below are from `benches/hand_model.py OUT --bench` at commit 75f9fa8 with this note's changes.
+`benches/hand_model.py` (pytest `tests/test_hand_model.py`) reads the `.op` gm, gds and gmbs of the schematic at tt_27c in the `op` bench's buffer, and R1, R2, Rc and Cc from `views/ota.spice`. Each stage gain is gm of its input device over the conductance at its output, the gds of every device there and 1/R of R1 or R2, less the cross-coupled conductance (gm of M11 in stage 1, gmbs of M11S in stage 2). The gain at `OUT` is half the product of the two, and the UGF is gm9 over 4 pi Cc. Both are compared with the loop bench at tt_27c (`benches/loop.sp` through `benches/loopcheck/loopcheck.py`) as linear values, and each must agree within 30 %. The figures below are from `benches/hand_model.py OUT --bench` on the working tree that became commit 27f3261.
 
 | Figure | Hand model | Loop bench | Disagreement | Within 30 % |
 |---|---|---|---|---|
@@ -276,7 +276,7 @@ The gain agrees. The UGF does not, because near the UGF about a quarter of gm9 d
 
 Two planted faults of this step are patches in `tests/faults/`, listed in `signoff/ota.toml`, which `signoff run` applies to a copy of the project before it runs `make views` and the benches. `cc_quarter` draws each Cc unit at 6.25 um instead of 12.65 um in the design code, a quarter of the capacitance, and must fail `spec:phase_margin`. `m6_shrink` writes the core's M6 fingers at 1.7 um instead of 8.5 um, with the bias cell's replica of it unchanged, and must fail `spec:gain`.
 
-`signoff run signoff/ota.toml --only faults` at commit 75f9fa8 with this note's changes failed both, because each row already fails without its fault (phase margin 33.7 deg at ff_0c, gain 56.52 dB at fs_85c), so a fault cannot turn it. They stand in `signoff/pending` as `ota:faults:cc_quarter` and `ota:faults:m6_shrink` until the rows pass. The loop bench on each faulted netlist at the eleven corners (`signoff sim` on a clone of the same commit with the patch applied, outside the tests) gives the figures below, so each fault moves its row the expected way.
+`signoff run signoff/ota.toml --only faults` on the working tree that became commit 27f3261 failed both, because each row already fails without its fault (phase margin 33.7 deg at ff_0c, gain 56.52 dB at fs_85c), so a fault cannot turn it. They stand in `signoff/pending` as `ota:faults:cc_quarter` and `ota:faults:m6_shrink` until the rows pass. The loop bench on each faulted netlist at the eleven corners (`signoff sim` on a clone of commit 75f9fa8, whose design is the same, with the patch applied, outside the tests) gives the figures below, so each fault moves its row the expected way.
 
 | Fault | Row | Without the fault | With the fault |
 |---|---|---|---|
