@@ -48,9 +48,23 @@ views: tiles
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
+# The Python tests run as two pytest processes side by side, one a core.
+# The first takes the files named below, the second every other file, so a
+# new file is never left out. The files that run `signoff extract` into
+# build/extracted (mim, mirror and resistor benches) stay in the second.
+# The split gave 346 s and 327 s on one core each at commit d809603.
+PYTEST       := PYTHONPATH=$(PYLIB) $(PYTHON) -m pytest -q -p no:cacheprovider
+PYTEST_FIRST := tests/test_thdcheck.py tests/test_lut_interpolation.py \
+                tests/test_lut.py tests/test_ota_design.py tests/test_opcheck.py
+
 test: setup views
 	cargo test --release --locked
-	PYTHONPATH=$(PYLIB) $(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(PYTEST) $(PYTEST_FIRST) > build/pytest-first.txt 2>&1 & first=$$!; \
+	$(PYTEST) tests $(addprefix --ignore=,$(PYTEST_FIRST)); second=$$?; \
+	wait $$first; first=$$?; \
+	echo "---- pytest $(PYTEST_FIRST)"; cat build/pytest-first.txt; \
+	echo "---- pytest exit: $$first for the named files, $$second for the rest"; \
+	[ $$first -eq 0 ] && [ $$second -eq 0 ]
 
 signoff: views
 	signoff run signoff/primitives.toml

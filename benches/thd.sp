@@ -21,14 +21,15 @@ set noaskquit
 * 0.35 V input, so the step is held at 50 ns, about 28 points a cycle. At a
 * 1 us step gear damps both out and reads 0.32 % at tt_27c instead of 16 %,
 * and trap stops with a timestep too small. The oscillations start within
-* 0.1 ms at tt_27c, and in runs of 3 ms the last two periods agreed within
-* 2 % at every corner, so one period is kept after one millisecond.
+* 0.1 ms at tt_27c. In runs of 2 ms at the eleven corners (doc/ota.md,
+* section 14), the periods from 0.5 to 1.5 ms and from 1 to 2 ms read the
+* same THD within 0.05 points, so one period is kept after 0.5 ms.
 option method=gear
-tran 50n 2m 1m 50n
+tran 50n 1.5m 0.5m 50n
 
 * Incomplete run
 let finish = time[length(time) - 1]
-if finish < 1.99999e-3
+if finish < 1.49999e-3
   echo thd.sp: transient stopped at $&finish s
   quit 1
 end

@@ -97,11 +97,65 @@ def test_missing_netlist_fails(tmp_path, pdk_root):
 # Check deck
 # ----------------------------------------------------------------------------
 
-def test_check_deck_runs_two_periods_with_fourier():
+def test_check_deck_keeps_more_than_a_period_with_fourier():
     lines = thdcheck.deck_text("/pdk").splitlines()
     assert thdcheck.CHECK_TRAN in lines and thdcheck.BENCH_TRAN not in lines
     assert thdcheck.CHECK_FINISH in lines
     assert lines.index("fourier 1k v(out)") < lines.index("linearize v(out)")
+
+
+# ----------------------------------------------------------------------------
+# Last period of the check's record
+# ----------------------------------------------------------------------------
+
+STEP = 50e-9
+
+
+def write_record(path, start, stop, share=0.0, header="time v(out)"):
+    """A 1 kHz sine with a third harmonic of the given share, on the check's
+    grid from start to stop."""
+    count = round((stop - start) / STEP)
+    lines = [header]
+    for index in range(count + 1):
+        time = start + index * STEP
+        phase = 2 * math.pi * 1e3 * time
+        value = 0.3 + 0.1 * math.sin(phase) + share * 0.1 * math.sin(3 * phase + 0.4)
+        lines.append(f"{time:.12e} {value:.12e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_last_period_is_one_whole_period(tmp_path):
+    write_record(tmp_path / "all.txt", 0.45e-3, 1.5e-3, share=0.01)
+    thdcheck.last_period(tmp_path / "all.txt", tmp_path / "last.txt")
+    found = thdcheck.thd.analyse(tmp_path / "last.txt")
+    assert found["periods"] == 1
+    assert abs(found["thd_pct"] - 1.0) < 0.05
+
+
+def test_last_period_starts_a_period_before_the_end(tmp_path):
+    write_record(tmp_path / "all.txt", 0.45e-3, 1.5e-3)
+    thdcheck.last_period(tmp_path / "all.txt", tmp_path / "last.txt")
+    times, _ = thdcheck.thd.read_waveform(tmp_path / "last.txt")
+    assert abs(times[0] - 0.5e-3) < STEP / 10 and abs(times[-1] - 1.5e-3) < STEP / 10
+    assert len(times) == 20001
+
+
+@pytest.mark.parametrize("start", [0.55e-3, 0.5e-3 + 2 * STEP])
+def test_record_shorter_than_a_period_fails(tmp_path, start):
+    write_record(tmp_path / "all.txt", start, 1.5e-3)
+    with pytest.raises(thdcheck.CheckError, match="shorter than one period"):
+        thdcheck.last_period(tmp_path / "all.txt", tmp_path / "last.txt")
+
+
+def test_missing_or_garbled_record_fails(tmp_path):
+    with pytest.raises(thdcheck.CheckError):
+        thdcheck.last_period(tmp_path / "none.txt", tmp_path / "last.txt")
+    write_record(tmp_path / "all.txt", 0.45e-3, 1.5e-3, header="time v(inp)")
+    with pytest.raises(thdcheck.CheckError):
+        thdcheck.last_period(tmp_path / "all.txt", tmp_path / "last.txt")
+    (tmp_path / "short.txt").write_text("time v(out)\n1e-3 0.3\n")
+    with pytest.raises(thdcheck.CheckError):
+        thdcheck.last_period(tmp_path / "short.txt", tmp_path / "last.txt")
 
 
 @pytest.mark.parametrize("old, new", [

@@ -37,18 +37,21 @@ class CheckError(Exception):
 # Run
 # ----------------------------------------------------------------------------
 
-# The bench keeps one period, and fourier needs more than one, so the check
-# runs two periods after the same settling and takes fourier on the last.
-BENCH_TRAN = "tran 50n 2m 1m 50n"
-BENCH_FINISH = "if finish < 1.99999e-3"
-CHECK_TRAN = "tran 50n 3m 1m 50n"
-CHECK_FINISH = "if finish < 2.99999e-3"
+# The bench keeps the one period from 0.5 to 1.5 ms, and ngspice's fourier
+# refuses a record of exactly one period ("wavelength longer than time
+# span"), so the check keeps the record from 0.45 ms. fourier takes the last
+# period of it, and thd.py is given that same period, cut from the record.
+BENCH_TRAN = "tran 50n 1.5m 0.5m 50n"
+BENCH_FINISH = "if finish < 1.49999e-3"
+CHECK_TRAN = "tran 50n 1.5m 0.45m 50n"
+CHECK_FINISH = BENCH_FINISH
+LAST_PERIOD = "thd_last.txt"
 FOURIER_LINES = ["set nfreqs = 11", "set fourgridsize = 20000", "fourier 1k v(out)"]
 
 
 def deck_text(pdk_root, netlist=NETLIST, bench=None):
     """The thd bench at tt, 27 C and 0.6 V, as the sign-off runs tt_27c,
-    over two periods and with ngspice's fourier before the record."""
+    from 0.45 ms, with ngspice's fourier before the record."""
     lines = (DECK.read_text() if bench is None else bench).splitlines()
     for old in (BENCH_TRAN, BENCH_FINISH, "linearize v(out)"):
         if sum(line.strip() == old for line in lines) != 1:
@@ -57,8 +60,6 @@ def deck_text(pdk_root, netlist=NETLIST, bench=None):
     for line in lines:
         if line.strip() == BENCH_TRAN:
             line = CHECK_TRAN
-        elif line.strip() == BENCH_FINISH:
-            line = CHECK_FINISH
         elif line.strip() == "linearize v(out)":
             changed.extend(FOURIER_LINES)
         changed.append(line)
@@ -88,6 +89,25 @@ def fourier_thd(text):
     return value
 
 
+def last_period(source, target):
+    """Writes the last period of a wrdata record, both ends included, as
+    thd.py reads it; a record shorter than a period fails."""
+    try:
+        times, values = thd.read_waveform(source)
+    except thd.CheckError as error:
+        raise CheckError(str(error)) from None
+    if len(times) < 2:
+        raise CheckError(f"{source}: {len(times)} points, too few for a record")
+    step = (times[-1] - times[0]) / (len(times) - 1)
+    start = times[-1] - 1 / thd.FUNDAMENTAL
+    if times[0] > start + thd.STEP_TOLERANCE * step:
+        raise CheckError(f"{source}: the record is shorter than one period")
+    keep = times >= start - thd.STEP_TOLERANCE * step
+    lines = [" ".join(thd.HEADER)]
+    lines += [f"{time:.12e} {value:.12e}" for time, value in zip(times[keep], values[keep])]
+    pathlib.Path(target).write_text("\n".join(lines) + "\n")
+
+
 def run(out, pdk_root, netlist=NETLIST):
     """Runs the bench once and returns thd.py's and fourier's THD in %."""
     if not netlist.is_file():
@@ -100,8 +120,9 @@ def run(out, pdk_root, netlist=NETLIST):
     (out / "run.log").write_text(log)
     if result.returncode != 0:
         raise CheckError(f"ngspice exited with {result.returncode}")
+    last_period(out / thd.WAVEFORM, out / LAST_PERIOD)
     try:
-        script = thd.analyse(out / thd.WAVEFORM)["thd_pct"]
+        script = thd.analyse(out / LAST_PERIOD)["thd_pct"]
     except thd.CheckError as error:
         raise CheckError(str(error)) from None
     return script, fourier_thd(log)
