@@ -878,7 +878,7 @@ reviewer was asked; the findings come from the runs named in
        ``test_cmrr_hand.py`` (a listed miss); ``ota:spec:cmrr/schematic``
        and ``ota:spec:cmrr_mismatch/schematic``.
    * - L6
-     - THD is 1.9 to 23.7 % against the 1 % stretch row. The ``VL`` servo's
+     - THD is 1.9 to 24.0 % against the 1 % stretch row. The ``VL`` servo's
        oscillation reaches ``OUT`` at nine corners, the buffer oscillates
        near 0.7 MHz above about 0.35 V input at ten corners, and fs_85c has
        a static error of 33 mV at both ends of the swing.

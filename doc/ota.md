@@ -289,7 +289,7 @@ The `op` and `loop` benches at the crossings of the plan's section 6.3 are in `d
 
 ## 12. Rejection
 
-The `rejection` bench (`benches/rejection.sp`) closes the buffer's loop at DC from `OUT` to `INN` through 1e12 H, which holds the operating point, and opens it at AC through 1 F at `INN`. In that one set-up three AC runs at 1 kHz give the differential gain (over the measured v(`INP`) - v(`INN`)), the gain from a common-mode signal on both inputs and the gain from `VDD`, all to `OUT`, with `INP` at 0.3 V and 2 pF at `OUT`. `cmrr_db` is the differential gain over the common-mode gain and `psrr_db` the differential gain over the supply gain, both in dB, so good rejection is positive. The figures below are from `signoff run signoff/ota.toml` on the schematic netlist, at commit 7a039e3 with the bench added to the configuration.
+The `rejection` bench (`benches/rejection.sp`) closes the buffer's loop at DC from `OUT` to `INN` through 1e12 H, which holds the operating point, and opens it at AC through 1 F at `INN`. In that one set-up three AC runs at 1 kHz give the differential gain (over the measured v(`INP`) - v(`INN`)), the gain from a common-mode signal on both inputs and the gain from `VDD`, all to `OUT`, with `INP` at 0.3 V and 2 pF at `OUT`. `cmrr_db` is the differential gain over the common-mode gain and `psrr_db` the differential gain over the supply gain, both in dB, so good rejection is positive. The figures below are from `signoff run signoff/ota.toml` on the schematic netlist, on a clone of commit fc72874 (the same figures to every printed digit as at commit 7a039e3, where the bench was added).
 
 | Corner | CMRR (dB) | PSRR (dB) |
 |---|---|---|
@@ -313,7 +313,7 @@ A second calculation compares one draw's CMRR with gm over delta-gm of the input
 
 ## 13. Noise
 
-The `noise` bench (`benches/noise.sp`) runs `.noise` of the buffer with `INP` at 0.3 V and prints the input-referred density at 1 kHz, `vn_nv`. The kit's res_xhigh_po has a noiseless body in ngspice, so the figure leaves out the thermal noise of R1, R2 and Rc. The estimate 4kT/R1 on each side, referred through gm9, would add about 171 nV2/Hz, about 1 % on `vn_nv` (not run). The figures below are from `signoff run signoff/ota.toml` on the schematic netlist, at commit 7a039e3 with the bench added to the configuration. Every corner meets the stretch row of 200 nV/rtHz.
+The `noise` bench (`benches/noise.sp`) runs `.noise` of the buffer with `INP` at 0.3 V and prints the input-referred density at 1 kHz, `vn_nv`. The kit's res_xhigh_po has a noiseless body in ngspice, so the figure leaves out the thermal noise of R1, R2 and Rc. The estimate 4kT/R1 on each side, referred through gm9, would add about 171 nV2/Hz, about 1 % on `vn_nv` (not run). The figures below are from `signoff run signoff/ota.toml` on the schematic netlist, on a clone of commit fc72874 (the same figures to every printed digit as at commit 7a039e3, where the bench was added). Every corner meets the stretch row of 200 nV/rtHz.
 
 | Corner | Input noise (nV/rtHz) |
 |---|---|
@@ -345,14 +345,14 @@ The sum is 87.64 nV/rtHz against 89.01 nV/rtHz from the bench, -1.5 %. The agree
 
 ## 14. Distortion
 
-The `thd` bench (`benches/thd.sp`) drives the buffer's `INP` with a 1 kHz sine of 200 mVpp around 0.3 V, with 2 pF at `OUT`. The transient uses gear integration with the step held at 50 ns, runs for 2 ms, and keeps the second period, which is written on a uniform grid. The step must stay that fine because `OUT` carries oscillations near 0.7 MHz (below). At a 1 us step, gear damps them out and reads 0.32 % at tt_27c instead of 16 %, and trap stopped with its timestep too small. With a step of 25, 50 and 100 ns, tt_27c reads 16.1 %, 16.3 to 16.45 % and 16.3 to 16.7 %. In runs of 3 ms the periods from 1 to 2 ms and from 2 to 3 ms agreed within 0.2 points at every corner but fs_0c, where they read 23.97 and 23.49 %. These were runs outside the tests. One period keeps the bench's run near 2.3 minutes a corner on one core. The post script `benches/thd/thd.py` projects the record on the fundamental and its harmonics 2 to 10 over its whole periods, and prints `thd_pct`, the root sum square of harmonics 2 to 10 over the fundamental. It also prints `residual_mv`, the peak of `OUT` less its mean and harmonics 1 to 10, which shows an oscillation. It refuses a missing or garbled record, uneven steps, a record that is not a whole number of periods, and fewer than 100 points a period. Its tests cover a pure sine (under 0.01 %), a planted 1 % third and second harmonic (1 % within 0.05) and each refusal (pytest `tests/test_thd.py`).
+The `thd` bench (`benches/thd.sp`) drives the buffer's `INP` with a 1 kHz sine of 200 mVpp around 0.3 V, with 2 pF at `OUT`. The transient uses gear integration with the step held at 50 ns, runs for 1.5 ms, and keeps the period from 0.5 to 1.5 ms, which is written on a uniform grid. The step must stay that fine because `OUT` carries oscillations near 0.7 MHz (below). At a 1 us step, gear damps them out and reads 0.32 % at tt_27c instead of 16 %, and trap stopped with its timestep too small. With a step of 25, 50 and 100 ns, tt_27c reads 16.1 %, 16.3 to 16.45 % and 16.3 to 16.7 %. In runs of 3 ms the periods from 1 to 2 ms and from 2 to 3 ms agreed within 0.2 points at every corner but fs_0c, where they read 23.97 and 23.49 %. In runs of 2 ms at commit d809603 (`signoff sim` of the bench with `tran 50n 2m 0.5m 50n` at the eleven corners, each record read over both windows by the functions of `benches/thd/thd.py`), the periods from 0.5 to 1.5 ms and from 1 to 2 ms read the same THD within 0.05 points at every corner: 16.327 and 16.323 % at tt_27c, 23.950 and 23.970 % at fs_0c, and the widest difference, 0.042 points, at tt_0c. These were runs outside the tests. So the bench keeps the period after 0.5 ms, which cuts its run by a quarter against the period after 1 ms. The post script `benches/thd/thd.py` projects the record on the fundamental and its harmonics 2 to 10 over its whole periods, and prints `thd_pct`, the root sum square of harmonics 2 to 10 over the fundamental. It also prints `residual_mv`, the peak of `OUT` less its mean and harmonics 1 to 10, which shows an oscillation. It refuses a missing or garbled record, uneven steps, a record that is not a whole number of periods, and fewer than 100 points a period. Its tests cover a pure sine (under 0.01 %), a planted 1 % third and second harmonic (1 % within 0.05) and each refusal (pytest `tests/test_thd.py`).
 
-The THD and the residual below are from `signoff sim` of this bench alone, with the committed deck and the locked limits, at the eleven corners on the schematic netlist. The columns on the right are from runs of 3 ms outside the tests: the peak-to-peak swing of `VL`, the servo's oscillation at `OUT` in the half of the cycle with the input under 0.3 V, and the THD with `VL` held at its operating point through 1 Ohm.
+The THD and the residual below are from `signoff run signoff/ota.toml` on a clone of commit fc72874, at the eleven corners on the schematic netlist, where each corner's run of this bench took 67 to 136 s with six runs side by side. The columns on the right are from runs of 3 ms outside the tests: the peak-to-peak swing of `VL`, the servo's oscillation at `OUT` in the half of the cycle with the input under 0.3 V, and the THD with `VL` held at its operating point through 1 Ohm.
 
 | Corner | THD (%) | Residual at `OUT` (mV) | `VL` peak to peak (mV) | Servo at `OUT`, input under 0.3 V (mV peak) | THD with `VL` held (%) |
 |---|---|---|---|---|---|
-| tt_27c | 16.32 | 44.6 | 447 | 23.3 | 2.80 |
-| tt_0c | 18.33 | 34.3 | 511 | 15.7 | 3.53 |
+| tt_27c | 16.33 | 44.6 | 447 | 23.3 | 2.80 |
+| tt_0c | 18.37 | 34.3 | 511 | 15.7 | 3.53 |
 | tt_85c | 5.98 | 118.8 | 267 | 19.6 | 1.94 |
 | ss_0c | 22.08 | 38.3 | 557 | 10.8 | 3.89 |
 | ss_85c | 8.12 | 90.2 | 346 | 25.4 | 1.43 |
@@ -360,12 +360,12 @@ The THD and the residual below are from `signoff sim` of this bench alone, with 
 | ff_85c | 1.89 | 60.0 | 10.6 | none (0.4) | 1.91 |
 | sf_0c | 20.83 | 15.7 | 468 | 11.8 | 5.29 |
 | sf_85c | 2.27 | 90.5 | 176 | 12.5 | 1.75 |
-| fs_0c | 23.97 | 116.6 | 533 | 32.8 | 5.38 |
+| fs_0c | 23.95 | 116.6 | 533 | 32.8 | 5.38 |
 | fs_85c | 19.78 | 0.7 | 7.1 | none (0.2) | 20.04 |
 
 The stretch row of 1 % is missed at every corner. At nine corners the `VL` servo oscillates at 0.48 to 1.17 MHz (0.74 MHz at tt_27c) with `VL` swinging nearly from rail to rail, and `OUT` carries it over the whole cycle (section 15). Holding `VL` cuts the THD to 1.4 to 5.6 % at those corners. Two effects remain with `VL` held. Above about 0.35 V input `OUT` oscillates at 0.58 to 0.85 MHz at ten corners, which agrees with the negative phase margin at 0.4 V (section 8.1). At fs_85c there is no oscillation, and the 20 % come from a static error: `OUT` sits 32 mV above `INP` at 0.2 V and 33 mV above at 0.4 V.
 
-A second method checks the script at tt_27c (pytest `tests/test_thdcheck.py`, `benches/thd/thdcheck.py`). ngspice's `fourier` needs more than one period, so the check runs the bench's deck for 3 ms, adds `fourier` on `OUT`, and gives the script the last two periods. The run gives 16.347 % from the script against 16.385 % from `fourier` on the last period, -0.23 %, against a bound of 5 %. In the 3 ms runs at the other corners, `fourier` and the script agreed within 1 %.
+A second method checks the script at tt_27c (pytest `tests/test_thdcheck.py`, `benches/thd/thdcheck.py`). ngspice's `fourier` refuses a record of exactly one period ("wavelength longer than time span"), so the check runs the bench's deck with the record kept from 0.45 ms, adds `fourier` on `OUT`, which takes the record's last period, and gives the script that same period, from 0.5 to 1.5 ms, cut from the record. `benches/thd/thdcheck.py` on the files of commit fc72874 gives 16.3265 % from both, against a bound of 5 %. Both read the same samples, so the check catches an error in the script's harmonics, scaling or window, not one of the simulation; the step and window runs above cover the simulation. An earlier form of the check, with runs of 3 ms and the script over the last two periods, agreed with `fourier` within 1 % at every corner.
 
 ## 15. Not Covered
 
