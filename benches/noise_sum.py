@@ -261,16 +261,9 @@ def predict(groups, op, noise):
     return model
 
 
-def disagreement(hand, bench):
-    """Hand sum over bench less one, as densities."""
-    if not bench > 0:
-        raise HandError(f"bench figure {bench:.4g}")
-    return hand / bench - 1
-
-
 def compare(hand_nv, bench_nv):
     """(hand, bench, disagreement, within bound)."""
-    error = disagreement(hand_nv, bench_nv)
+    error = hand_model.disagreement(hand_nv, bench_nv)
     return hand_nv, bench_nv, error, abs(error) <= BOUND
 
 

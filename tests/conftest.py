@@ -43,6 +43,29 @@ def figures_of(stdout):
             figures.setdefault(match.group(1), []).append(float(match.group(2)))
     return figures
 
+def garble_last_line(lines, change):
+    """A dump's lines with its last 'name = value' line spoiled: an
+    unreadable value, nan, a negative value, dropped, written twice, or the
+    whole dump emptied."""
+    lines = list(lines)
+    last = lines[-1]
+    if change == "value":
+        lines[-1] = last.split("=")[0] + "= 5.0E-0x"
+    elif change == "nan":
+        lines[-1] = last.split("=")[0] + "= nan"
+    elif change == "negative":
+        lines[-1] = last.split("=")[0] + "= -1e-9"
+    elif change == "dropped":
+        lines.pop()
+    elif change == "twice":
+        lines.append(last)
+    elif change == "empty":
+        lines = []
+    else:
+        raise ValueError(f"no garbling named {change}")
+    return lines
+
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TILES = ROOT / "build/target/release/tiles"
 

@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, garble_last_line
 
 sys.path.insert(0, str(ROOT / "benches"))
 import hand_model  # noqa: E402
@@ -114,18 +114,7 @@ def test_missing_dump_fails(design, tmp_path):
 
 @pytest.mark.parametrize("change", ["value", "nan", "dropped", "twice", "empty"])
 def test_garbled_dump_fails(design, tmp_path, change):
-    lines = design["dump"].read_text().splitlines()
-    last = lines[-1]
-    if change == "value":
-        lines[-1] = last.split("=")[0] + "= 5.0E-0x"
-    elif change == "nan":
-        lines[-1] = last.split("=")[0] + "= nan"
-    elif change == "dropped":
-        lines.pop()
-    elif change == "twice":
-        lines.append(last)
-    else:
-        lines = []
+    lines = garble_last_line(design["dump"].read_text().splitlines(), change)
     with pytest.raises(hand_model.HandError):
         read_back(design, "\n".join(lines) + "\n", tmp_path)
 

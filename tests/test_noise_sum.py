@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, garble_last_line
 
 sys.path.insert(0, str(ROOT / "benches"))
 import hand_model  # noqa: E402
@@ -87,20 +87,7 @@ def test_command_fails_past_the_bound(design, tmp_path, factor, code):
 # ----------------------------------------------------------------------------
 
 def garbled(path, change, tmp_path):
-    lines = path.read_text().splitlines()
-    last = lines[-1]
-    if change == "value":
-        lines[-1] = last.split("=")[0] + "= 5.0E-0x"
-    elif change == "nan":
-        lines[-1] = last.split("=")[0] + "= nan"
-    elif change == "dropped":
-        lines.pop()
-    elif change == "twice":
-        lines.append(last)
-    elif change == "negative":
-        lines[-1] = last.split("=")[0] + "= -1e-9"
-    else:
-        lines = []
+    lines = garble_last_line(path.read_text().splitlines(), change)
     out = tmp_path / path.name
     out.write_text("\n".join(lines) + "\n")
     return out
