@@ -50,3 +50,4 @@ The weaknesses below are known and have no case that fails yet.
 | OTA | At ss 0 C and 0.57 V `VL` stands 21 mV under `VDD`, X is 111 mV low and the phase margin is -13.6 deg (`doc/crossings.md`, row C1). The crossings are not judged by `signoff run`. | `make crossings`, outside CI |
 | OTA noise | The hand sum agrees with the `noise` bench within 1.5 % at tt_27c, but group by group its thermal part (2q Id) is 0.50 to 1.56 times the model's (`tnoimod` = 1), and the errors partly cancel (`doc/ota.md`, section 13). | the hand sum at a corner where the PMOS groups' share is larger, for example ss_85c |
 | OTA | X's common-mode level follows VX plus the level-shift current through R1 and R2 (1.9 MOhm), so mismatch between the core's and the replica's level-shift currents moves it. Over 40 mismatch samples at tt_27c it spreads 11 mV rms and the quiescent current reaches 11.8 uA (`doc/ota.md`, section 6). | the row `quiescent_current_mismatch/schematic` in `signoff/pending` |
+| `resistors_m` layout | A random layout fault drawn at the design review after steps 6 to 8 (seed 20261228) removed one of about a dozen mcons on a resistor head of `resistors_m`, and `signoff run signoff/primitives.toml` still ended in SIGNOFF PASS (the review record, section 7; not run here). The loss changes that head's resistance by well under 1 Ohm against hundreds of kOhm. By the review, the contact test (`tests/contacts.rs`, which counts the contacts of GDS files it writes itself) catches the same loss when the builder drops a contact, and the fault survives because no check reads the built GDS after the build. | a test that counts the mcons of every resistor head in the built GDS against the count the builder drew |
