@@ -49,6 +49,10 @@ pub const M11_FINGER: f64 = 0.75;
 /// at sf_85c, where the level shift must sink less than its source gives.
 pub const M6_FINGER: f64 = 8.5;
 
+/// Finger of the correction inputs M7 and M8, um: half the unit, so that
+/// M5 carries what M2 and M3 take and the mirror ratio is one.
+pub const M7_FINGER: f64 = 5.0;
+
 /// Share of the input device's current that M2 and M3 cancel. Kept well
 /// under one so that the load current is no small difference (R24).
 pub const CANCEL: f64 = 0.5;
@@ -62,11 +66,32 @@ pub const STAGE2_RATIO: f64 = 0.5;
 /// Smallest finger of the kit's lvt devices, um.
 pub const MIN_FINGER: f64 = 0.42;
 
-/// UGF and second-pole margins: the UGF is sized 15 % above the target at
-/// the weakest corner, and the output pole 1.6 times the UGF above it; Rc
-/// then puts its zero on that pole.
+/// UGF and output-pole margins: the UGF is sized 15 % above the target at
+/// the weakest corner, and stage 2 so that the output pole stands at
+/// POLE_SPLIT times the target there; Rc then puts its zero on that pole.
 pub const UGF_MARGIN: f64 = 1.15;
-pub const POLE_SPLIT: f64 = 1.6;
+pub const POLE_SPLIT: f64 = 1.0;
+
+/// Length of stage 2's input devices, um. At L = 4 um the nfet's fT at the
+/// unit density is 4.1 to 4.8 MHz (R38); at 2 um the gate holds half the
+/// charge per um at about the same current, and the current's ratio to M9's
+/// over the corners is in the design note.
+pub const S2_L: f64 = 2.0;
+
+/// Length of stage 2's PMOS mirror, um. At L = 4 um its gates at Y2 would
+/// hold several pF and put the mirror's pole near the UGF.
+pub const S2_MIRROR_L: f64 = 1.0;
+
+/// Share of the positive conductance at OUT that stage 2's cross-coupled
+/// pair is sized for at its strongest corner, under STAGE2_RATIO.
+pub const STAGE2_SIZING: f64 = 0.4;
+
+/// Estimated capacitance at X1 beyond the gates of stage 2: stage 1's
+/// drains and wiring, F.
+pub const X_PARASITIC: f64 = 0.2e-12;
+
+/// Largest MiM unit side that the design uses, um.
+pub const MAX_MIM_UNIT: f64 = 30.0;
 
 /// Capacitance of a cap_mim_m3_1 unit, F per (um + dw)^2, and its dw.
 pub const MIM_CA: f64 = 2e-15;
@@ -140,8 +165,10 @@ pub struct Predicted {
     pub ugf_weakest_hz: f64,
     pub ugf_weakest_corner: String,
     pub output_pole_hz: f64,
+    pub c_x1_f: f64,
     pub stage1_ratio: f64,
     pub stage2_ratio: f64,
+    pub stage2_ratio_corner: String,
     pub iq_a: f64,
 }
 
@@ -150,10 +177,9 @@ pub struct Predicted {
 pub struct Design {
     pub iref: f64,
     pub devices: Vec<Device>,
-    /// R1 and R2 of stage 1 and of stage 2, and Rc: strips of the 0.35 um
-    /// res_xhigh_po bin, count and body length in um.
+    /// R1 of stage 1 and Rc: strips of the 0.35 um res_xhigh_po bin, count
+    /// and body length in um.
     pub r1_strips: (u32, f64),
-    pub r2_strips: (u32, f64),
     pub rc_strips: (u32, f64),
     /// MiM unit side, um, and units of each Cc.
     pub cc_unit: f64,
@@ -177,10 +203,6 @@ impl Design {
 
     pub fn r1_ohms(&self) -> f64 {
         strips_ohms(self.r1_strips)
-    }
-
-    pub fn r2_ohms(&self) -> f64 {
-        strips_ohms(self.r2_strips)
     }
 
     pub fn rc_ohms(&self) -> f64 {
@@ -213,7 +235,6 @@ impl Design {
         let scaled = |strips: (u32, f64)| strips_for(strips_ohms(strips) * factor);
         Design {
             r1_strips: scaled(self.r1_strips),
-            r2_strips: scaled(self.r2_strips),
             rc_strips: scaled(self.rc_strips),
             vcm_strips: scaled(self.vcm_strips),
             ..self.clone()
@@ -290,6 +311,13 @@ fn nmos_point(library: &Library, corner: &str) -> Result<Point, SizingError> {
     Ok(fixed.with("vsb", vsb))
 }
 
+/// Bias point of a stage 2 input device: gate and drain at VCM, bulk on
+/// the VBN that the L = 4 um replica sets at a corner, length S2_L.
+fn s2_point(library: &Library, corner: &str) -> Result<Point, SizingError> {
+    let vsb = nmos_point(library, corner)?.get("vsb").expect("the point has vsb");
+    Ok(Point::new(&[("l_um", S2_L), ("vgs", VCM), ("vds", VCM), ("vsb", vsb)]))
+}
+
 fn nmos_value(library: &Library, corner: &str, name: &str) -> Result<f64, SizingError> {
     library
         .table("nfet_01v8_lvt", corner)?
@@ -312,23 +340,14 @@ fn pmos_values(
     Ok((vsg, table.value("gm_id", &point)?, table.value("gds_id", &point)?))
 }
 
-/// The even count nearest to x, two at least.
-fn even_nearest(x: f64) -> u32 {
-    ((x / 2.0).round() as u32).max(1) * 2
-}
-
 fn even_at_least(x: f64, least: u32) -> u32 {
     let n = x.ceil().max(least as f64) as u32;
     n + n % 2
 }
 
-/// Sizes the OTA for the targets from the tables of `library`, without
-/// judging the predicted figures.
-pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError> {
-    let unit = DENSITY * NMOS_FINGER;
-    let iref = unit / 2.0;
-
-    // Input pair and Cc from the weakest corner's gm/ID
+/// Weakest gm/ID of the bulk-biased NMOS at its replica bias over the
+/// corners, with the corner's name.
+fn weakest_gm_id(library: &Library) -> Result<(f64, String), SizingError> {
     let mut weakest = (f64::INFINITY, String::new());
     for corner in CORNERS {
         let gm_id = nmos_value(library, corner, "gm_id")?;
@@ -336,49 +355,231 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
             weakest = (gm_id, corner.to_string());
         }
     }
-    let gm_id9 = nmos_value(library, "tt_27c", "gm_id")?;
-    let gds_id9 = nmos_value(library, "tt_27c", "gds_id")?;
-    let fingers9 = 2;
-    let i9 = unit * fingers9 as f64;
-    let gm9_weak = weakest.0 * i9;
-    let cc_wanted = gm9_weak / (4.0 * PI * targets.ugf_hz * UGF_MARGIN);
-    let cc_units = 2;
-    let side = (cc_wanted / (cc_units as f64 * MIM_CA)).sqrt() - MIM_DW;
-    let cc_unit = (side * 20.0).floor() / 20.0;
-    if cc_unit < MIN_MIM_UNIT {
+    Ok(weakest)
+}
+
+/// Stage 2 in the mirror form: M9S and M10S at the unit density with their
+/// gates at X1 and X2, the PMOS mirror M4S (diode at Y2) and M1S (into
+/// OUT), and the bulk-driven cross-coupled pair M11S and M12S.
+#[derive(Debug, Clone, PartialEq)]
+struct Stage2 {
+    fingers: u32,
+    current: f64,
+    gm: f64,
+    /// Capacitance at X1: the gates of M9S and M11S and stage 1's estimate.
+    c_x1: f64,
+    /// Capacitance at OUT: CL and the estimate of the stage's own.
+    c_out: f64,
+    mirror_fingers: u32,
+    mirror_density: f64,
+    mirror_gm_id: f64,
+    /// Positive conductance at OUT, gds of M9S and M1S, at tt_27c.
+    conductance: f64,
+    /// Finger count of M11S and M12S, each of `MIN_FINGER`, and the pair's
+    /// bias point, current and bulk transconductance of one device.
+    xc_fingers: u32,
+    xc_point: Point,
+    xc_current: f64,
+    xc_gmb: f64,
+    /// Cross-coupled conductance over the positive one at the corner where
+    /// it is strongest, and that corner.
+    ratio: f64,
+    ratio_corner: String,
+}
+
+/// Sizes stage 2 so that its output pole, with Cc equal to C_X1 (R38),
+/// stands at `POLE_SPLIT` times the UGF target at the weakest corner.
+fn stage2(library: &Library, targets: &Targets) -> Result<Stage2, DesignError> {
+    let c_out = targets.cl_f + OUTPUT_PARASITIC;
+    let w2 = 2.0 * PI * POLE_SPLIT * targets.ugf_hz;
+    // The output pole with Cc = C_X1 is gm9S / (2 C_out + C_X1), and C_X1
+    // grows with M9S's width: per um, gm9S less w2 times the gate's
+    // capacitance must carry 2 C_out and the rest of X1 at every corner
+    let mut width: f64 = 0.0;
+    for corner in CORNERS {
+        let n = library.table("nfet_01v8_lvt", corner)?;
+        let at = s2_point(library, corner)?;
+        let gm_per_w = n.value("gm_id", &at)? * n.value("id_per_w", &at)?;
+        let spare = gm_per_w - w2 * n.value("cgg_per_w", &at)?;
+        if spare <= 0.0 {
+            return Err(DesignError::Unreachable {
+                target: "phase margin",
+                reason: format!(
+                    "the nfet's fT at L = {} um at {} is under {:.2} MHz",
+                    S2_L,
+                    corner,
+                    w2 / (2.0 * PI) / 1e6
+                ),
+            });
+        }
+        width = width.max(w2 * (2.0 * c_out + X_PARASITIC) / spare);
+    }
+    let fingers = even_at_least(width / NMOS_FINGER, 2);
+    let tt = library.table("nfet_01v8_lvt", "tt_27c")?;
+    let at = s2_point(library, "tt_27c")?;
+    let current = tt.value("id_per_w", &at)? * NMOS_FINGER * fingers as f64;
+    let gm = tt.value("gm_id", &at)? * current;
+    let gds9s = tt.value("gds_id", &at)? * current;
+    let cgg = tt.value("cgg_per_w", &at)?;
+
+    // Mirror at S2_MIRROR_L, at the density where its VSG is VDD - VCM at
+    // tt_27c, so Y2 sits at OUT's level
+    let table = library.table("pfet_01v8_lvt", "tt_27c")?;
+    let at = Point::new(&[("l_um", S2_MIRROR_L), ("vsg", VDD - VCM), ("vsd", VDD - VCM)]);
+    let density = table.value("id_per_w", &at)?;
+    let mirror_fingers = even_at_least(current / (density * LOAD_FINGER), 2);
+    let mirror_density = current / (mirror_fingers as f64 * LOAD_FINGER);
+    let (_, mirror_gm_id, gds_id1s) = pmos_values(library, "tt_27c", S2_MIRROR_L, mirror_density, VDD - VCM)?;
+    let conductance = gds9s + gds_id1s * current;
+
+    // Cross-coupled pair: fingers of MIN_FINGER at L = 4 um, gate at X
+    // (VCM), bulk at OUT or Y2 (VCM), as many as keep its bulk conductance
+    // at `STAGE2_SIZING` of the positive conductance at the strongest corner
+    let xc_point = Point::new(&[("l_um", NMOS_L), ("vgs", VCM), ("vds", VCM), ("vsb", -VCM)]);
+    let mut per_finger = Vec::new();
+    for corner in CORNERS {
+        let n = library.table("nfet_01v8_lvt", corner)?;
+        let gmb = n.value("gmb_id", &xc_point)? * n.value("id_per_w", &xc_point)? * MIN_FINGER;
+        let p = library.table("pfet_01v8_lvt", corner)?;
+        let vsg = p.vgs_for_current_density(mirror_density, &Point::new(&[("l_um", S2_MIRROR_L), ("vsd", VDD - VCM)]))?;
+        let p_at = Point::new(&[("l_um", S2_MIRROR_L), ("vsg", vsg), ("vsd", VDD - VCM)]);
+        let g = n.value("gds_id", &s2_point(library, corner)?)? * current
+            + p.value("gds_id", &p_at)? * current;
+        per_finger.push((gmb / g, corner.to_string()));
+    }
+    let strongest = per_finger
+        .iter()
+        .cloned()
+        .fold((0.0, String::new()), |a, b| if b.0 > a.0 { b } else { a });
+    let xc_fingers = ((STAGE2_SIZING / strongest.0).floor() as u32).max(1);
+    let ratio = strongest.0 * xc_fingers as f64;
+    if ratio > STAGE2_RATIO {
         return Err(DesignError::Unreachable {
-            target: "unity-gain frequency",
+            target: "gain",
             reason: format!(
-                "Cc of {:.3} pF needs MiM units under {} um with M9 at {:.2} uA",
-                cc_wanted * 1e12,
-                MIN_MIM_UNIT,
-                i9 * 1e6
+                "one finger of stage 2's cross-coupled pair reaches {:.2} of the positive conductance at {}",
+                ratio, strongest.1
             ),
+        });
+    }
+    let xc_current = tt.value("id_per_w", &xc_point)? * MIN_FINGER * xc_fingers as f64;
+    let xc_gmb = tt.value("gmb_id", &xc_point)? * xc_current;
+    let c_x1 = cgg * NMOS_FINGER * fingers as f64 + tt.value("cgg_per_w", &xc_point)? * MIN_FINGER * xc_fingers as f64
+        + X_PARASITIC;
+    Ok(Stage2 {
+        fingers,
+        current,
+        gm,
+        c_x1,
+        c_out,
+        mirror_fingers,
+        mirror_density,
+        mirror_gm_id,
+        conductance,
+        xc_fingers,
+        xc_point,
+        xc_current,
+        xc_gmb,
+        ratio,
+        ratio_corner: strongest.1,
+    })
+}
+
+/// Cc at C_X1 or above, on two MiM units a side; M9's fingers from the UGF
+/// gm9 / (2 pi Cc) at the weakest corner; Rc with its zero on the output
+/// pole.
+#[derive(Debug, Clone, PartialEq)]
+struct Compensation {
+    cc_unit: f64,
+    cc_units: u32,
+    cc: f64,
+    fingers9: u32,
+    rc_strips: (u32, f64),
+    output_pole: f64,
+}
+
+fn compensation(targets: &Targets, weakest: &(f64, String), s2: &Stage2) -> Result<Compensation, DesignError> {
+    let unit = DENSITY * NMOS_FINGER;
+    // M9's fingers for the UGF with Cc at C_X1, then Cc raised to take up
+    // what the even finger count gives beyond the UGF's margin
+    let w1 = 2.0 * PI * targets.ugf_hz * UGF_MARGIN;
+    let fingers9 = even_at_least(w1 * s2.c_x1 / (weakest.0 * unit), 2);
+    let wanted = weakest.0 * unit * fingers9 as f64 / w1;
+    let cc_units = 2;
+    let side = (wanted / (cc_units as f64 * MIM_CA)).sqrt() - MIM_DW;
+    let cc_unit = (side * 20.0).floor() / 20.0;
+    if cc_unit > MAX_MIM_UNIT {
+        return Err(DesignError::Unreachable {
+            target: "phase margin",
+            reason: format!("Cc of {:.3} pF needs MiM units over {} um", wanted * 1e12, MAX_MIM_UNIT),
         });
     }
     let cc = cc_units as f64 * mim_unit_farads(cc_unit);
 
-    // Stage 2 input pair from the output pole at the weakest corner
-    let c_out = targets.cl_f + cc + OUTPUT_PARASITIC;
-    let ugf_design = weakest.0 * i9 / (4.0 * PI * cc);
-    let gm_s2 = 2.0 * PI * POLE_SPLIT * ugf_design * c_out;
-    let stage2_fingers = even_at_least(gm_s2 / (weakest.0 * unit), 2);
-    let i9s = unit * stage2_fingers as f64;
+    // Output pole of the Miller loop at X1 and OUT, and Rc's zero on it
+    let (cx, co) = (s2.c_x1, s2.c_out);
+    let output_pole = s2.gm * cc / (cx * co + cc * (cx + co)) / (2.0 * PI);
+    let rc = (1.0 + co / cc + cx / cc + cx * co / (cc * cc)) / s2.gm;
+    Ok(Compensation {
+        cc_unit,
+        cc_units,
+        cc,
+        fingers9,
+        rc_strips: strips_for(rc),
+        output_pole,
+    })
+}
 
-    // Correction mirror: M7 and M8 at the unit density, M2 takes CANCEL of M9
+/// Stage 1 around an input pair of `fingers9` unit fingers: the correction
+/// mirror, the loads, the level shift, the cross-coupled pair and R1.
+#[derive(Debug, Clone, PartialEq)]
+struct Stage1 {
+    i9: f64,
+    gm_id9: f64,
+    fingers7: u32,
+    i7: f64,
+    i5: f64,
+    fingers5: u32,
+    mirror_density: f64,
+    fingers2: u32,
+    i2: f64,
+    fingers6: u32,
+    i6: f64,
+    fingers1: u32,
+    i1: f64,
+    density1: f64,
+    gm_id1: f64,
+    gm_id5: f64,
+    finger11: f64,
+    density11: f64,
+    i11: f64,
+    vnr_fingers: u32,
+    r1_strips: (u32, f64),
+    conductance: f64,
+    negative: f64,
+    ratio: f64,
+}
+
+fn stage1(library: &Library, fingers9: u32) -> Result<Stage1, DesignError> {
+    let unit = DENSITY * NMOS_FINGER;
+    let iref = unit / 2.0;
+    let gm_id9 = nmos_value(library, "tt_27c", "gm_id")?;
+    let gds_id9 = nmos_value(library, "tt_27c", "gds_id")?;
+    let i9 = unit * fingers9 as f64;
+
+    // Correction mirror: M7 and M8 at the unit density on fingers of
+    // M7_FINGER, M2 takes CANCEL of M9
     let fingers7 = 2;
-    let i7 = unit * fingers7 as f64;
+    let i7 = DENSITY * M7_FINGER * fingers7 as f64;
     let i5 = 2.0 * i7;
     let i2 = CANCEL * i9;
     let fingers2 = even_at_least(i2 / (MIRROR_DENSITY * MIRROR_FINGER), 2);
-    let fingers5 = fingers2 * (i5 / i2).round() as u32;
+    let fingers5 = (fingers2 as f64 * i5 / i2).round().max(1.0) as u32;
     let mirror_density = i5 / (fingers5 as f64 * MIRROR_FINGER);
     let i2 = i5 * fingers2 as f64 / fingers5 as f64;
-    let i2s = CANCEL * i9s;
-    let fingers2s = even_nearest(i2s / (mirror_density * MIRROR_FINGER));
-    let i2s = i5 * fingers2s as f64 / fingers5 as f64;
 
-    // Level shift: M6 of two unit fingers, sourced by the same current
+    // Level shift: M6 of two fingers, sourced by the same current
+    // Level shift: M6 of two fingers, sourced by the same current
     let fingers6 = 2;
     let i6 = unit * fingers6 as f64;
 
@@ -388,22 +589,12 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
     let fingers1 = even_at_least(i1 / (LOAD_DENSITY * LOAD_FINGER), 2);
     let density1 = i1 / (LOAD_FINGER * fingers1 as f64);
     let (_, gm_id1, gds_id1) = pmos_values(library, "tt_27c", LOAD_L, density1, VDD - VCM)?;
-    let i1s = i9s - i2s;
-    let fingers1s = even_at_least(i1s / (LOAD_DENSITY * LOAD_FINGER), 2);
-    let (_, _, gds_id1s) = pmos_values(
-        library,
-        "tt_27c",
-        LOAD_L,
-        i1s / (LOAD_FINGER * fingers1s as f64),
-        VDD - VCM,
-    )?;
     let (_, gm_id5, gds_id2) = pmos_values(library, "tt_27c", MIRROR_L, mirror_density, VDD - VCM)?;
-    let (_, gm_id_ms, _) = pmos_values(library, "tt_27c", LOAD_L, iref / LOAD_FINGER, VDD - VCM)?;
 
-    // Stage 1 cross-coupled pair of two narrow fingers a side; R1 then sets
-    // its share of the positive conductance at X
-    // The VNR replica has fingers of M11's own width, as many as one PMOS
-    // source finger feeds at about M11_DENSITY; its density is M11's
+    // Cross-coupled pair of two narrow fingers a side; R1 then sets its
+    // share of the positive conductance at X. The VNR replica has fingers
+    // of M11's own width, as many as one PMOS source finger feeds at about
+    // M11_DENSITY; its density is M11's
     let finger11 = M11_FINGER;
     let vnr_fingers = (iref / (finger11 * M11_DENSITY)).round().max(1.0) as u32;
     let density11 = iref / (vnr_fingers as f64 * finger11);
@@ -422,65 +613,71 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
             ),
         });
     }
-    let r1 = 1.0 / conductance_r1;
-    let r1_strips = strips_for(r1);
-    let g_pos1 = g_dev1 + 1.0 / strips_ohms(r1_strips);
-    let stage1_ratio = gm11 / g_pos1;
+    let r1_strips = strips_for(1.0 / conductance_r1);
+    let conductance = g_dev1 + 1.0 / strips_ohms(r1_strips);
+    Ok(Stage1 {
+        i9,
+        gm_id9,
+        fingers7,
+        i7,
+        i5,
+        fingers5,
+        mirror_density,
+        fingers2,
+        i2,
+        fingers6,
+        i6,
+        fingers1,
+        i1,
+        density1,
+        gm_id1,
+        gm_id5,
+        finger11,
+        density11,
+        i11,
+        vnr_fingers,
+        r1_strips,
+        conductance,
+        negative: gm11,
+        ratio: gm11 / conductance,
+    })
+}
 
-    // Stage 2 carries half of stage 1's level-shift current, so R2 is twice
-    // R1 for its outputs to follow VY as X follows VX
-    let g_dev2 = gds_id9 * i9s + gds_id1s * i1s + gds_id2 * i2s;
-    let r2_strips = strips_for(r1 * 2.0);
-    let g_pos2 = g_dev2 + 1.0 / strips_ohms(r2_strips);
-
-    // Stage 2 cross-coupled pair, bulk-driven: one minimum-width finger at
-    // L = 4 um, judged at sf_85c where it is strongest
-    let finger11s = MIN_FINGER;
-    let sf = library.table("nfet_01v8_lvt", "sf_85c")?;
-    let at = Point::new(&[("l_um", NMOS_L), ("vgs", VCM), ("vds", VCM), ("vsb", -VCM)]);
-    let gmb11s_sf = sf.value("gmb_id", &at)? * sf.value("id_per_w", &at)? * finger11s;
-    let tt = library.table("nfet_01v8_lvt", "tt_27c")?;
-    let gmb11s = tt.value("gmb_id", &at)? * tt.value("id_per_w", &at)? * finger11s;
-    let i11s = tt.value("id_per_w", &at)? * finger11s;
-    let stage2_ratio_sf = gmb11s_sf / g_pos2;
-    if stage2_ratio_sf > STAGE2_RATIO {
-        return Err(DesignError::Unreachable {
-            target: "gain",
-            reason: format!(
-                "stage 2's cross-coupled pair reaches {:.2} of its positive conductance at sf_85c",
-                stage2_ratio_sf
-            ),
-        });
-    }
-
-    // Rc puts the zero on the output pole
-    let gm9s = gm_id9 * i9s;
-    let rc = (1.0 + c_out / cc) / gm9s;
-    let rc_strips = strips_for(rc);
+/// Sizes the OTA for the targets from the tables of `library`, without
+/// judging the predicted figures: stage 2 from the output pole, Cc and the
+/// input pair from the UGF, then stage 1 and the bias cell.
+pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError> {
+    let unit = DENSITY * NMOS_FINGER;
+    let iref = unit / 2.0;
+    let weakest = weakest_gm_id(library)?;
+    let s2 = stage2(library, targets)?;
+    let comp = compensation(targets, &weakest, &s2)?;
+    let s1 = stage1(library, comp.fingers9)?;
 
     // Predicted figures at tt_27c
-    let gm9 = gm_id9 * i9;
-    let stage1_gain = gm9 / (g_pos1 - gm11);
-    let stage2_gain = gm9s / (g_pos2 - gmb11s);
-    let gain = stage1_gain * stage2_gain / 2.0;
-    let ugf = gm9 / (4.0 * PI * cc);
-    let output_pole = gm9s / (2.0 * PI * c_out);
+    let gm9 = s1.gm_id9 * s1.i9;
+    let stage1_gain = gm9 / (s1.conductance - s1.negative);
+    let stage2_gain = s2.gm / (s2.conductance - s2.xc_gmb);
+    let gain = stage1_gain * stage2_gain;
+    let ugf = gm9 / (2.0 * PI * comp.cc);
+    let ugf_weakest = weakest.0 * s1.i9 / (2.0 * PI * comp.cc);
 
     // Bias cell: IREF and its diode, PB diode, VBN and VNR replicas, the
     // stage 1 half circuit and its error amplifier, the VCM divider
     let vcm_strips = strips_for(VCM_DIVIDER);
     let divider = VDD / (2.0 * strips_ohms(vcm_strips));
-    let half = i9 + i7 + i6 / 2.0;
+    let half = s1.i9 + s1.i7 + s1.i6 / 2.0;
     let bias = iref + iref + unit + iref + half + unit + divider;
-    let core = 2.0 * (i9 + i11) + i5 + i6 + 2.0 * (i9s + i11s) + i5 + i6 / 2.0;
+    let core = 2.0 * (s1.i9 + s1.i11) + s1.i5 + s1.i6 + 2.0 * (s2.current + s2.xc_current);
     let iq = core + bias;
 
+    let tt = library.table("nfet_01v8_lvt", "tt_27c")?;
     let point9 = nmos_point(library, "tt_27c")?;
     let point11 = {
         let fixed = Point::new(&[("l_um", NMOS_L), ("vgs", VCM), ("vds", VCM)]);
         fixed
             .clone()
-            .with("vsb", tt.vsb_for_current_density(density11, &fixed)?)
+            .with("vsb", tt.vsb_for_current_density(s1.density11, &fixed)?)
     };
     let pmos_point = |l: f64, density: f64, diode: bool| -> Result<Point, SizingError> {
         let (vsg, _, _) = pmos_values(library, "tt_27c", l, density, VDD - VCM)?;
@@ -492,21 +689,25 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
         Ok(Point::new(&[("l_um", l), ("vsg", vsg), ("vsd", vsd)]))
     };
     let density_s = iref / LOAD_FINGER;
+    let (_, gm_id_ms, _) = pmos_values(library, "tt_27c", LOAD_L, density_s, VDD - VCM)?;
     let devices = vec![
-        nmos("M9", fingers9, i9, gm_id9, "VBN", point9.clone()),
-        nmos("M7", fingers7, i7, gm_id9, "VBN", point9.clone()),
+        nmos("M9", comp.fingers9, s1.i9, s1.gm_id9, "VBN", point9.clone()),
+        Device {
+            finger: M7_FINGER,
+            ..nmos("M7", s1.fingers7, s1.i7, s1.gm_id9, "VBN", point9.clone())
+        },
         Device {
             finger: M6_FINGER,
-            current: DENSITY * M6_FINGER * fingers6 as f64,
-            ..nmos("M6", fingers6, i6, gm_id9, "VL", point9.clone())
+            current: DENSITY * M6_FINGER * s1.fingers6 as f64,
+            ..nmos("M6", s1.fingers6, s1.i6, s1.gm_id9, "VL", point9.clone())
         },
         Device {
             name: "M11",
             pfet: false,
-            finger: finger11,
+            finger: s1.finger11,
             l: NMOS_L,
             fingers: 2,
-            current: i11,
+            current: s1.i11,
             gm_id: tt.value("gm_id", &point11)?,
             rail: "VNR",
             bias: point11,
@@ -515,67 +716,61 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
             "M1",
             LOAD_FINGER,
             LOAD_L,
-            fingers1,
-            i1,
-            gm_id1,
-            pmos_point(LOAD_L, density1, false)?,
+            s1.fingers1,
+            s1.i1,
+            s1.gm_id1,
+            pmos_point(LOAD_L, s1.density1, false)?,
         ),
         pmos(
             "M5",
             MIRROR_FINGER,
             MIRROR_L,
-            fingers5,
-            i5,
-            gm_id5,
-            pmos_point(MIRROR_L, mirror_density, true)?,
+            s1.fingers5,
+            s1.i5,
+            s1.gm_id5,
+            pmos_point(MIRROR_L, s1.mirror_density, true)?,
         ),
         pmos(
             "M2",
             MIRROR_FINGER,
             MIRROR_L,
-            fingers2,
-            i2,
-            gm_id5,
-            pmos_point(MIRROR_L, mirror_density, false)?,
+            s1.fingers2,
+            s1.i2,
+            s1.gm_id5,
+            pmos_point(MIRROR_L, s1.mirror_density, false)?,
         ),
         pmos(
             "MS",
             LOAD_FINGER,
             LOAD_L,
-            (i6 / iref).round() as u32,
-            i6,
+            (s1.i6 / iref).round() as u32,
+            s1.i6,
             gm_id_ms,
             pmos_point(LOAD_L, density_s, false)?,
         ),
-        nmos("M9S", stage2_fingers, i9s, gm_id9, "VBN", point9.clone()),
+        Device {
+            l: S2_L,
+            ..nmos("M9S", s2.fingers, s2.current, s2.gm / s2.current, "VBN", s2_point(library, "tt_27c")?)
+        },
         pmos(
             "M1S",
             LOAD_FINGER,
-            LOAD_L,
-            fingers1s,
-            i1s,
-            gm_id1,
-            pmos_point(LOAD_L, i1s / (LOAD_FINGER * fingers1s as f64), false)?,
-        ),
-        pmos(
-            "M2S",
-            MIRROR_FINGER,
-            MIRROR_L,
-            fingers2s,
-            i2s,
-            gm_id5,
-            pmos_point(MIRROR_L, mirror_density, false)?,
+            S2_MIRROR_L,
+            s2.mirror_fingers,
+            s2.current,
+            s2.mirror_gm_id,
+            pmos_point(S2_MIRROR_L, s2.mirror_density, false)?,
         ),
         Device {
             name: "M11S",
             pfet: false,
-            finger: finger11s,
+            finger: MIN_FINGER,
             l: NMOS_L,
-            fingers: 1,
-            current: i11s,
-            gm_id: tt.value("gm_id", &at)?,
+            fingers: s2.xc_fingers,
+            current: s2.xc_current,
+            gm_id: tt.value("gm_id", &s2.xc_point)?,
             rail: "stage 2 output",
-            bias: at.clone(),
+            bias: s2.xc_point.clone(),
         },
     ];
 
@@ -593,24 +788,25 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
         stage2_gain,
         gain_db: 20.0 * gain.log10(),
         ugf_hz: ugf,
-        ugf_weakest_hz: ugf_design,
+        ugf_weakest_hz: ugf_weakest,
         ugf_weakest_corner: weakest.1,
-        output_pole_hz: output_pole,
-        stage1_ratio,
-        stage2_ratio: stage2_ratio_sf,
+        output_pole_hz: comp.output_pole,
+        c_x1_f: s2.c_x1,
+        stage1_ratio: s1.ratio,
+        stage2_ratio: s2.ratio,
+        stage2_ratio_corner: s2.ratio_corner,
         iq_a: iq,
     };
     Ok(Design {
         iref,
         devices,
-        r1_strips,
-        r2_strips,
-        rc_strips,
-        cc_unit,
-        cc_units,
+        r1_strips: s1.r1_strips,
+        rc_strips: comp.rc_strips,
+        cc_unit: comp.cc_unit,
+        cc_units: comp.cc_units,
         vcm_strips,
-        stage2_fingers,
-        vnr_fingers,
+        stage2_fingers: s2.fingers,
+        vnr_fingers: s1.vnr_fingers,
         predicted,
     })
 }
@@ -713,9 +909,9 @@ pub fn summary(design: &Design) -> String {
     }
     let p = &design.predicted;
     out.push_str(&format!("# weakest gm/ID of M9 at {}\n", p.ugf_weakest_corner));
+    out.push_str(&format!("# stage 2's cross-coupled pair strongest at {}\n", p.stage2_ratio_corner));
     for (name, value) in [
         ("r1_mohm", design.r1_ohms() / 1e6),
-        ("r2_mohm", design.r2_ohms() / 1e6),
         ("rc_kohm", design.rc_ohms() / 1e3),
         ("cc_pf", design.cc_farads() * 1e12),
         ("stage1_gain", p.stage1_gain),
@@ -724,8 +920,9 @@ pub fn summary(design: &Design) -> String {
         ("ugf_mhz", p.ugf_hz / 1e6),
         ("ugf_weakest_mhz", p.ugf_weakest_hz / 1e6),
         ("output_pole_mhz", p.output_pole_hz / 1e6),
+        ("c_x1_pf", p.c_x1_f * 1e12),
         ("stage1_ratio", p.stage1_ratio),
-        ("stage2_ratio_sf_85c", p.stage2_ratio),
+        ("stage2_ratio", p.stage2_ratio),
         ("iq_ua", p.iq_a * 1e6),
     ] {
         out.push_str(&format!("{} = {:.4}\n", name, value));

@@ -162,7 +162,6 @@ pub fn netlist(design: &Design) -> Result<Netlist, BuildError> {
     let ms = design.device("MS");
     let m9s = design.device("M9S");
     let m1s = design.device("M1S");
-    let m2s = design.device("M2S");
     let m11s = design.device("M11S");
 
     // Matched groups, each from its primitive's description
@@ -174,9 +173,7 @@ pub fn netlist(design: &Design) -> Result<Netlist, BuildError> {
         pair("ota_m11", m11)?,
         pair("ota_m9s", m9s)?,
         pair("ota_m1s", m1s)?,
-        pair("ota_m2s", m2s)?,
         resistors("ota_r1", design.r1_strips)?,
-        resistors("ota_r2", design.r2_strips)?,
         resistors("ota_rc", design.rc_strips)?,
         resistors("ota_rcm", design.vcm_strips)?,
         Mim {
@@ -203,8 +200,8 @@ pub fn netlist(design: &Design) -> Result<Netlist, BuildError> {
         cell("ota_m2"),
         cell("ota_m11"),
     );
-    let (p9s, p1s, p2s) = (cell("ota_m9s"), cell("ota_m1s"), cell("ota_m2s"));
-    let (r1, r2, rc, cc) = (cell("ota_r1"), cell("ota_r2"), cell("ota_rc"), cell("ota_cc"));
+    let (p9s, p1s) = (cell("ota_m9s"), cell("ota_m1s"));
+    let (r1, rc, cc) = (cell("ota_r1"), cell("ota_rc"), cell("ota_cc"));
     core.instances.extend([
         instance("XM9", &["X1", "X2", "INP", "INN", "VSS", "VBN"], &p9),
         instance("XM7", &["VCMC", "VCMC", "INP", "INN", "VSS", "VBN"], &p7),
@@ -212,13 +209,12 @@ pub fn netlist(design: &Design) -> Result<Netlist, BuildError> {
         instance("XM2", &["X1", "X2", "VCMC", "VCMC", "VDDA", "VCMC"], &p2),
         instance("XM11", &["X1", "X2", "X2", "X1", "VSS", "VNR"], &p11),
         instance("XR1", &["X1", "VX", "X2", "VX", "VSS"], &r1),
+        // Stage 2: M9S into OUT and M10S into the mirror's diode at Y2
         instance("XM9S", &["OUT", "Y2", "X1", "X2", "VSS", "VBN"], &p9s),
-        instance("XM7S", &["VCMC2", "VCMC2", "X1", "X2", "VSS", "VBN"], &p7),
-        instance("XM1S", &["OUT", "Y2", "VY", "VY", "VDDA", "VY"], &p1s),
-        instance("XM2S", &["OUT", "Y2", "VCMC2", "VCMC2", "VDDA", "VCMC2"], &p2s),
-        instance("XR2", &["OUT", "VY", "Y2", "VY", "VSS"], &r2),
+        instance("XM1S", &["OUT", "Y2", "Y2", "Y2", "VDDA", "Y2"], &p1s),
+        // Rc and Cc from X1 to OUT, and an equal pair from X2 to VSS
         instance("XRC", &["X1", "C1", "X2", "C2", "VSS"], &rc),
-        instance("XCC", &["C1", "OUT", "C2", "Y2", "VSS"], &cc),
+        instance("XCC", &["C1", "OUT", "C2", "VSS", "VSS"], &cc),
     ]);
     core.elements.extend(device_row(
         m5,
@@ -230,23 +226,14 @@ pub fn netlist(design: &Design) -> Result<Netlist, BuildError> {
         .extend(device_row(m6, m6.fingers, "XM6", ["VX", "VCM", "VSS", "VL"]));
     core.elements
         .extend(device_row(ms, ms.fingers, "XMS", ["VX", "PB", "VDDA", "PB"]));
-    core.elements.extend(device_row(
-        m5,
-        m5.fingers,
-        "XM5S",
-        ["VCMC2", "VCMC2", "VDDA", "VCMC2"],
-    ));
+    // Stage 2's cross-coupled pair, each device with its bulk on the other
+    // side of the mirror
     core.elements
-        .extend(device_row(m6, m6.fingers / 2, "XM6S", ["VY", "VCM", "VSS", "VL"]));
+        .extend(device_row(m11s, m11s.fingers, "XM11S", ["OUT", "X1", "VSS", "Y2"]));
     core.elements
-        .extend(device_row(ms, ms.fingers / 2, "XMSS", ["VY", "PB", "VDDA", "PB"]));
+        .extend(device_row(m11s, m11s.fingers, "XM12S", ["Y2", "X2", "VSS", "OUT"]));
     core.elements
-        .extend(device_row(m11s, 1, "XM11S", ["OUT", "X1", "VSS", "Y2"]));
-    core.elements
-        .extend(device_row(m11s, 1, "XM12S", ["Y2", "X2", "VSS", "OUT"]));
-    core.elements.extend(pull_downs(&[
-        "X1", "X2", "VX", "VCMC", "OUT", "Y2", "VY", "VCMC2",
-    ]));
+        .extend(pull_downs(&["X1", "X2", "VX", "VCMC", "OUT", "Y2"]));
 
     // Bias cell: reference, PB, enable, replicas and the VL servo
     let mut bias = Body {
