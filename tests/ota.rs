@@ -115,15 +115,15 @@ fn quiescent_current_out_of_reach_is_refused() {
 }
 
 #[test]
-fn unity_gain_frequency_out_of_reach_is_refused() {
+fn unity_gain_frequency_beyond_the_nfet_is_refused() {
     let shown = refused(
         Targets {
             ugf_hz: 50e6,
             ..Targets::specification()
         },
-        "unity-gain frequency",
+        "phase margin",
     );
-    assert!(shown.contains("MiM units under"), "{}", shown);
+    assert!(shown.contains("fT at L = 2 um"), "{}", shown);
 }
 
 #[test]
