@@ -49,10 +49,6 @@ pub const M11_FINGER: f64 = 0.75;
 /// at sf_85c, where the level shift must sink less than its source gives.
 pub const M6_FINGER: f64 = 8.5;
 
-/// Finger of the correction inputs M7 and M8, um: half the unit, so that
-/// M5 carries what M2 and M3 take and the mirror ratio is one.
-pub const M7_FINGER: f64 = 5.0;
-
 /// Share of the input device's current that M2 and M3 cancel. Kept well
 /// under one so that the load current is no small difference (R24).
 pub const CANCEL: f64 = 0.5;
@@ -567,10 +563,9 @@ fn stage1(library: &Library, fingers9: u32) -> Result<Stage1, DesignError> {
     let gds_id9 = nmos_value(library, "tt_27c", "gds_id")?;
     let i9 = unit * fingers9 as f64;
 
-    // Correction mirror: M7 and M8 at the unit density on fingers of
-    // M7_FINGER, M2 takes CANCEL of M9
+    // Correction mirror: M7 and M8 at the unit density, M2 takes CANCEL of M9
     let fingers7 = 2;
-    let i7 = DENSITY * M7_FINGER * fingers7 as f64;
+    let i7 = unit * fingers7 as f64;
     let i5 = 2.0 * i7;
     let i2 = CANCEL * i9;
     let fingers2 = even_at_least(i2 / (MIRROR_DENSITY * MIRROR_FINGER), 2);
@@ -692,10 +687,7 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
     let (_, gm_id_ms, _) = pmos_values(library, "tt_27c", LOAD_L, density_s, VDD - VCM)?;
     let devices = vec![
         nmos("M9", comp.fingers9, s1.i9, s1.gm_id9, "VBN", point9.clone()),
-        Device {
-            finger: M7_FINGER,
-            ..nmos("M7", s1.fingers7, s1.i7, s1.gm_id9, "VBN", point9.clone())
-        },
+        nmos("M7", s1.fingers7, s1.i7, s1.gm_id9, "VBN", point9.clone()),
         Device {
             finger: M6_FINGER,
             current: DENSITY * M6_FINGER * s1.fingers6 as f64,
