@@ -7,10 +7,12 @@
 schematic operating point at tt_27c and the netlist's passives, and compares
 both with the loop figures as linear values.
 
-Each stage gain is gm of its input device over the conductance at its output
-(gds of every device there and 1/R of R1 or R2) less the cross-coupled
-conductance (gm of M11, gmbs of M11S). The gain at OUT is half the product
-of the stage gains, and the UGF is gm9 over 4 pi Cc.
+Stage 1's gain is gm9 over the conductance at X1 (gds of M9, M1, M2 and M11
+and 1/R1) less gm of M11. Stage 2 turns X1 - X2 into OUT through the mirror
+M4S and M1S, and its gain is gm9S over the conductance at OUT (gds of M9S,
+M1S and the M11S rows) less what the bulk-driven pair returns: gmbs of M12S,
+whose bulk is on OUT, times the mirror's gain from Y2 to OUT. The gain at OUT
+is the product of the stage gains, and the UGF is gm9 over 2 pi Cc.
 
 The loop figures come from a file of 'name = value' lines holding gain_db
 and ugf_mhz, or with --bench from the loop bench itself (benches/loop.sp,
@@ -55,8 +57,8 @@ RESISTOR_WIDTH = 0.35
 CAP_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 # Instance, subcircuit and the nets of its A side in ota_core
-PASSIVES = {"r1": ("xr1", "ota_r1", ("x1", "vx")), "r2": ("xr2", "ota_r2", ("out", "vy")),
-            "rc": ("xrc", "ota_rc", ("x1", "c1")), "cc": ("xcc", "ota_cc", ("c1", "out"))}
+PASSIVES = {"r1": ("xr1", "ota_r1", ("x1", "vx")), "rc": ("xrc", "ota_rc", ("x1", "c1")),
+            "cc": ("xcc", "ota_cc", ("c1", "out"))}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DUMP_LINE = re.compile(rf"^(\S+) ([a-z]+) = ({NUMBER})$")
@@ -148,7 +150,7 @@ def parallel_farads(cells, name):
 
 def passives(text):
     cells = read_netlist(text)
-    values = {name: series_ohms(cells, name) for name in ("r1", "r2", "rc")}
+    values = {name: series_ohms(cells, name) for name in ("r1", "rc")}
     values["cc"] = parallel_farads(cells, "cc")
     return values
 
@@ -159,7 +161,8 @@ def passives(text):
 
 def groups_of(text):
     """The devices of each term of the model, by instance name, checked
-    against the nets they sit on: A sides, whose outputs are X1 and OUT."""
+    against the nets they sit on. Stage 1 is read on its A sides (X1), stage
+    2 at OUT and at Y2, where M4S is side B of XM1S."""
     cells = read_netlist(text)
     try:
         devices = opcheck.flatten(cells, "ota", TOP_NETS, "xdut")
@@ -171,17 +174,28 @@ def groups_of(text):
                               for d in on(fingers(devices, name, "a"), "d", x1, name[1:].upper())],
             "stage1_negative": on(on(fingers(devices, "xm11", "a"), "d", x1, "M11"), "g", x2, "M11"),
             "stage2_input": on(on(fingers(devices, "xm9s", "a"), "d", out, "M9S"), "g", x1, "M9S"),
-            "stage2_output": [d for name in ("xm9s", "xm1s", "xm2s")
-                              for d in on(fingers(devices, name, "a"), "d", out, name[1:].upper())]
-                             + on(rows(devices, "xm11s"), "d", out, "M11S"),
-            "stage2_negative": on(on(rows(devices, "xm11s"), "d", out, "M11S"), "b", y2, "M11S"),
+            "stage2_output": on(fingers(devices, "xm9s", "a"), "d", out, "M9S")
+                             + on(on(fingers(devices, "xm1s", "a"), "d", out, "M1S"), "g", y2, "M1S")
+                             + on(on(rows(devices, "xm11s"), "d", out, "M11S"), "g", x1, "M11S"),
+            "stage2_negative": on(on(rows(devices, "xm12s"), "d", y2, "M12S"), "b", out, "M12S"),
+            "mirror_output": on(on(on(fingers(devices, "xm1s", "a"), "d", out, "M1S"), "g", y2, "M1S"),
+                                "b", y2, "M1S"),
+            "mirror_diode": on(on(on(fingers(devices, "xm1s", "b"), "d", y2, "M4S"), "g", y2, "M4S"),
+                               "b", y2, "M4S"),
+            "mirror_load": on(on(fingers(devices, "xm9s", "b"), "d", y2, "M10S"), "g", x2, "M10S")
+                           + on(on(rows(devices, "xm12s"), "d", y2, "M12S"), "g", x2, "M12S"),
+            "mirror_bulk": on(on(rows(devices, "xm11s"), "d", out, "M11S"), "b", y2, "M11S"),
         }
     except opcheck.CheckError as error:
         raise HandError(str(error)) from None
 
 
-FIGURES = {"stage1_input": "gm", "stage1_output": "gds", "stage1_negative": "gm",
-           "stage2_input": "gm", "stage2_output": "gds", "stage2_negative": "gmbs"}
+# The mirror's bulk is tied to Y2 with its gates, so gmbs adds to gm in both
+# M4S and M1S.
+FIGURES = {"stage1_input": ("gm",), "stage1_output": ("gds",), "stage1_negative": ("gm",),
+           "stage2_input": ("gm",), "stage2_output": ("gds",), "stage2_negative": ("gmbs",),
+           "mirror_output": ("gm", "gmbs"), "mirror_diode": ("gm", "gmbs", "gds"), "mirror_load": ("gds",),
+           "mirror_bulk": ("gmbs",)}
 
 
 def probes(groups):
@@ -189,7 +203,8 @@ def probes(groups):
     found = {}
     for group, devices in groups.items():
         for device in devices:
-            found[(device["path"], FIGURES[group])] = device["model"]
+            for figure in FIGURES[group]:
+                found[(device["path"], figure)] = device["model"]
     return [(path, model, figure) for (path, figure), model in found.items()]
 
 
@@ -327,20 +342,34 @@ def predict(groups, op, values):
     """Stage gains, the gain at OUT and the UGF from the device figures."""
 
     def total(group):
-        return sum(op[(d["path"], FIGURES[group])] for d in groups[group])
+        return sum(op[(d["path"], figure)] for d in groups[group] for figure in FIGURES[group])
 
-    model = {"r1": values["r1"], "r2": values["r2"], "rc": values["rc"], "cc": values["cc"]}
-    for stage, resistor in (("stage1", "r1"), ("stage2", "r2")):
+    # Mirror gain from Y2 to OUT
+    # Y2 returns to OUT through M1S and through the bulks of the M11S rows.
+    # The junctions and the pull-downs, which are off, are left out of the
+    # conductance at Y2 and at OUT.
+    y2 = total("mirror_diode") + total("mirror_load")
+    if not y2 > 0:
+        raise HandError(f"conductance at Y2 is {y2:.4g} S")
+    mirror = (total("mirror_output") + total("mirror_bulk")) / y2
+
+    # Stage gains
+    model = {"r1": values["r1"], "rc": values["rc"], "cc": values["cc"],
+             "y2_conductance": y2, "mirror_gain": mirror}
+    returned = {"stage1": 1.0, "stage2": mirror}
+    shunt = {"stage1": 1 / values["r1"], "stage2": 0.0}
+    for stage in ("stage1", "stage2"):
         gm = total(f"{stage}_input")
-        conductance = total(f"{stage}_output") + 1 / values[resistor]
-        negative = total(f"{stage}_negative")
+        conductance = total(f"{stage}_output") + shunt[stage]
+        negative = total(f"{stage}_negative") * returned[stage]
         net = conductance - negative
         if not net > 0:
             raise HandError(f"{stage}: {negative:.4g} S of negative against {conductance:.4g} S, latched")
         model.update({f"{stage}_gm": gm, f"{stage}_conductance": conductance,
                       f"{stage}_negative": negative, f"{stage}_gain": gm / net})
-    model["gain"] = model["stage1_gain"] * model["stage2_gain"] / 2
-    model["ugf"] = model["stage1_gm"] / (4 * math.pi * values["cc"])
+
+    model["gain"] = model["stage1_gain"] * model["stage2_gain"]
+    model["ugf"] = model["stage1_gm"] / (2 * math.pi * values["cc"])
     return model
 
 
@@ -362,9 +391,10 @@ def compare(model, loop):
 
 def report(model, result):
     lines = [f"r1_mohm = {model['r1'] / 1e6:.4f}",
-             f"r2_mohm = {model['r2'] / 1e6:.4f}",
              f"rc_kohm = {model['rc'] / 1e3:.2f}",
-             f"cc_pf = {model['cc'] * 1e12:.4f}"]
+             f"cc_pf = {model['cc'] * 1e12:.4f}",
+             f"y2_conductance_us = {model['y2_conductance'] * 1e6:.4f}",
+             f"mirror_gain = {model['mirror_gain']:.5f}"]
     for stage in ("stage1", "stage2"):
         lines += [f"{stage}_gm_us = {model[f'{stage}_gm'] * 1e6:.4f}",
                   f"{stage}_conductance_ns = {model[f'{stage}_conductance'] * 1e9:.2f}",

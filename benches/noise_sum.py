@@ -7,12 +7,15 @@
 operating point at tt_27c and compares it with the noise bench.
 
 The sum holds the devices whose drains are on X1 and X2 (M9 to M12, M1 to
-M4) and the feed of the correction mirror (M5, M7, M8). The thermal part of
-each is shot noise, 2q|Id|, referred to the input through the .op gm of the
-input device on its side. The feed's noise reaches X1 and X2 through M2 and
-M3, and only the difference of the two counts. The flicker part of each
-device is ngspice's own 1overf contribution at 1 kHz, referred to the input
-through the buffer's gain.
+M4), the feed of the correction mirror (M5, M7, M8) and stage 2 (M9S and
+M10S, the mirror M1S and M4S, M11S and M12S). The thermal part of each is
+shot noise, 2q|Id|, referred to the input through the .op gm of the input
+device on its side. The feed's noise reaches X1 and X2 through M2 and M3, and
+only the difference of the two counts. Stage 2's current noise is referred
+through gm9S and stage 1's gain from the hand model (hand_model.py), and on
+Y2 through the mirror's gain as well. The flicker part of each device is
+ngspice's own 1overf contribution at 1 kHz, referred to the input through the
+buffer's gain.
 
 ngspice 45 keeps each device's contributions to the output only when the
 noise analysis has a nonzero points-per-summary argument, as vectors of the
@@ -54,17 +57,22 @@ CORE = hand_model.CORE
 BOUND = 0.20
 CHARGE = 1.602176634e-19
 
-# Instance, side, drain and gate of each group's devices (M5 has rows, no sides)
+# Instance, side, drain and gate of each group's devices (M5, M11S and M12S
+# have rows, no sides)
 GROUPS = {
     "input": (("xm9", "a", "x1", "inp"), ("xm9", "b", "x2", "out")),
     "loads": (("xm1", "a", "x1", "vx"), ("xm1", "b", "x2", "vx")),
     "mirror": (("xm2", "a", "x1", "vcmc"), ("xm2", "b", "x2", "vcmc")),
     "feed": (("xm7", "a", "vcmc", "inp"), ("xm7", "b", "vcmc", "out"), ("xm5", None, "vcmc", "vcmc")),
     "cross": (("xm11", "a", "x1", "x2"), ("xm11", "b", "x2", "x1")),
+    "stage2_input": (("xm9s", "a", "out", "x1"), ("xm9s", "b", "y2", "x2")),
+    "stage2_mirror": (("xm1s", "a", "out", "y2"), ("xm1s", "b", "y2", "y2")),
+    "stage2_cross": (("xm11s", None, "out", "x1"), ("xm12s", None, "y2", "x2")),
 }
 
 OP_FIGURES = {"input": ("id", "gm"), "loads": ("id",), "mirror": ("id", "gm", "gmbs"),
-              "feed": ("id",), "cross": ("id",)}
+              "feed": ("id",), "cross": ("id",),
+              "stage2_input": ("id",), "stage2_mirror": ("id",), "stage2_cross": ("id",)}
 FEED_DIODE = ("gm", "gmbs", "gds")
 NOISE_FIGURES = {"flicker": "1overf", "thermal": "id"}
 TOTALS = ("onoise", "inoise", "frequency")
@@ -103,14 +111,23 @@ def net_of(name):
     return name if name in hand_model.TOP_NETS else f"{CORE}.{name}"
 
 
-def op_probes(groups):
-    """(path, model, figure) of every operating-point figure the sum uses."""
+def stages_of(text):
+    """The hand model's device groups and passives, for stage 1's gain, gm9S
+    and the mirror's gain."""
+    return hand_model.groups_of(text), hand_model.passives(text)
+
+
+def op_probes(groups, stages):
+    """(path, model, figure) of every operating-point figure the sum and the
+    hand model use, once."""
     found = {}
     for group, members in groups.items():
         for device, _ in members:
             figures = OP_FIGURES[group] + (FEED_DIODE if device["path"].startswith(f"{CORE}.xm5_") else ())
             for figure in figures:
                 found[(device["path"], figure)] = device["model"]
+    for path, model, figure in hand_model.probes(stages[0]):
+        found[(path, figure)] = model
     return [(path, model, figure) for (path, figure), model in found.items()]
 
 
@@ -145,14 +162,14 @@ def header(title, pdk_root, netlist):
             f".include {netlist}"]
 
 
-def sum_deck(pdk_root, netlist, groups):
+def sum_deck(pdk_root, netlist, groups, stages):
     """The bench's circuit with an operating-point dump and the bench's own
     noise analysis, which keeps every device's contributions when its
     points-per-summary argument is nonzero."""
     lines, circuit, analysis = bench_parts()
     control = [".control", "set noaskquit", "op",
                f'echo "* {OP_DUMP}   device figures at the operating point" > {OP_DUMP}']
-    for number, (path, model, figure) in enumerate(op_probes(groups)):
+    for number, (path, model, figure) in enumerate(op_probes(groups, stages)):
         control += [f"let p{number} = @m.{path}.m{model}[{figure}]",
                     f'echo "{path} {figure} = $&p{number}" >> {OP_DUMP}']
     control += [f"{analysis} 1",
@@ -170,11 +187,12 @@ def sum_deck(pdk_root, netlist, groups):
 
 def run_sum(folder, pdk_root, netlist):
     """The operating-point and noise run; returns the paths of both dumps."""
-    groups = groups_of(netlist.read_text())
+    text = netlist.read_text()
+    groups = groups_of(text)
     dumps = (folder / OP_DUMP, folder / NOISE_DUMP)
     for dump in dumps:
         dump.unlink(missing_ok=True)
-    hand_model.ngspice(folder, sum_deck(pdk_root, netlist.resolve(), groups), "noise_sum.sp")
+    hand_model.ngspice(folder, sum_deck(pdk_root, netlist.resolve(), groups, stages_of(text)), "noise_sum.sp")
     return dumps
 
 
@@ -223,7 +241,7 @@ def read_figure(path):
 # Sum and comparison
 # ----------------------------------------------------------------------------
 
-def predict(groups, op, noise):
+def predict(groups, op, noise, stages):
     """Each group's thermal and flicker density at the input in V^2/Hz, and
     ngspice's own thermal density of the group for comparison."""
 
@@ -245,10 +263,16 @@ def predict(groups, op, noise):
     for drain in ("x1", "x2"):
         fingers = [d for d, on in groups["mirror"] if on == drain]
         mirror[drain] = sum(value(d, "gm") + value(d, "gmbs") for d in fingers) / diode
-    transfer = {"x1": 1 / gm["x1"] ** 2, "x2": 1 / gm["x2"] ** 2,
-                "vcmc": (mirror["x1"] / gm["x1"] - mirror["x2"] / gm["x2"]) ** 2}
 
-    model = {"gain": gain, "gm": gm, "mirror": mirror, "groups": {}}
+    # Current into OUT per volt at the input, through both stages
+    stage = hand_model.predict(stages[0], op, stages[1])
+    forward = stage["stage1_gain"] * stage["stage2_gm"]
+    transfer = {"x1": 1 / gm["x1"] ** 2, "x2": 1 / gm["x2"] ** 2,
+                "vcmc": (mirror["x1"] / gm["x1"] - mirror["x2"] / gm["x2"]) ** 2,
+                "out": 1 / forward ** 2, "y2": (stage["mirror_gain"] / forward) ** 2}
+
+    model = {"gain": gain, "gm": gm, "mirror": mirror, "stage1_gain": stage["stage1_gain"],
+             "gm_m9s": stage["stage2_gm"], "mirror_gain": stage["mirror_gain"], "groups": {}}
     for group, members in groups.items():
         thermal = flicker = ngspice = 0.0
         for device, drain in members:
@@ -273,6 +297,9 @@ def report(model, result):
              f"gm_m10_us = {model['gm']['x2'] * 1e6:.4f}",
              f"mirror_x1 = {model['mirror']['x1']:.5f}",
              f"mirror_x2 = {model['mirror']['x2']:.5f}",
+             f"stage1_gain = {model['stage1_gain']:.2f}",
+             f"gm_m9s_us = {model['gm_m9s'] * 1e6:.4f}",
+             f"mirror_y2 = {model['mirror_gain']:.5f}",
              f"buffer_gain = {model['gain']:.5f}"]
     for group, parts in model["groups"].items():
         share = (parts["thermal"] + parts["flicker"]) / model["total"]
@@ -305,16 +332,18 @@ def main(argv):
         print("noise_sum.py: PDK_ROOT does not hold sky130A", file=sys.stderr)
         return 1
     try:
-        groups = groups_of(args.netlist.read_text())
+        text = args.netlist.read_text()
+        groups = groups_of(text)
+        stages = stages_of(text)
         if args.op is None:
             args.out.mkdir(parents=True, exist_ok=True)
             op_file, noise_file = run_sum(args.out, pdk_root, args.netlist)
         else:
             op_file, noise_file = args.op, args.noise
         figure_file = run_bench(args.out / "bench", pdk_root, args.netlist) if args.bench else args.figure
-        op = hand_model.read_dump(op_file, op_probes(groups))
+        op = hand_model.read_dump(op_file, op_probes(groups, stages))
         noise = read_noise(noise_file, groups)
-        model = predict(groups, op, noise)
+        model = predict(groups, op, noise, stages)
         result = compare(model["vn_nv"], read_figure(figure_file))
     except (HandError, OSError) as error:
         print(f"noise_sum.py: {error}", file=sys.stderr)

@@ -22,10 +22,10 @@ SCRIPT = ROOT / "benches/cmrr_hand.py"
 # strongest. None of the three is sample 10, whose stage 1 is latched.
 SEEDS = (1, 2, 3)
 
-# Listed miss (doc/misses.md), seed 3 at tt_27c
-CMRR_MISS = ("listed miss: seed 3 gives 42.77 dB from the bench against 35.35 dB from gm over delta-gm "
-             "of M9 and M10 (+7.42 dB); X, VX and VCMC follow the input common mode at about -0.8 to "
-             "-1 V/V, so M2/M3, M1/M4 and M11/M12 add differential currents as large as the pair's")
+# Listed miss (doc/misses.md), seed 1 at tt_27c with stage 2 in the mirror form
+CMRR_MISS = ("listed miss: seed 1 gives 47.89 dB from the bench against 29.02 dB from gm over delta-gm "
+             "of M9 and M10 (-3.54 %), +18.87 dB; X, VX and VCMC follow the input common mode, so the "
+             "other matched pairs of stage 1 convert it too (doc/ota.md, section 12)")
 
 
 # ----------------------------------------------------------------------------
@@ -50,7 +50,7 @@ def test_report(draws, chosen):
     print(f"compared: seed {chosen['seed']}")
 
 
-@pytest.mark.xfail(reason=CMRR_MISS, strict=False)
+@pytest.mark.xfail(reason=CMRR_MISS, strict=True, raises=AssertionError)
 def test_cmrr_agrees_with_gm_over_delta_gm(chosen):
     assert chosen["within"], (f"seed {chosen['seed']}: {chosen['cmrr_db']:.2f} dB from the bench against "
                               f"{chosen['hand']['cmrr_db']:.2f} dB by hand")

@@ -25,12 +25,13 @@ def design(pdk_root, tmp_path_factory):
     folder = tmp_path_factory.mktemp("noise")
     netlist = noise_sum.NETLIST
     groups = noise_sum.groups_of(netlist.read_text())
+    stages = noise_sum.stages_of(netlist.read_text())
     op_file, noise_file = noise_sum.run_sum(folder, pdk_root, netlist)
     figure_file = noise_sum.run_bench(folder / "bench", pdk_root, netlist)
-    op = hand_model.read_dump(op_file, noise_sum.op_probes(groups))
+    op = hand_model.read_dump(op_file, noise_sum.op_probes(groups, stages))
     noise = noise_sum.read_noise(noise_file, groups)
-    return {"groups": groups, "op_file": op_file, "noise_file": noise_file, "figure_file": figure_file,
-            "noise": noise, "model": noise_sum.predict(groups, op, noise),
+    return {"groups": groups, "stages": stages, "op_file": op_file, "noise_file": noise_file,
+            "figure_file": figure_file, "noise": noise, "model": noise_sum.predict(groups, op, noise, stages),
             "bench": noise_sum.read_figure(figure_file), "folder": folder}
 
 
@@ -50,6 +51,22 @@ def test_held_devices_carry_the_bench_noise(design):
                for members in design["groups"].values() for device, _ in members
                for figure in noise_sum.NOISE_FIGURES)
     assert held / noise[("total", "onoise")] ** 2 > 0.99
+
+
+# ngspice's model gives 0.5 to 1.6 times 2q|Id| (tnoimod = 1), so a factor of
+# three holds the hand referral while a lost stage 1 gain is off by 1600.
+@pytest.mark.parametrize("group", ["stage2_input", "stage2_mirror", "stage2_cross"])
+def test_stage2_is_referred_through_stage1(design, group):
+    parts = design["model"]["groups"][group]
+    assert 1 / 3 < parts["thermal"] / parts["ngspice_thermal"] < 3
+
+
+def test_stage2_devices_from_the_netlist(design):
+    sides = {(device["path"].split(".")[2].split("_")[0], drain)
+             for group in ("stage2_input", "stage2_mirror", "stage2_cross")
+             for device, drain in design["groups"][group]}
+    assert sides == {("xm9s", "out"), ("xm9s", "y2"), ("xm1s", "out"), ("xm1s", "y2"),
+                     ("xm11s", "out"), ("xm12s", "y2")}
 
 
 # ----------------------------------------------------------------------------
@@ -97,7 +114,7 @@ def garbled(path, change, tmp_path):
 def test_garbled_op_fails(design, tmp_path, change):
     path = garbled(design["op_file"], change, tmp_path)
     with pytest.raises(noise_sum.HandError):
-        hand_model.read_dump(path, noise_sum.op_probes(design["groups"]))
+        hand_model.read_dump(path, noise_sum.op_probes(design["groups"], design["stages"]))
     assert command(design, tmp_path, op=path).returncode == 1
 
 
@@ -134,6 +151,17 @@ def test_garbled_figure_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(noise_sum.HandError):
         noise_sum.read_figure(path)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XM1S OUT Y2 Y2 Y2 VDDA Y2 ota_m1s\n", ""),
+    ("XM12S_1 Y2 X2 VSS OUT", "XM12S_1 OUT X2 VSS OUT"),
+])
+def test_netlist_with_stage2_rewired_fails(old, new):
+    text = noise_sum.NETLIST.read_text()
+    assert old in text
+    with pytest.raises(noise_sum.HandError):
+        noise_sum.groups_of(text.replace(old, new))
 
 
 def test_bench_without_a_density_is_void(design, pdk_root, tmp_path):

@@ -31,7 +31,7 @@ PREDICT = re.compile(rf"^predict (\w+) (\w+) id=({NUMBER}) gm=({NUMBER})$")
 FRESH = re.compile(rf"^fresh (\w+) (id|gm) = ({NUMBER})$")
 
 # Devices of the design, in the order that `tiles ota --devices` prints them
-DEVICES = ("M9", "M7", "M6", "M11", "M1", "M5", "M2", "MS", "M9S", "M1S", "M2S", "M11S")
+DEVICES = ("M9", "M7", "M6", "M11", "M1", "M5", "M2", "MS", "M9S", "M1S", "M11S")
 
 # Listed misses (doc/misses.md): the tables are swept at W = 10 um, in the
 # model's bin from 7 um up, so a finger in another width bin misses

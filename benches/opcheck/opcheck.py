@@ -9,7 +9,9 @@ specification, tabulates the operating point and judges it.
 With --netlist tc, each corner runs the netlist whose res_xhigh_po strips are
 redrawn for that corner's temperature (ota_tc0, ota_tc27, ota_tc85). The
 VCMC pole is gm of M5 over the capacitance at VCMC, summed from the operating
-point's capacitances with every other net held.
+point's capacitances with every other net held. The well share is taken on
+every net that holds the gate and bulk of a PMOS, as the junction conductance
+of the wells and tubs on the net over the net's own conductance.
 
 usage: opcheck.py OUT [--netlist plain|tc] [--jobs N]
 """
@@ -39,6 +41,7 @@ RAIL_LOW = 0.05
 RAIL_HIGH = 0.55
 SHARE_BOUND = 0.01
 STAGE2_BOUND = 0.5
+WELL_BOUND = 0.1
 
 # The design note sets stage 1's ratio to 0.65 at tt_27c only. Over the
 # corners it must stay clear of 1, where the stage latches. At 0.9 the
@@ -51,12 +54,13 @@ STAGE1_BOUND = 0.9
 # quiescent current.
 X_LEVEL_BOUND = 0.020
 
-# R1 and R2 are read as voltage over current, which needs a current well
-# above ngspice's current tolerance (1 pA), so less fails the check.
+# R1 and the strings on the well nets are read as voltage over current,
+# which needs a current well above ngspice's current tolerance (1 pA), so
+# less fails the check.
 RESISTOR_CURRENT = 100e-12
 
 RAILS = ("vbn", "vnr", "vl")
-CRITERIA = ("rails", "x_level", "stage1_ratio", "stage2_ratio", "rail_share")
+CRITERIA = ("rails", "x_level", "stage1_ratio", "stage2_ratio", "rail_share", "well_share")
 TC_NETLISTS = {0: "ota_tc0.spice", 27: "ota_tc27.spice", 85: "ota_tc85.spice"}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -264,7 +268,7 @@ def on(group, terminal, net, label):
 def groups_of(devices):
     """The devices behind each figure, taken from the netlist by instance
     name and checked against the nets they must sit on."""
-    x1, out = f"{CORE}.x1", "out"
+    x1, x2, out, y2 = f"{CORE}.x1", f"{CORE}.x2", "out", f"{CORE}.y2"
     nmos = [d for d in devices if d["model"].startswith("sky130_fd_pr__nfet")]
     groups = {
         "m9": fingers(devices, "xm9", "a") + fingers(devices, "xm9", "b"),
@@ -274,14 +278,16 @@ def groups_of(devices):
         "m7": on(fingers(devices, "xm7", "a") + fingers(devices, "xm7", "b"), "d", f"{CORE}.vcmc", "M7"),
         # Stage 1 at X1: gm of M11 against gds of M9, M1, M2 and M11 and 1/R1.
         # Junction conductances and the pull-down, which is off, are left out.
-        "stage1_neg": on(on(fingers(devices, "xm11", "a"), "d", x1, "M11"), "g", f"{CORE}.x2", "M11"),
+        "stage1_neg": on(on(fingers(devices, "xm11", "a"), "d", x1, "M11"), "g", x2, "M11"),
         "stage1_pos": [on(fingers(devices, name, "a"), "d", x1, name.upper()[1:])
                        for name in ("xm9", "xm1", "xm2", "xm11")],
-        # Stage 2 at OUT: M11S's gmb, its bulk on Y2, against gds of M9S,
-        # M1S, M2S and M11S and 1/R2
-        "stage2_neg": on(on(rows(devices, "xm11s"), "d", out, "M11S"), "b", f"{CORE}.y2", "M11S"),
-        "stage2_pos": [on(fingers(devices, name, "a"), "d", out, name.upper()[1:])
-                       for name in ("xm9s", "xm1s", "xm2s")] + [on(rows(devices, "xm11s"), "d", out, "M11S")],
+        # Stage 2 mirror and bulk-driven pair
+        "m9s": on(on(fingers(devices, "xm9s", "a"), "d", out, "M9S"), "g", x1, "M9S"),
+        "m10s": on(on(fingers(devices, "xm9s", "b"), "d", y2, "M10S"), "g", x2, "M10S"),
+        "m1s": on(on(on(fingers(devices, "xm1s", "a"), "d", out, "M1S"), "g", y2, "M1S"), "b", y2, "M1S"),
+        "m4s": on(on(on(fingers(devices, "xm1s", "b"), "d", y2, "M4S"), "g", y2, "M4S"), "b", y2, "M4S"),
+        "m11s": on(on(on(rows(devices, "xm11s"), "d", out, "M11S"), "g", x1, "M11S"), "b", y2, "M11S"),
+        "m12s": on(on(on(rows(devices, "xm12s"), "d", y2, "M12S"), "g", x2, "M12S"), "b", out, "M12S"),
     }
     vcmc = f"{CORE}.vcmc"
     groups["vcmc"] = [d for d in devices if "fet" in d["model"] and vcmc in d["nets"].values()]
@@ -294,17 +300,7 @@ def groups_of(devices):
             raise CheckError(f"no NMOS with its bulk on {rail}")
         groups[rail] = group
     groups["stage1_pos"] = [d for group in groups["stage1_pos"] for d in group]
-    groups["stage2_pos"] = [d for group in groups["stage2_pos"] for d in group]
     return groups
-
-
-def strip_on(devices, resistor, net):
-    """The strip of a resistor instance whose first terminal is on net."""
-    found = [d for d in devices if d["path"].startswith(f"{CORE}.{resistor}.xr")
-             and d["nets"]["t0"] == net and d["model"].startswith("sky130_fd_pr__res_xhigh_po")]
-    if len(found) != 1:
-        raise CheckError(f"{len(found)} strips of {resistor.upper()[1:]} start on {net}")
-    return found[0]
 
 
 def source_area(device):
@@ -319,16 +315,108 @@ def source_area(device):
 
 
 # ----------------------------------------------------------------------------
+# Strings of strips
+# ----------------------------------------------------------------------------
+
+STRIP = "sky130_fd_pr__res_xhigh_po"
+
+
+def chains_on(devices, net):
+    """Every string of res_xhigh_po strips with one end on net, followed
+    through the nodes that join two strips and nothing else, as dicts of
+    near net, far net and strips from near to far."""
+    attached = {}
+    ends = {}
+    for device in devices:
+        for terminal, name in device["nets"].items():
+            attached[name] = attached.get(name, 0) + 1
+            if device["model"].startswith(STRIP) and terminal in ("t0", "t1"):
+                ends.setdefault(name, []).append(device)
+
+    def far_end(strip, here):
+        return strip["nets"]["t1" if strip["nets"]["t0"] == here else "t0"]
+
+    chains = []
+    for strip in ends.get(net, []):
+        if strip["nets"]["t0"] == strip["nets"]["t1"]:
+            continue
+        strips = [strip]
+        here = far_end(strip, net)
+        while here != net and attached[here] == 2 and len(ends.get(here, [])) == 2:
+            strips.append(next(s for s in ends[here] if s is not strips[-1]))
+            here = far_end(strips[-1], here)
+        if here != net:
+            chains.append({"near": net, "far": here, "strips": strips})
+    return chains
+
+
+def r1_chain(devices):
+    """R1's string from X1 to VX."""
+    found = [c for c in chains_on(devices, f"{CORE}.x1")
+             if all(s["path"].startswith(f"{CORE}.xr1.") for s in c["strips"])]
+    if len(found) != 1 or found[0]["far"] != f"{CORE}.vx":
+        raise CheckError(f"{len(found)} strings of R1 run from X1 to VX")
+    return found[0]
+
+
+# ----------------------------------------------------------------------------
+# Well nets
+# ----------------------------------------------------------------------------
+
+WELL_NETS = (f"{CORE}.vx", f"{CORE}.vcmc", f"{CORE}.y2")
+
+
+def well_nets(devices):
+    """Every net that holds both the gate and the bulk of a PMOS, in the
+    order of the netlist."""
+    nets = []
+    for device in devices:
+        terminals = device["nets"]
+        if "pfet" in device["model"] and terminals["g"] == terminals["b"] and terminals["b"] not in nets:
+            nets.append(terminals["b"])
+    for net in WELL_NETS:
+        if net not in nets:
+            raise CheckError(f"no PMOS with its gate and bulk on {net}")
+    return nets
+
+
+def label_of(net, nets):
+    """Short name of a net, its whole path where two short names clash."""
+    short = net.split(".")[-1].upper()
+    if sum(other.split(".")[-1].upper() == short for other in nets) > 1:
+        return net.removeprefix("xdut.").upper()
+    return short
+
+
+def wells_of(devices):
+    """For each well net, the devices whose bulk is on it, the FETs whose
+    drain or source is on it, and its strings of strips."""
+    nets = well_nets(devices)
+    fets = [d for d in devices if "fet" in d["model"]]
+    wells = {}
+    for net in nets:
+        wells[net] = {
+            "label": label_of(net, nets),
+            "bulk": [d for d in fets if d["nets"]["b"] == net],
+            "load": [d for d in fets if net in (d["nets"]["d"], d["nets"]["s"])],
+            "chains": chains_on(devices, net),
+        }
+    return wells
+
+
+# ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
 PROBES = {
     "m9": ("id",), "m2": ("id",), "m1": ("id",), "m5": ("gm",), "m7": ("gm",),
     "stage1_neg": ("gm",), "stage1_pos": ("gds",),
-    "stage2_neg": ("gmbs",), "stage2_pos": ("gds",),
+    "m9s": ("gds",), "m10s": ("gds",), "m1s": ("gm", "gmbs", "gds"), "m4s": ("gm", "gmbs", "gds"),
+    "m11s": ("gmbs", "gds"), "m12s": ("gmbs", "gds"),
     "vbn": ("id", "ibs", "ibd"), "vnr": ("id", "ibs", "ibd"), "vl": ("id", "ibs", "ibd"),
     "vcmc": (*(f"c{i}{j}" for i in "gdsb" for j in "gdsb"), "cgso", "cgdo", "cgbo", "capbd", "capbs"),
 }
+WELL_PROBES = {"bulk": ("gbs", "gbd"), "load": ("gm", "gds", "gmbs")}
 
 # Capacitances between two terminals outside the intrinsic matrix
 OUTER = {"cgso": "gs", "cgdo": "gd", "cgbo": "gb", "capbd": "bd", "capbs": "bs"}
@@ -344,15 +432,30 @@ class Design:
         cells.update(read_cells("\n".join(self.wrapper)))
         self.devices = flatten(cells, "ota_opcheck", TOP_NETS, "xdut")
         self.groups = groups_of(self.devices)
-        self.strips = {"r1": strip_on(self.devices, "xr1", f"{CORE}.x1"),
-                       "r2": strip_on(self.devices, "xr2", "out")}
+        self.wells = wells_of(self.devices)
+
+        self.chains = {"r1": dict(r1_chain(self.devices), label="R1")}
+        for well in self.wells.values():
+            well["chains"] = [self.add_chain(chain) for chain in well["chains"]]
+        self.voltages = {}
+        for chain in self.chains.values():
+            for net in (chain["near"], chain["far"]):
+                self.voltages.setdefault(net, f"n{len(self.voltages)}")
+
         self.probes = {}
-        for group, figures in PROBES.items():
-            for device in self.groups[group]:
+        sets = [(self.groups[group], figures) for group, figures in PROBES.items()]
+        sets += [(well[part], figures) for well in self.wells.values() for part, figures in WELL_PROBES.items()]
+        for devices, figures in sets:
+            for device in devices:
                 for figure in figures:
                     key = (device["path"], figure)
                     if key not in self.probes:
                         self.probes[key] = f"p{len(self.probes)}"
+
+    def add_chain(self, chain):
+        name = f"s{len(self.chains) - 1}"
+        self.chains[name] = dict(chain, label=f"the string from {chain['near']} to {chain['far']}")
+        return name
 
     def probe_lines(self):
         lines = []
@@ -360,11 +463,14 @@ class Design:
             model = next(d["model"] for d in self.devices if d["path"] == path)
             lines.append(f"let {name} = @m.{path}.m{model}[{figure}]")
             lines.append(f"print {name}")
-        for name, strip in self.strips.items():
+        for name, chain in self.chains.items():
             # The kit's res_xhigh_po holds its head resistor rend1 on the
             # strip's first terminal, a plain resistor whose current is a probe
-            lines.append(f"let i_{name} = @r.{strip['path']}.x0.rend1[i]")
+            lines.append(f"let i_{name} = @r.{chain['strips'][0]['path']}.x0.rend1[i]")
             lines.append(f"print i_{name}")
+        for net, name in self.voltages.items():
+            lines.append(f"let {name} = v({net})")
+            lines.append(f"print {name}")
         return lines
 
     def deck(self, pdk_root, corner, netlist):
@@ -379,12 +485,14 @@ class Design:
         """Every figure the deck prints, with what it stands for."""
         expected = {name: name for name in PORT_FIGURES}
         expected.update({name: f"{figure} of {path}" for (path, figure), name in self.probes.items()})
-        expected.update({f"i_{name}": f"current of {strip['path']}" for name, strip in self.strips.items()})
+        expected.update({f"i_{name}": f"current of {chain['strips'][0]['path']}"
+                         for name, chain in self.chains.items()})
+        expected.update({name: f"voltage of {net}" for net, name in self.voltages.items()})
         return expected
 
 
 PORT_FIGURES = ("i_vdd", "i_ref", "i_core", "v_vbn", "v_vnr", "v_vl", "v_x1", "v_x2", "v_vx",
-                "v_out", "v_y2", "v_vy", "npn_vbn", "npn_vnr", "npn_vl")
+                "v_out", "v_y2", "npn_vbn", "npn_vnr", "npn_vl")
 
 
 # ----------------------------------------------------------------------------
@@ -432,6 +540,23 @@ def node_capacitance(device, net, value):
     return capacitance
 
 
+def node_conductance(device, net, value):
+    """Conductance of one FET at a net, with every other net held. Drain
+    current is gm vgs + gds vds + gmbs vbs, and the net's own entry is its
+    change with the net's voltage, counted at the drain and the source."""
+    on = {terminal: int(name == net) for terminal, name in device["nets"].items()}
+    inward = on["d"] - on["s"]
+    return inward * (value("gm") * (on["g"] - on["s"]) + value("gds") * inward
+                     + value("gmbs") * (on["b"] - on["s"]))
+
+
+def junction_conductance(device, net, value):
+    """Conductance of the junctions from a bulk on net to a source or drain
+    off it; a junction with both ends on the net carries no signal."""
+    return sum(value(figure) for terminal, figure in (("s", "gbs"), ("d", "gbd"))
+               if device["nets"][terminal] != net)
+
+
 def figures_of(design, raw):
     """The operating-point figures of one corner from its raw values."""
 
@@ -447,10 +572,21 @@ def figures_of(design, raw):
             raise CheckError(f"{what}: zero denominator")
         return numerator / denominator
 
+    def resistance(name):
+        chain = design.chains[name]
+        strip = chain["strips"][0]
+        current = raw[f"i_{name}"] if strip["nets"]["t0"] == chain["near"] else -raw[f"i_{name}"]
+        if not abs(current) >= RESISTOR_CURRENT:
+            raise CheckError(f"{current:.3g} A through {chain['label']}, too little to measure it")
+        ohms = (raw[design.voltages[chain["near"]]] - raw[design.voltages[chain["far"]]]) / current
+        if not ohms > 0:
+            raise CheckError(f"{chain['label']} reads {ohms:.4g} Ohm")
+        return ohms
+
     figures = {
         "vbn": raw["v_vbn"], "vnr": raw["v_vnr"], "vl": raw["v_vl"],
         "x_level": (raw["v_x1"] + raw["v_x2"]) / 2,
-        "y_level": (raw["v_out"] + raw["v_y2"]) / 2,
+        "y2": raw["v_y2"],
         "cancel": ratio(total("m2", "id", True), total("m9", "id", True), "I(M2)/I(M9)"),
         "i_m1": total("m1", "id", True),
         "iq": raw["i_vdd"] + raw["i_ref"],
@@ -458,17 +594,28 @@ def figures_of(design, raw):
         "i_bias": raw["i_vdd"] - raw["i_core"],
         "i_ref": raw["i_ref"],
     }
-    for name, near, far in (("r1", "v_x1", "v_vx"), ("r2", "v_out", "v_vy")):
-        current = raw[f"i_{name}"]
-        if not abs(current) >= RESISTOR_CURRENT:
-            raise CheckError(f"{current:.3g} A through {name.upper()}, too little to measure it")
-        figures[name] = (raw[near] - raw[far]) / current
-        if not figures[name] > 0:
-            raise CheckError(f"{name.upper()} reads {figures[name]:.4g} Ohm")
-    for stage, negative, resistor in (("stage1", "gm", "r1"), ("stage2", "gmbs", "r2")):
-        figures[f"{stage}_gneg"] = total(f"{stage}_neg", negative)
-        figures[f"{stage}_gpos"] = total(f"{stage}_pos", "gds") + 1 / figures[resistor]
-        figures[f"{stage}_ratio"] = ratio(figures[f"{stage}_gneg"], figures[f"{stage}_gpos"], stage)
+
+    # Stage 1 at X1
+    figures["r1"] = resistance("r1")
+    figures["stage1_gneg"] = total("stage1_neg", "gm")
+    figures["stage1_gpos"] = total("stage1_pos", "gds") + 1 / figures["r1"]
+    figures["stage1_ratio"] = ratio(figures["stage1_gneg"], figures["stage1_gpos"], "stage1")
+
+    # Stage 2 at OUT through the mirror
+    # OUT moves M12S's bulk, M12S moves Y2 by gmbs12/g_Y2 of OUT's swing, and
+    # Y2 returns to OUT through M1S and through M11S's bulk. M1S and M4S have
+    # their bulks on their gates, so each acts with gm + gmbs. The wells'
+    # junctions and the pull-downs are left out of g_Y2 and g_OUT.
+    figures["g_y2"] = (total("m4s", "gm") + total("m4s", "gmbs") + total("m4s", "gds")
+                       + total("m10s", "gds") + total("m12s", "gds"))
+    figures["mirror"] = ratio(total("m1s", "gm") + total("m1s", "gmbs"), figures["g_y2"], "mirror gain")
+    figures["y2_share"] = ratio(total("m12s", "gmbs"), figures["g_y2"], "Y2 share")
+    figures["stage2_gneg"] = (total("m12s", "gmbs") * figures["mirror"]
+                              + total("m11s", "gmbs") * figures["y2_share"])
+    figures["stage2_gpos"] = total("m9s", "gds") + total("m1s", "gds") + total("m11s", "gds")
+    figures["stage2_ratio"] = ratio(figures["stage2_gneg"], figures["stage2_gpos"], "stage2")
+
+    # Rail currents
     for rail in RAILS:
         drain = total(rail, "id", True)
         junction = total(rail, "ibs") + total(rail, "ibd")
@@ -476,6 +623,18 @@ def figures_of(design, raw):
         figures[f"{rail}_junction"] = ratio(junction, drain, f"{rail} junction share")
         figures[f"{rail}_npn"] = ratio(raw[f"npn_{rail}"] * area, drain, f"{rail} NPN share")
         figures[f"{rail}_share"] = figures[f"{rail}_junction"] + figures[f"{rail}_npn"]
+
+    # Well junctions over the net's own conductance
+    # The net's conductance is the sum over its FETs of node_conductance (gds
+    # where the drain is on it, gm + gds of a diode, gmbs where the bulk is
+    # on it too), plus 1/R of each string of strips from it to the next net.
+    # The junctions take every well and tub on the net, NMOS ones included.
+    figures["wells"] = {}
+    for net, well in design.wells.items():
+        junction = sum(junction_conductance(d, net, lambda figure, d=d: value(d, figure)) for d in well["bulk"])
+        load = sum(node_conductance(d, net, lambda figure, d=d: value(d, figure)) for d in well["load"])
+        load += sum(1 / resistance(name) for name in well["chains"])
+        figures["wells"][well["label"]] = ratio(junction, load, f"{well['label']} well share")
 
     # VCMC pole from the operating point's capacitances, every other net held
     figures["c_vcmc"] = sum(node_capacitance(d, f"{CORE}.vcmc", lambda figure, d=d: value(d, figure))
@@ -533,9 +692,23 @@ def misses(results, criterion):
                     found.append(f"{rail.upper()} share {100 * figures[f'{rail}_share']:.2f} % at {corner} "
                                  f"(junction {100 * figures[f'{rail}_junction']:.2f} %, "
                                  f"NPN {100 * figures[f'{rail}_npn']:.3f} %), over {100 * SHARE_BOUND:g} %")
+    elif criterion == "well_share":
+        for corner, figures in results.items():
+            if not figures["wells"]:
+                raise CheckError(f"no well nets at {corner}")
+            for net, value in figures["wells"].items():
+                if not value <= WELL_BOUND:
+                    found.append(f"{net} well share {100 * value:.2f} % at {corner}, over {100 * WELL_BOUND:g} %")
     else:
         raise CheckError(f"unknown criterion '{criterion}'")
     return found
+
+
+def worst_well(figures):
+    """Net and value of the greatest well share of one corner."""
+    if not figures["wells"]:
+        raise CheckError("no well nets")
+    return extreme(figures["wells"])
 
 
 def judge(results):
@@ -559,7 +732,7 @@ TABLES = (
         ("`VNR` (V)", lambda f: f"{f['vnr']:.3f}"),
         ("`VL` (V)", lambda f: f"{f['vl']:.3f}"),
         ("X level (mV)", lambda f: f"{1000 * (f['x_level'] - VCM):+.1f}"),
-        ("Stage 2 level (mV)", lambda f: f"{1000 * (f['y_level'] - VCM):+.1f}"),
+        ("Y2 (V)", lambda f: f"{f['y2']:.3f}"),
         ("I(M2)/I(M9)", lambda f: f"{f['cancel']:.3f}"),
         ("I(M1) (nA)", lambda f: f"{1e9 * f['i_m1']:.1f}"),
         ("Iq (uA)", lambda f: f"{1e6 * f['iq']:.2f}"),
@@ -572,10 +745,14 @@ TABLES = (
         ("gm M11 (nS)", lambda f: f"{1e9 * f['stage1_gneg']:.1f}"),
         ("g at X1 (nS)", lambda f: f"{1e9 * f['stage1_gpos']:.1f}"),
         ("Stage 1 ratio", lambda f: f"{f['stage1_ratio']:.3f}"),
-        ("R2 (MOhm)", lambda f: f"{1e-6 * f['r2']:.3f}"),
-        ("gmb M11S (nS)", lambda f: f"{1e9 * f['stage2_gneg']:.2f}"),
+        ("g at Y2 (nS)", lambda f: f"{1e9 * f['g_y2']:.1f}"),
+        ("Mirror gain", lambda f: f"{f['mirror']:.3f}"),
+        ("Y2 per `OUT`", lambda f: f"{f['y2_share']:.4f}"),
+        ("g neg at `OUT` (nS)", lambda f: f"{1e9 * f['stage2_gneg']:.2f}"),
         ("g at `OUT` (nS)", lambda f: f"{1e9 * f['stage2_gpos']:.1f}"),
         ("Stage 2 ratio", lambda f: f"{f['stage2_ratio']:.3f}"),
+        ("Worst well", lambda f: worst_well(f)[0]),
+        ("Well share (%)", lambda f: f"{100 * worst_well(f)[1]:.2f}"),
         ("gm M5 (uS)", lambda f: f"{1e6 * f['gm5']:.2f}"),
         ("C at VCMC (fF)", lambda f: f"{1e15 * f['c_vcmc']:.0f}"),
         ("VCMC pole (MHz)", lambda f: f"{1e-6 * f['f_vcmc']:.2f}"),
@@ -586,10 +763,20 @@ TABLES = (
 )
 
 
+def well_columns(results):
+    """A column per well net, in the order the runs found them."""
+    nets = []
+    for figures in results.values():
+        nets += [net for net in figures["wells"] if net not in nets]
+    return tuple((net, lambda f, net=net: percent(f["wells"][net]) if net in f["wells"] else "-")
+                 for net in nets)
+
+
 def table(results):
     """One markdown table per group of figures, a row per corner."""
     blocks = []
-    for title, columns in TABLES:
+    wells = ("Well junction conductance over the net's conductance, in per cent", well_columns(results))
+    for title, columns in (*TABLES, wells):
         lines = [f"{title}:", "", "| Corner | " + " | ".join(name for name, _ in columns) + " |",
                  "|---" * (len(columns) + 1) + "|"]
         for corner in CORNERS:

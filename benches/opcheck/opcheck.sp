@@ -49,12 +49,11 @@ let v_x2 = v(xdut.xcore.x2)
 let v_vx = v(xdut.xcore.vx)
 let v_out = v(out)
 let v_y2 = v(xdut.xcore.y2)
-let v_vy = v(xdut.xcore.vy)
 let npn_vbn = i(vczr) - i(vcbn)
 let npn_vnr = i(vczr) - i(vcnr)
 let npn_vl = i(vczr) - i(vcvl)
 print i_vdd i_ref i_core
-print v_vbn v_vnr v_vl v_x1 v_x2 v_vx v_out v_y2 v_vy
+print v_vbn v_vnr v_vl v_x1 v_x2 v_vx v_out v_y2
 print npn_vbn npn_vnr npn_vl
 
 * Device figures

@@ -22,7 +22,7 @@ The ports of `ota` are listed in the table below.
 
 Stage 1 has the input pair M9 and M10 (gates at `INP` and `INN`, bulks at `VBN`) with the PMOS loads M1 and M4, whose gates and n-well sit at VX. R1 and R2 run from X1 and X2 to VX and hold the common-mode level of the loads. M6 sinks current from VX, with its gate at VCM and its bulk at `VL`, and the PMOS source MS feeds VX, so that VX can sit above or below X. M7 and M8 sense the input common mode into the PMOS diode M5, which M2 and M3 mirror into X1 and X2 to cancel half of the input pair's current. The cross-coupled pair M11 and M12, with its bulks at `VNR`, adds a negative conductance at X1 and X2.
 
-Stage 2 repeats stage 1 with its inputs at X1 and X2 and its outputs at `OUT` and Y2, except at the cross-coupled pair: M11S and M12S take the stage input on their gates and the opposite output on their bulks. Its level shift carries half of stage 1's current, and R1S and R2S are twice R1 and R2, so its outputs follow VY as X follows VX. Rc and Cc in series connect each stage 2 output to the stage 2 input on its own side, with Cc's bottom plate on the output.
+Stage 2 turns X1 and X2 into the single-ended `OUT` through a PMOS mirror. Its input pair M9S and M10S (gates at X1 and X2, bulks at `VBN`) drives `OUT` and Y2, and the PMOS mirror M4S (the diode at Y2) and M1S (into `OUT`) loads it, both with their n-well on Y2. The cross-coupled pair M11S (drain `OUT`, gate X1, bulk Y2) and M12S (drain Y2, gate X2, bulk `OUT`) returns a negative conductance at `OUT` through the mirror. Stage 2 has no correction, resistor feedback or level shift of its own, because the loop around the OTA sets the level of `OUT` and the mirror rejects X's common mode. Rc and Cc in series run from `OUT` to X1, and an equal Rc and Cc from X2 to `VSS`, so both stage 1 outputs see the same load and the whole of gm9 drives Cc.
 
 The bias cell holds the three servo loops.
 
@@ -51,7 +51,7 @@ The PMOS loads run near the low end of their density window (5.5 and 7.3 nA/um a
 
 M6's fingers are 8.5 um, narrower than the PMOS source feeding VX by a factor of 1.18. `VL` then rests above `VBN`, with room below it at sf_85c, where the level shift must sink less than its source gives.
 
-Cc is sized for the UGF target with 15 % to spare at the corner where M9's gm/ID is lowest (fs_85c). Stage 2's input pair is sized for an output pole 1.6 times that UGF, and Rc puts its zero on that pole.
+Stage 2 is sized first. At L = 4 um and the unit density the nfet's fT is only 4.1 to 4.8 MHz, so X1 would carry about 0.8 pF per uA of M9S (design review R38). M9S and M10S therefore use L = 2 um with their bulks on the same `VBN`, which halves the gate capacitance per um at about the same current. Their current against M9's, from the tables at the `VBN` that the L = 4 um replica sets, is 1.07 at tt_27c and spreads from 0.95 (fs_0c) to 1.28 (sf_85c). With Cc equal to C_X1, the output pole is gm9S over 2 C_out plus C_X1, and the width is the least that puts it at the UGF target at every corner, eight fingers of 10 um. Cc is then at least C_X1, M9's fingers are the fewest that give the UGF 15 % above its target at the weakest corner (fs_85c), and Cc is raised to take up what the even finger count gives beyond that. Rc puts its zero on the output pole of the Miller loop, gm9S Cc over C_X1 C_out plus Cc (C_X1 + C_out). The mirror uses L = 1 um at the density where its VSG is 0.3 V at tt_27c, so its gate capacitance keeps the mirror's pole well above the UGF. The cross-coupled pair has as many 0.42 um fingers as keep its bulk conductance at 0.4 of the positive conductance at `OUT` at its strongest corner (sf_85c).
 
 ## 4. Devices
 
