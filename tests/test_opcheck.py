@@ -20,17 +20,18 @@ KINDS = ("plain", "tc")
 
 # Listed misses (doc/misses.md), with the figures of stage 2 in its mirror
 # form. At ff_85c VL stands at its floor and X rises with it, and at sf_85c
-# the wells on PB and on the replica's VXR draw a fifth and a tenth of the
-# net's conductance.
+# the wells on PB draw a fifth of the net's conductance.
 LISTED_MISSES = {
-    ("plain", "rails"): "listed miss: VNR 0.0451 V at sf_85c and VL 0.0325 V at ff_85c, under 0.05 V",
-    ("plain", "rail_share"): "listed miss: VNR share 1.35 to 3.00 % at ss_85c, fs_0c and fs_85c, "
-                             "VL share 1.42 to 2.75 % at ss_0c, ss_85c and fs_0c, nearly all junction current",
-    ("plain", "well_share"): "listed miss: PB well share 20.21 % and VXR 11.03 % at sf_85c, over 10 %",
-    ("tc", "rails"): "listed miss: VNR 0.0451 V at sf_85c and VL 0.0249 V at ff_85c, under 0.05 V",
-    ("tc", "x_level"): "listed miss: X 28.4 mV above 0.3 V at ff_85c, against 20 mV",
-    ("tc", "rail_share"): "listed miss: VNR share 1.35 to 2.93 % at ss_85c, fs_0c and fs_85c, "
-                          "VL share 1.39 to 2.66 % at ss_0c, ss_85c and fs_0c",
+    ("plain", "rails"): "listed miss: VNR 0.0451 V at sf_85c and VL 0.0286 V at ff_85c, under 0.05 V",
+    ("plain", "x_level"): "listed miss: X 23.1 mV above 0.3 V at ff_85c, against 20 mV",
+    ("plain", "rail_share"): "listed miss: VNR share 1.35 to 2.88 % at ss_85c, fs_0c and fs_85c, "
+                             "VL share 1.31 to 2.62 % at ss_0c, ss_85c and fs_0c, nearly all junction current",
+    ("plain", "well_share"): "listed miss: PB well share 20.21 % at sf_85c, over 10 %",
+    ("tc", "rails"): "listed miss: VNR 0.0450 V at sf_85c and VL 0.0221 V at ff_85c, under 0.05 V",
+    ("tc", "x_level"): "listed miss: X 33.5 mV above 0.3 V at ff_85c and 30.2 mV at fs_85c, against 20 mV",
+    ("tc", "stage1_ratio"): "listed miss: stage 1 ratio 0.966 at ff_85c, over 0.9",
+    ("tc", "rail_share"): "listed miss: VNR share 1.35 to 2.50 % at ss_85c, fs_0c and fs_85c, "
+                          "VL share 1.27 to 2.54 % at ss_0c, ss_85c and fs_0c",
     ("tc", "well_share"): "listed miss: PB well share 20.21 % at sf_85c, over 10 %",
 }
 

@@ -67,23 +67,17 @@ The devices are listed in the table below, with their design current at tt_27c. 
 | M5 | pfet_01v8_lvt | 10 um | 2 um | 8 | 0.880 uA | 18.4 /V | 11 nA/um | VCMC |
 | M2, M3 | pfet_01v8_lvt | 10 um | 2 um | 2 each | 0.220 uA | 18.4 /V | 11 nA/um | VCMC |
 | MS | pfet_01v8_lvt | 10 um | 4 um | 4 | 0.440 uA | 16.8 /V | 11 nA/um | PB |
-| M9S, M10S | nfet_01v8_lvt | 10 um | 4 um | 8 each | 1.760 uA | 24.2 /V | 22 nA/um | `VBN` |
-| M7S, M8S | nfet_01v8_lvt | 10 um | 4 um | 2 each | 0.440 uA | 24.2 /V | 22 nA/um | `VBN` |
-| M6S | nfet_01v8_lvt | 8.5 um | 4 um | 1 | 0.187 uA | 24.2 /V | 22 nA/um | `VL` |
-| M1S, M4S | pfet_01v8_lvt | 10 um | 4 um | 12 each | 0.880 uA | 18.2 /V | 7.3 nA/um | VY |
-| M5S | pfet_01v8_lvt | 10 um | 2 um | 8 | 0.880 uA | 18.4 /V | 11 nA/um | VCMC2 |
-| M2S, M3S | pfet_01v8_lvt | 10 um | 2 um | 8 each | 0.880 uA | 18.4 /V | 11 nA/um | VCMC2 |
-| MSS | pfet_01v8_lvt | 10 um | 4 um | 2 | 0.220 uA | 16.8 /V | 11 nA/um | PB |
-| M11S, M12S | nfet_01v8_lvt | 0.42 um | 4 um | 1 each | 6.6 nA | 25.0 /V | 15.7 nA/um | the other output |
+| M9S, M10S | nfet_01v8_lvt | 10 um | 2 um | 8 each | 1.882 uA | 24.8 /V | 23.5 nA/um | `VBN` |
+| M1S, M4S | pfet_01v8_lvt | 10 um | 1 um | 8 each | 1.882 uA | 17.6 /V | 23.5 nA/um | Y2 |
+| M11S, M12S | nfet_01v8_lvt | 0.42 um | 4 um | 3 each | 19.7 nA | 25.0 /V | 15.7 nA/um | Y2 and `OUT` |
 
 The passives are listed in the table below. The resistances are the kit model's at 25 C, which ngspice keeps at every temperature (design review R32).
 
 | Element | Value | Drawn as |
 |---|---|---|
 | R1, R2 | 1.883 MOhm each | resistor pair, 2 strips of 0.35 by 127.7 um res_xhigh_po each |
-| R1S, R2S | 3.766 MOhm each | resistor pair, 4 strips of 127.7 um each |
-| Rc | 129.2 kOhm each side | resistor pair, 2 strips of 8.785 um each |
-| Cc | 0.655 pF each side | MiM pair, two 12.65 um units each, with a ring of dummies |
+| Rc | 101.1 kOhm each side | resistor pair, 2 strips of 6.88 um each |
+| Cc | 1.310 pF each side | MiM pair, two 17.95 um units each, with a ring of dummies |
 | VCM divider | 20.0 MOhm each half | resistor pair, 14 strips of 193.7 um each |
 
 ## 5. Targets and Predicted Figures
@@ -92,12 +86,12 @@ The design code sizes for the binding rows of the specification, with CL = 2 pF.
 
 | Figure | Target | Predicted |
 |---|---|---|
-| DC gain at `OUT` | at least 60 dB | 61.3 dB (stage 1 45, stage 2 52, halved at a single output) |
+| DC gain at `OUT` | at least 60 dB | 63.9 dB (stage 1 44.6, stage 2 35.3) |
 | Unity-gain frequency | at least 1 MHz | 1.29 MHz at tt_27c, 1.15 MHz at fs_85c |
-| Output pole | above the UGF | 2.30 MHz |
+| Output pole | at the UGF target at every corner, with Cc = C_X1 | 1.53 MHz at tt_27c, with C_X1 = 0.93 pF |
 | Stage 1 cross-coupled ratio | at most 0.65 at tt_27c | 0.65 |
-| Stage 2 cross-coupled ratio | at most 0.5 at its strongest corner | 0.18 at sf_85c |
-| Quiescent current | at most 10 uA | 8.76 uA, junction currents included |
+| Stage 2 cross-coupled ratio | at most 0.5 at its strongest corner | 0.36 at sf_85c |
+| Quiescent current | at most 10 uA | 7.93 uA, junction currents included |
 
 The gain and the phase margin are measured by the loop bench of step 7, and the figures above are the design code's only.
 
