@@ -23,8 +23,8 @@ SCRIPT = ROOT / "benches/cmrr_hand.py"
 SEEDS = (1, 2, 3)
 
 # Listed miss (doc/misses.md), seed 1 at tt_27c with stage 2 in the mirror form
-CMRR_MISS = ("listed miss: seed 1 gives 47.89 dB from the bench against 29.02 dB from gm over delta-gm "
-             "of M9 and M10 (-3.54 %), +18.87 dB; X, VX and VCMC follow the input common mode, so the "
+CMRR_MISS = ("listed miss: seed 1 gives 42.70 dB from the bench against 27.80 dB from gm over delta-gm "
+             "of M9 and M10 (-4.07 %), +14.90 dB; X, VX and VCMC follow the input common mode, so the "
              "other matched pairs of stage 1 convert it too (doc/ota.md, section 12)")
 
 

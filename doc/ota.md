@@ -97,68 +97,97 @@ The gain and the phase margin are measured by the loop bench of step 7, and the 
 
 ## 6. Operating Point
 
-The operating-point check (`benches/opcheck/opcheck.py`, run by pytest `tests/test_opcheck.py`) runs the OTA as in the `op` bench, a unity-gain buffer with `INP` at 0.3 V and 2 pF at `OUT`, with one `.op` at each corner and the kit's resistor and capacitor corners as `signoff` sets them. It reads device figures by name on the schematic netlist, which a judged bench cannot do (design review R28). It fails when a rail leaves 0.05 to 0.55 V, when X's level is more than 20 mV from 0.3 V, when stage 1's ratio of negative to positive conductance exceeds 0.9 at any corner, when stage 2's exceeds 0.5 at its strongest corner, or when a rail's junction and NPN current exceed 1 % of its devices' drain current. It runs the same check on the netlists whose resistors are redrawn for their value at each corner's temperature (`ota_tc0`, `ota_tc27`, `ota_tc85`, design review R32). Stage 1's ratio is gm of M11 over the gds of M9, M1, M2 and M11 on X1 plus 1/R1. Stage 2's is gmb of M11S over the gds of M9S, M1S, M2S and M11S on `OUT` plus 1/R2. The core's current is measured through a 0 V source in front of `ota_core`'s supply, in a wrapper of the check's own.
+The operating-point check (`benches/opcheck/opcheck.py`, run by pytest `tests/test_opcheck.py`) runs the OTA as in the `op` bench, a unity-gain buffer with `INP` at 0.3 V and 2 pF at `OUT`, with one `.op` at each corner and the kit's resistor and capacitor corners as `signoff` sets them. It reads device figures by name on the schematic netlist, which a judged bench cannot do (design review R28). It fails when a rail leaves 0.05 to 0.55 V, when X's level is more than 20 mV from 0.3 V, when stage 1's ratio of negative to positive conductance exceeds 0.9 at any corner, when stage 2's exceeds 0.5 at its strongest corner, when a rail's junction and NPN current exceed 1 % of its devices' drain current, or when the wells on a net that holds the bulk of a bulk-on-gate PMOS conduct more than a tenth of that net's conductance. It runs the same check on the netlists whose resistors are redrawn for their value at each corner's temperature (`ota_tc0`, `ota_tc27`, `ota_tc85`, design review R32). Stage 1's ratio is gm of M11 over the gds of M9, M1, M2 and M11 on X1 plus 1/R1. Stage 2's is the bulk conductance of M12S, returned to `OUT` through the mirror's gain, and that of M11S at Y2's share of `OUT`'s swing, over the gds of M9S, M1S and M11S on `OUT`. The well share sums the junction conductances of every device whose bulk is on the net, against the conductance of the devices and resistor strings that end on it. The core's current is measured through a 0 V source in front of `ota_core`'s supply, in a wrapper of the check's own. The figures below are from the check on the netlist of commit c00742a.
 
-The table below gives the levels and currents at every corner on the plain netlist. The X and stage 2 levels are given against 0.3 V.
+The table below gives the levels and currents at every corner on the plain netlist. X's level is given against 0.3 V.
 
-| Corner | `VBN` (V) | `VNR` (V) | `VL` (V) | X level (mV) | Stage 2 level (mV) | I(M2)/I(M9) | I(M1) (nA) | Iq (uA) | Core (uA) | Bias from `VDD` (uA) | `IREF` (uA) |
+| Corner | `VBN` (V) | `VNR` (V) | `VL` (V) | X level (mV) | Y2 (V) | I(M2)/I(M9) | I(M1) (nA) | Iq (uA) | Core (uA) | Bias from `VDD` (uA) | `IREF` (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27c | 0.342 | 0.335 | 0.372 | +0.3 | -9.0 | 0.499 | 228.7 | 8.39 | 6.55 | 1.73 | 0.110 |
-| tt_0c | 0.412 | 0.403 | 0.456 | -0.5 | -5.0 | 0.491 | 245.4 | 8.09 | 6.28 | 1.70 | 0.110 |
-| tt_85c | 0.178 | 0.171 | 0.156 | +1.9 | -20.6 | 0.515 | 185.2 | 8.78 | 6.89 | 1.78 | 0.110 |
-| ss_0c | 0.460 | 0.471 | 0.525 | -7.7 | -1.1 | 0.480 | 246.2 | 6.82 | 5.13 | 1.58 | 0.110 |
-| ss_85c | 0.226 | 0.249 | 0.257 | +3.2 | -13.0 | 0.503 | 192.7 | 7.80 | 6.10 | 1.58 | 0.110 |
-| ff_0c | 0.354 | 0.327 | 0.371 | +0.2 | -11.0 | 0.503 | 216.5 | 8.46 | 6.61 | 1.74 | 0.110 |
-| ff_85c | 0.113 | 0.084 | 0.028 | +23.3 | -32.8 | 0.528 | 178.3 | 12.46 | 10.32 | 2.02 | 0.110 |
-| sf_0c | 0.319 | 0.297 | 0.400 | -0.8 | +2.6 | 0.468 | 320.1 | 8.29 | 6.45 | 1.73 | 0.110 |
-| sf_85c | 0.055 | 0.043 | 0.070 | +1.0 | -10.2 | 0.494 | 248.5 | 8.41 | 6.67 | 1.63 | 0.110 |
-| fs_0c | 0.480 | 0.490 | 0.497 | +3.0 | -18.4 | 0.515 | 143.9 | 7.35 | 5.69 | 1.55 | 0.110 |
-| fs_85c | 0.260 | 0.289 | 0.061 | +16.9 | -117.1 | 0.564 | 75.0 | 9.16 | 7.09 | 1.96 | 0.110 |
+| tt_27c | 0.342 | 0.335 | 0.372 | +0.4 | 0.301 | 0.499 | 229.0 | 7.61 | 5.77 | 1.73 | 0.110 |
+| tt_0c | 0.412 | 0.403 | 0.456 | -0.4 | 0.266 | 0.491 | 245.5 | 7.13 | 5.32 | 1.70 | 0.110 |
+| tt_85c | 0.179 | 0.172 | 0.157 | +1.8 | 0.375 | 0.515 | 186.4 | 8.52 | 6.63 | 1.78 | 0.110 |
+| ss_0c | 0.461 | 0.471 | 0.525 | -6.1 | 0.213 | 0.480 | 248.1 | 5.99 | 4.30 | 1.58 | 0.110 |
+| ss_85c | 0.228 | 0.251 | 0.260 | +3.5 | 0.317 | 0.503 | 196.5 | 7.44 | 5.72 | 1.61 | 0.110 |
+| ff_0c | 0.354 | 0.327 | 0.370 | +0.2 | 0.325 | 0.503 | 216.4 | 7.70 | 5.84 | 1.74 | 0.110 |
+| ff_85c | 0.114 | 0.084 | 0.029 | +23.1 | 0.411 | 0.528 | 178.4 | 12.60 | 10.46 | 2.03 | 0.110 |
+| sf_0c | 0.320 | 0.297 | 0.400 | -0.7 | 0.152 | 0.468 | 319.4 | 7.49 | 5.65 | 1.74 | 0.110 |
+| sf_85c | 0.058 | 0.045 | 0.076 | +1.1 | 0.266 | 0.494 | 252.5 | 8.52 | 6.74 | 1.67 | 0.110 |
+| fs_0c | 0.481 | 0.490 | 0.498 | +3.2 | 0.380 | 0.515 | 145.6 | 6.37 | 4.70 | 1.56 | 0.110 |
+| fs_85c | 0.263 | 0.289 | 0.064 | +15.4 | 0.479 | 0.564 | 76.4 | 8.93 | 6.86 | 1.97 | 0.110 |
 
-The table below gives the conductances at the stage outputs and the VCMC pole, gm of M5 over the capacitance at VCMC from the `.op` capacitances. The n-well's capacitance to the substrate is not in the model, so the pole is an upper bound.
+The table below gives the conductances at the stage outputs, the worst well share and the VCMC pole, gm of M5 over the capacitance at VCMC from the `.op` capacitances. The n-well's capacitance to the substrate is not in the model, so the pole is an upper bound.
 
-| Corner | R1 (MOhm) | gm M11 (nS) | g at X1 (nS) | Stage 1 ratio | R2 (MOhm) | gmb M11S (nS) | g at `OUT` (nS) | Stage 2 ratio | gm M5 (uS) | C at VCMC (fF) | VCMC pole (MHz) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27c | 1.883 | 429.8 | 681.1 | 0.631 | 3.766 | 18.76 | 837.9 | 0.022 | 15.36 | 409 | 5.98 |
-| tt_0c | 1.883 | 425.7 | 685.9 | 0.621 | 3.766 | 11.48 | 837.3 | 0.014 | 15.22 | 405 | 5.98 |
-| tt_85c | 1.883 | 421.9 | 670.1 | 0.630 | 3.766 | 39.33 | 829.6 | 0.047 | 15.12 | 422 | 5.71 |
-| ss_0c | 2.165 | 321.5 | 603.5 | 0.533 | 4.331 | 4.41 | 675.5 | 0.007 | 13.57 | 446 | 4.84 |
-| ss_85c | 2.165 | 376.6 | 585.6 | 0.643 | 4.330 | 22.95 | 731.6 | 0.031 | 12.86 | 439 | 4.66 |
-| ff_0c | 1.600 | 468.1 | 783.6 | 0.597 | 3.201 | 23.30 | 921.8 | 0.025 | 16.18 | 374 | 6.88 |
-| ff_85c | 1.600 | 730.4 | 781.7 | 0.934 | 3.201 | 93.84 | 1226.1 | 0.077 | 16.45 | 405 | 6.46 |
-| sf_0c | 1.883 | 433.2 | 697.6 | 0.621 | 3.766 | 31.13 | 855.3 | 0.036 | 15.02 | 498 | 4.80 |
-| sf_85c | 1.883 | 430.2 | 673.2 | 0.639 | 3.766 | 84.00 | 811.5 | 0.104 | 14.33 | 459 | 4.97 |
-| fs_0c | 1.883 | 425.8 | 660.7 | 0.644 | 3.766 | 3.92 | 801.5 | 0.005 | 13.49 | 361 | 5.95 |
-| fs_85c | 1.883 | 589.1 | 650.3 | 0.906 | 3.765 | 8.07 | 891.0 | 0.009 | 13.24 | 391 | 5.40 |
+| Corner | R1 (MOhm) | gm M11 (nS) | g at X1 (nS) | Stage 1 ratio | g at Y2 (nS) | Mirror gain | Y2 per `OUT` | g neg at `OUT` (nS) | g at `OUT` (nS) | Stage 2 ratio | Worst well | Well share (%) | gm M5 (uS) | C at VCMC (fF) | VCMC pole (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27c | 1.883 | 428.6 | 681.3 | 0.629 | 44545.3 | 0.969 | 0.0014 | 62.41 | 1415.3 | 0.044 | PB | 0.14 | 15.39 | 409 | 5.99 |
+| tt_0c | 1.883 | 431.3 | 685.9 | 0.629 | 41941.9 | 0.955 | 0.0009 | 35.97 | 1336.4 | 0.027 | PB | 0.03 | 15.23 | 405 | 5.98 |
+| tt_85c | 1.883 | 409.1 | 670.8 | 0.610 | 48933.0 | 0.995 | 0.0030 | 149.02 | 1568.0 | 0.095 | PB | 1.93 | 15.19 | 422 | 5.73 |
+| ss_0c | 2.165 | 345.5 | 604.2 | 0.572 | 32096.9 | 0.933 | 0.0004 | 13.24 | 990.7 | 0.013 | PB | 0.19 | 13.63 | 447 | 4.86 |
+| ss_85c | 2.165 | 379.4 | 587.5 | 0.646 | 42823.7 | 0.975 | 0.0019 | 79.45 | 1325.4 | 0.060 | PB | 8.13 | 13.04 | 441 | 4.71 |
+| ff_0c | 1.600 | 461.3 | 783.6 | 0.589 | 46422.0 | 0.977 | 0.0018 | 81.12 | 1535.4 | 0.053 | PB | 0.01 | 16.19 | 374 | 6.89 |
+| ff_85c | 1.600 | 695.9 | 782.2 | 0.890 | 83232.7 | 1.007 | 0.0047 | 394.83 | 2701.4 | 0.146 | Y2 | 0.45 | 16.46 | 405 | 6.47 |
+| sf_0c | 1.883 | 459.4 | 697.0 | 0.659 | 47264.3 | 0.912 | 0.0019 | 83.10 | 1411.7 | 0.059 | PB | 0.59 | 15.03 | 496 | 4.82 |
+| sf_85c | 1.883 | 437.8 | 675.0 | 0.649 | 52058.2 | 0.958 | 0.0054 | 272.35 | 1582.3 | 0.172 | PB | 20.21 | 14.52 | 461 | 5.02 |
+| fs_0c | 1.883 | 411.2 | 661.6 | 0.622 | 36237.8 | 1.001 | 0.0004 | 16.19 | 1240.2 | 0.013 | PB | 0.00 | 13.59 | 361 | 5.98 |
+| fs_85c | 1.883 | 481.4 | 652.0 | 0.738 | 53767.2 | 1.045 | 0.0017 | 97.78 | 1827.3 | 0.054 | Y2 | 3.92 | 13.43 | 392 | 5.45 |
 
 The table below gives each rail's junction and NPN current over its devices' drain current, in per cent.
 
 | Corner | `VBN` Junction | `VBN` NPN | `VBN` Share | `VNR` Junction | `VNR` NPN | `VNR` Share | `VL` Junction | `VL` NPN | `VL` Share |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27c | 0.053 | 0.000 | 0.054 | 0.125 | 0.000 | 0.125 | 0.263 | 0.002 | 0.266 |
-| tt_0c | 0.040 | 0.000 | 0.040 | 0.087 | -0.000 | 0.087 | 0.290 | 0.003 | 0.293 |
-| tt_85c | 0.066 | 0.001 | 0.067 | 0.162 | 0.001 | 0.164 | 0.106 | 0.001 | 0.107 |
-| ss_0c | 0.239 | 0.003 | 0.242 | 0.871 | 0.007 | 0.878 | 2.566 | 0.040 | 2.606 |
-| ss_85c | 0.260 | 0.004 | 0.264 | 1.285 | 0.015 | 1.300 | 1.224 | 0.016 | 1.240 |
+| tt_27c | 0.054 | 0.000 | 0.054 | 0.125 | 0.000 | 0.125 | 0.263 | 0.002 | 0.266 |
+| tt_0c | 0.041 | 0.000 | 0.041 | 0.087 | -0.000 | 0.087 | 0.289 | 0.003 | 0.292 |
+| tt_85c | 0.064 | 0.001 | 0.064 | 0.164 | 0.001 | 0.166 | 0.108 | 0.001 | 0.109 |
+| ss_0c | 0.250 | 0.003 | 0.253 | 0.863 | 0.007 | 0.871 | 2.582 | 0.040 | 2.622 |
+| ss_85c | 0.264 | 0.004 | 0.268 | 1.334 | 0.016 | 1.350 | 1.296 | 0.017 | 1.313 |
 | ff_0c | 0.006 | -0.000 | 0.005 | 0.010 | -0.000 | 0.010 | 0.020 | -0.000 | 0.020 |
 | ff_85c | 0.008 | 0.000 | 0.008 | 0.011 | -0.000 | 0.011 | 0.001 | -0.000 | 0.001 |
-| sf_0c | 0.002 | -0.000 | 0.002 | 0.006 | -0.000 | 0.006 | 0.038 | -0.000 | 0.037 |
-| sf_85c | 0.001 | -0.000 | 0.001 | 0.002 | -0.000 | 0.002 | 0.008 | -0.000 | 0.008 |
-| fs_0c | 0.398 | 0.007 | 0.405 | 1.464 | 0.019 | 1.482 | 1.540 | 0.023 | 1.563 |
-| fs_85c | 0.534 | 0.012 | 0.546 | 2.790 | 0.051 | 2.841 | 0.019 | -0.000 | 0.019 |
+| sf_0c | 0.002 | -0.000 | 0.002 | 0.006 | -0.000 | 0.006 | 0.037 | -0.000 | 0.037 |
+| sf_85c | 0.001 | -0.000 | 0.001 | 0.003 | -0.000 | 0.003 | 0.010 | -0.000 | 0.010 |
+| fs_0c | 0.433 | 0.008 | 0.440 | 1.462 | 0.019 | 1.481 | 1.546 | 0.023 | 1.569 |
+| fs_85c | 0.524 | 0.012 | 0.536 | 2.824 | 0.051 | 2.875 | 0.022 | -0.000 | 0.022 |
 
-The check fails in four ways, each a listed miss with its figures:
+The table below gives the well share of each such net, in per cent.
 
-- `VL` stands at its floor at ff_85c (0.028 V) and nearly at fs_85c (0.061 V). There the loads' VSG is small, VX sits above X, and the level shift must sink less than its PMOS source gives. M6 cannot: its own corner spread already takes the rail's window. X then rises 23 mV, M11 with it, and stage 1's ratio reaches 0.93 at ff_85c and 0.91 at fs_85c. The quiescent current reaches 12.46 uA at ff_85c, the one corner where `quiescent_current/schematic` is missed.
-- `VNR` falls to 0.043 V at sf_85c. M11 runs at 12.2 nA/um with 0.75 um fingers. A higher density keeps `VNR` in its window but needs a smaller R1, which takes the level shift further out of its range and the predicted gain under 60 dB (16 nA/um gave 57.7 dB).
-- The junction share of `VNR` reaches 2.84 % (fs_85c) and that of `VL` 2.61 % (ss_0c). M11's fingers are narrow, and M6's rows have single end columns at a rail that sits near 0.5 V at the cold corners.
-- With the resistors at their 85 C value, R1 falls to 1.38 MOhm at ff_85c, `VL` falls to 0.022 V, X rises 34 mV, stage 1 latches (ratio 1.01 at ff_85c and 1.05 at fs_85c) and the current reaches 14.36 uA.
+| Corner | PB | VXR | VCR | VCMC | VX | Y2 |
+|---|---|---|---|---|---|---|
+| tt_27c | 0.138 | 0.058 | 0.006 | 0.002 | 0.006 | 0.001 |
+| tt_0c | 0.031 | 0.015 | 0.001 | 0.000 | 0.003 | 0.000 |
+| tt_85c | 1.925 | 0.597 | 0.093 | 0.028 | 0.052 | 0.317 |
+| ss_0c | 0.186 | 0.102 | 0.009 | 0.003 | 0.010 | 0.000 |
+| ss_85c | 8.125 | 3.283 | 0.406 | 0.122 | 0.282 | 0.100 |
+| ff_0c | 0.006 | 0.003 | 0.000 | 0.000 | 0.002 | 0.000 |
+| ff_85c | 0.449 | 0.096 | 0.021 | 0.006 | 0.009 | 0.453 |
+| sf_0c | 0.587 | 0.372 | 0.029 | 0.009 | 0.033 | 0.001 |
+| sf_85c | 20.207 | 9.743 | 1.061 | 0.317 | 0.842 | 0.063 |
+| fs_0c | 0.002 | 0.002 | 0.000 | 0.000 | 0.002 | 0.001 |
+| fs_85c | 0.160 | 0.006 | 0.007 | 0.002 | 0.001 | 3.924 |
 
-The three attempts at the quiescent current at ff_85c are recorded in section 3: M6 narrower than its source (commit 16fa572 onward), R1 set through M11's finger and ratio (commits b6e9452 to c8c2e7f), and the mended `VNR` replica with M11 at 12.2 nA/um (commit 2ff51df). The level shift's range is the cause in each. A larger R1 gives it more range but needs a smaller M11, which the `VNR` window does not allow, and a larger level-shift current costs about 1 uA that the current row does not have.
+The check fails in five ways on the plain netlist, each a listed miss with its figures:
 
-Over 40 mismatch samples at tt_27c, X's level spreads from 0.281 to 0.321 V (11 mV rms) and the quiescent current from 6.47 to 11.8 uA, with 7 samples over 10 uA. The row `quiescent_current_mismatch/schematic` stands in `signoff/pending` with that figure. The offset spreads 1.37 mV rms, inside the 3 mV stretch row.
+- `VL` stands at its floor at ff_85c (0.029 V). There the loads' VSG is small, VX sits above X, and the level shift must sink less than its PMOS source gives. M6 cannot, because its own corner spread already takes the rail's window. X then rises 23.1 mV, stage 2 with it, and the quiescent current reaches 12.60 uA (section 6.1).
+- `VNR` falls to 0.045 V at sf_85c. M11 runs at 12.2 nA/um with 0.75 um fingers.
+- The junction share of `VNR` reaches 2.88 % (fs_85c) and that of `VL` 2.62 % (ss_0c). M11's fingers are narrow, and M6's rows have single end columns at a rail that sits near 0.5 V at the cold corners.
+- The wells on PB conduct 20.2 % of PB's conductance at sf_85c, where each of its twelve PMOS wells draws about 41 nS against about 2 uS from the PB diode. The bias cell's VXR follows at 9.7 %.
+- With the resistors at their 85 C value, X rises 33.5 mV at ff_85c and 30.2 mV at fs_85c, and stage 1's ratio reaches 0.966 at ff_85c.
 
-The `op` bench also runs at 0.2 V and 0.4 V input, where the figures are not judged. At tt_27c the buffer latches at 0.2 V (offset -179 mV, 45.5 uA), and draws 16.8 uA at 0.4 V with X at 0.195 V. The input pair has no tail, so its current follows the input level.
+Stage 2's ratio stays at 0.172 or less (sf_85c), well under its bound, and the wells on Y2 take at most 3.9 % (fs_85c, nearly all from M11S's tubs, because Y2 stands at 0.479 V there). The current of a stage 2 input finger against an M9 finger, from one `.op` at each corner with the kit's typical resistors and capacitors, is 1.08 at tt_27c and spreads from 0.77 (ss_0c) to 1.73 (ff_85c and fs_85c), where X stands 15 to 23 mV high.
+
+### 6.1 Level Shift's Range
+
+The level shift must sink what VX needs to hold X at VCM. That need follows the loads' VSG. VX moves from 0.13 V (sf_0c) to 0.51 V (fs_85c), R1's current into VX with it, and the loads' wells add current at 85 C, so M6 must carry from about 0.13 uA (fs_85c) to 0.60 uA (sf_0c) (one `.op` at each corner with M6 gated as in attempt 2 below). M6's bulk sits at `VL`, and a bulk-driven device gains about 1.6 times its current per 0.1 V at the hot corners, so `VL` must span about 0.5 V, which is the whole window. Three attempts were made on the mirror-form design, each run with `signoff sim signoff/ota.toml op loop rejection --schematic --samples 0` at the eleven corners outside the tests (M7 and M8 then on 5 um fingers).
+
+| Attempt | Change | `VL` over the corners | Result |
+|---|---|---|---|
+| 1 | M6 gated by `VL`, its bulk on `VBN`, in the core and in the replica | 0.269 to 0.324 V | gain, UGF, phase margin and current met at every corner (60.87 dB, 1.04 MHz, 63.5 deg, 8.30 uA at the worst), but the operating points did not converge reliably: from the 0.2 V point the 0.3 V `.op` settled with VX at 23.7 V, the loop bench at fs_0c needed 5000 Newton iterations and a 1 TOhm shunt on every node, and over 40 mismatch samples at tt_27c the worst points were non-physical (`VBN` at -0.51 V, 591 uA) |
+| 2 | M6's gate from a diode of three M6 fingers in the bias cell, fed by two source fingers, with its bulk at VCM, and `VL` on M6's bulk as a trim | 0.021 to 0.406 V | the diode's forward-biased bulk loads the 20 MOhm divider of VCM, X falls 67 to 93 mV at the 85 C corners and 102 mV at fs_0c, and the gain falls to 48.8 dB at fs_85c |
+| 3 | M6's finger at 7.0 and 7.75 um instead of 8.5 um | 0.054 to 0.548 V at 7.0 um | at 7.0 um `VL` reaches its ceiling at ss_0c, X falls 17 mV and the gain and UGF fall to 58.38 dB and 0.89 MHz; at 7.75 um the current is 9.99 uA at ff_85c and ss_0c gives 59.58 dB and 0.99 MHz |
+
+The design keeps 8.5 um, which meets gain, UGF and phase margin at every corner and misses the current at ff_85c alone. Attempt 1 shows that a gate-driven trim takes `VL` near VCM at every corner. It needs a loop whose operating point a simulator finds from any start, for example with the gate driven through a divider or with its own clamp, which is left for step 10 with the servo's redesign. The row `quiescent_current/schematic` stands in `signoff/pending` with the figure of ff_85c (design review R39).
+
+Over 40 mismatch samples at tt_27c the quiescent current spreads from 5.88 to 10.59 uA, and only samples 10 and 14, whose stage 1 is latched, draw more than 10 uA. The offset spreads 1.61 mV rms, inside the 3 mV stretch row.
+
+The `op` bench also runs at 0.2 V and 0.4 V input, where the figures are not judged. The input pair has no tail, so its current follows the input level.
 
 ## 7. Design Check
 
@@ -174,12 +203,11 @@ The design check compares each device's current and gm from the tables at its tt
 | M5 | 10 | 2 | 8 | -0.54% | -0.69% | fs_0c | -0.92% | -1.00% | ff_0c | -0.72% | -0.99% |
 | M2 | 10 | 2 | 2 | -0.54% | -0.69% | fs_0c | -0.92% | -1.00% | ff_0c | -0.72% | -0.99% |
 | MS | 10 | 4 | 4 | -1.89% | -2.54% | ff_0c | -2.41% | -3.00% | fs_0c | -2.59% | -2.29% |
-| M9S | 10 | 4 | 8 | -0.01% | -0.02% | ff_0c | +0.02% | +0.04% | tt_0c | -0.04% | -0.03% |
-| M1S | 10 | 4 | 12 | -1.35% | -1.84% | ff_0c | -1.76% | -2.26% | fs_0c | -1.98% | -1.84% |
-| M2S | 10 | 2 | 8 | -0.54% | -0.69% | fs_0c | -0.92% | -1.00% | ff_0c | -0.72% | -0.99% |
-| M11S | 0.42 | 4 | 1 | +111.05% | +112.97% | ss_0c | +201.39% | +203.74% | fs_0c | +171.69% | +175.04% |
+| M9S | 10 | 2 | 8 | +0.02% | +0.02% | sf_0c | -0.02% | -0.03% | ff_0c | -0.02% | -0.03% |
+| M1S | 10 | 1 | 8 | -0.25% | -0.22% | fs_0c | -0.38% | -0.53% | ss_0c | -0.45% | -0.49% |
+| M11S | 0.42 | 4 | 3 | +111.05% | +112.97% | ss_0c | +201.40% | +203.74% | fs_0c | +171.69% | +175.04% |
 
-Every device with 10 um fingers, whose width is the tables' own, is inside 3 %. MS and M1S sit between grid points on vsg and carry up to 3 % from the interpolation. M11 and M11S, with fingers under 1 um in another width bin of the model, carry about half of the tables' current at the same bias, and up to a third at ss_0c. Both are listed misses. Their currents are still held: the `VNR` replica has M11's own fingers, and M11S is sized at its strongest corner, where the tables overstate it.
+Every device with 10 um fingers, whose width is the tables' own, is inside 3 %. MS sits between grid points on vsg and carries up to 3 % from the interpolation. A trial with M7 and M8 on 5 um fingers, in the model's bin from 5 to 7 um, carried 24 to 42 % more than the tables and was dropped. M11 and M11S, with fingers under 1 um in another width bin of the model, carry about half of the tables' current at the same bias, and up to a third at ss_0c. Both are listed misses. Their currents are still held: the `VNR` replica has M11's own fingers, and M11S is sized at its strongest corner, where the tables overstate it.
 
 ## 8. Loop Gain
 
@@ -187,63 +215,49 @@ Every device with 10 um fingers, whose width is the tables' own, is inside 3 %. 
 
 The `loop` bench (`benches/loop.sp`) runs the OTA as a unity-gain buffer with `INP` at 0.3 V, 2 pF at `OUT` and `IREF` from its own 0.6 V source, as in the `op` bench. The loop is broken between `OUT` and `INN` by Tian's probe, a 0 V source in series with the loop and a current source into `OUT`. Two AC runs, one with each injection, give the voltage and current loop gains Tv and Ti, which are combined into T = (Tv Ti - 1)/(Tv + Ti + 2), so the loading of `OUT` by `INN` is kept. `gain_db` is |T| at 0.1 Hz in dB with the sign of the real part of T there, so a flipped loop around a latched stage prints a negative gain (design review R2). `ugf_mhz` is the first falling crossing of 0 dB and `pm_deg` is 180 deg plus the continuous phase of T there. The bench then repeats at 0.2 V and 0.4 V input and prints the same figures under their own names, which are not judged. A measure that fails at 0.3 V voids the run. At 0.2 and 0.4 V the buffer can be latched or never reach unity gain, so the UGF and phase margin measures there are listed in the bench's `may_fail`.
 
-The figures at every corner, from `signoff run signoff/ota.toml` on the schematic netlist of this design, are given in the table below. A figure marked none was not measured, because T never falls through 0 dB below 100 MHz.
+The figures at every corner, from `signoff run signoff/ota.toml` on the schematic netlist of commit c00742a (a clone, on four cores), are given in the table below. A figure marked none was not measured, because T never falls through 0 dB below 100 MHz.
 
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Gain at 0.2 V (dB) | UGF at 0.2 V (MHz) | PM at 0.2 V (deg) | Gain at 0.4 V (dB) | UGF at 0.4 V (MHz) | PM at 0.4 V (deg) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27c | 60.03 | 0.489 | 41.3 | 52.64 | none | none | 46.03 | 0.638 | -62.1 |
-| tt_0c | 59.71 | 0.491 | 39.5 | -31.80 | 0.084 | 73.1 | 45.61 | 0.657 | -70.9 |
-| tt_85c | 59.62 | 0.467 | 43.4 | 89.14 | none | none | 40.93 | 0.581 | -48.0 |
-| ss_0c | 57.41 | 0.393 | 39.2 | -110.86 | none | none | 42.21 | 0.557 | -88.3 |
-| ss_85c | 59.52 | 0.376 | 47.9 | -34.15 | 0.088 | 64.2 | 43.84 | 0.526 | -43.8 |
-| ff_0c | 58.48 | 0.554 | 33.7 | 124.86 | none | none | 43.36 | 0.711 | -73.0 |
-| ff_85c | 74.39 | 0.608 | 47.2 | 38.41 | none | none | 41.37 | 0.666 | -35.1 |
-| sf_0c | 59.85 | 0.495 | 39.5 | -34.10 | 0.082 | 74.7 | -13.32 | none | none |
-| sf_85c | 59.99 | 0.456 | 43.0 | 52.15 | none | none | 44.72 | 0.614 | -44.4 |
-| fs_0c | 59.06 | 0.438 | 37.9 | 105.15 | none | none | 42.31 | 0.588 | -78.6 |
-| fs_85c | 56.52 | 0.488 | 48.8 | 85.23 | none | none | 25.05 | 0.521 | 14.2 |
+| tt_27c | 62.40 | 1.392 | 65.9 | -32.95 | 0.095 | 87.3 | 60.99 | 0.778 | -18.7 |
+| tt_0c | 62.04 | 1.331 | 63.8 | -187.53 | none | none | 61.73 | 0.735 | -34.0 |
+| tt_85c | 62.19 | 1.412 | 71.2 | -126.50 | none | none | 48.91 | 0.674 | -1.7 |
+| ss_0c | 60.46 | 1.017 | 64.7 | -36.33 | 0.069 | 87.4 | 61.06 | 0.573 | -61.1 |
+| ss_85c | 62.24 | 1.148 | 76.2 | -34.91 | 0.091 | 89.1 | 50.94 | 0.749 | 6.6 |
+| ff_0c | 61.14 | 1.451 | 61.8 | 55.04 | none | none | 61.84 | 0.813 | -40.9 |
+| ff_85c | 76.10 | 2.082 | 75.2 | -27.94 | 0.131 | 87.1 | 49.82 | 0.878 | 5.3 |
+| sf_0c | 62.38 | 1.387 | 64.1 | 63.53 | none | none | 45.97 | 0.025 | 42.1 |
+| sf_85c | 63.26 | 1.422 | 71.7 | -139.52 | none | none | 53.30 | 1.010 | 4.6 |
+| fs_0c | 61.44 | 1.081 | 66.8 | -169.54 | none | none | 60.72 | 0.633 | -59.8 |
+| fs_85c | 66.54 | 1.126 | 83.6 | -22.64 | 0.077 | 85.6 | 31.37 | 0.902 | 29.5 |
 
 The table below gives the four binding rows of this step at 0.3 V input with the margin of each to its limit, from the same run. A negative margin is a miss.
 
 | Corner | Gain (dB) | Margin (dB) | UGF (MHz) | Margin | PM (deg) | Margin (deg) | Iq (uA) | Margin (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27c | 60.03 | +0.03 | 0.489 | -51.1 % | 41.3 | -13.7 | 8.39 | +1.61 |
-| tt_0c | 59.71 | -0.29 | 0.491 | -50.9 % | 39.5 | -15.5 | 8.09 | +1.91 |
-| tt_85c | 59.62 | -0.38 | 0.467 | -53.3 % | 43.4 | -11.6 | 8.78 | +1.22 |
-| ss_0c | 57.41 | -2.59 | 0.393 | -60.7 % | 39.2 | -15.8 | 6.82 | +3.18 |
-| ss_85c | 59.52 | -0.48 | 0.376 | -62.4 % | 47.9 | -7.1 | 7.80 | +2.20 |
-| ff_0c | 58.48 | -1.52 | 0.554 | -44.6 % | 33.7 | -21.3 | 8.46 | +1.54 |
-| ff_85c | 74.39 | +14.39 | 0.608 | -39.2 % | 47.2 | -7.8 | 12.46 | -2.46 |
-| sf_0c | 59.85 | -0.15 | 0.495 | -50.5 % | 39.5 | -15.5 | 8.29 | +1.71 |
-| sf_85c | 59.99 | -0.01 | 0.456 | -54.4 % | 43.0 | -12.0 | 8.41 | +1.59 |
-| fs_0c | 59.06 | -0.94 | 0.438 | -56.2 % | 37.9 | -17.1 | 7.35 | +2.65 |
-| fs_85c | 56.52 | -3.48 | 0.488 | -51.2 % | 48.8 | -6.2 | 9.16 | +0.84 |
+| tt_27c | 62.40 | +2.40 | 1.392 | +39.2 % | 65.9 | +10.9 | 7.61 | +2.39 |
+| tt_0c | 62.04 | +2.04 | 1.331 | +33.1 % | 63.8 | +8.8 | 7.13 | +2.87 |
+| tt_85c | 62.19 | +2.19 | 1.412 | +41.2 % | 71.2 | +16.2 | 8.52 | +1.48 |
+| ss_0c | 60.46 | +0.46 | 1.017 | +1.7 % | 64.7 | +9.7 | 5.99 | +4.01 |
+| ss_85c | 62.24 | +2.24 | 1.148 | +14.8 % | 76.2 | +21.2 | 7.44 | +2.56 |
+| ff_0c | 61.14 | +1.14 | 1.451 | +45.1 % | 61.8 | +6.8 | 7.70 | +2.30 |
+| ff_85c | 76.10 | +16.10 | 2.082 | +108.2 % | 75.2 | +20.2 | 12.60 | -2.60 |
+| sf_0c | 62.38 | +2.38 | 1.387 | +38.7 % | 64.1 | +9.1 | 7.49 | +2.51 |
+| sf_85c | 63.26 | +3.26 | 1.422 | +42.2 % | 71.7 | +16.7 | 8.52 | +1.48 |
+| fs_0c | 61.44 | +1.44 | 1.081 | +8.1 % | 66.8 | +11.8 | 6.37 | +3.63 |
+| fs_85c | 66.54 | +6.54 | 1.126 | +12.6 % | 83.6 | +28.6 | 8.93 | +1.07 |
 
-Over the 40 mismatch samples at tt_27c the figures spread as given in the table below. The current is the `op` bench's.
+Gain, UGF and phase margin are met at every corner. The thinnest margins are at ss_0c, 0.46 dB of gain and 1.7 % of UGF, where the nfet's gm/ID is highest but its current, set through `VBN` at the edge of its window, is lowest. The quiescent current is missed at ff_85c alone (section 6.1).
 
-| Figure | At 0.3 V | At 0.2 V | At 0.4 V |
-|---|---|---|---|
-| Gain (dB) | -77.86 to 85.09 | -167.80 to 126.56 | 39.78 to 51.66 |
-| UGF (MHz) | 0.405 to 0.623 | 0.050 to 0.127 (13 of 40) | 0.589 to 0.763 |
-| PM (deg) | 28.4 to 53.3 | 57.7 to 78.5 (13 of 40) | -83.3 to -34.1 |
-| Iq (uA) | 6.47 to 11.82 | not kept | not kept |
+Over the 40 mismatch samples at tt_27c, the gain spreads from 57.31 to 77.37 dB with 12 samples under 60 dB, besides samples 10 and 14, whose stage 1 is latched and whose loops are flipped (-78.64 and -77.23 dB). The UGF spreads from 0.982 MHz (sample 34) to 2.340 MHz, and the phase margin from 57.4 to 70.1 deg, so the phase margin row is met in every sample.
 
-At 0.3 V the UGF row (1 MHz) and the phase margin row (55 deg) are missed at every corner and in every sample, and the gain row at nine corners. The gain of 74.4 dB at ff_85c goes with stage 1's ratio of 0.93 there, close to latching. Sample 10 prints -77.9 dB, a flipped loop around a latched stage, and is the sample that draws 11.8 uA in the `op` bench. The design code's UGF, gm9 over 4 pi Cc, is 2.5 times the measured one at tt_27c (section 9). Its cause is given in section 8.2. At 0.4 V the phase margin is negative at nine corners, 14.2 deg at fs_85c, and the loop is flipped at sf_0c. At 0.2 V the loop is flipped or never crosses unity at every corner (design review V4). The rows stand in `signoff/pending` with these figures.
+At 0.2 V input the buffer is latched or its loop is flipped at every corner, and at 0.4 V the phase margin is negative at seven corners. These figures are not judged (design review R14), and the `step` and `thd` benches cross the range.
 
-### 8.2 Cause and Attempts
+### 8.2 Stage 2 in the Mirror Form
 
-`OUT` is the drain of M9S's A side, whose gate is X1, and Cc with Rc runs from X1 to `OUT`. In the buffer `INN` drives X2 through M10. It reaches X1 only through the correction path, where M8 moves M5's current and M2 mirrors CANCEL/2 = 1/4 of it into X1, and at low frequencies through VX and the cross-coupled pair. The design code took half of gm9 as the current that drives Cc, as for a differential input. A run outside the tests at tt_27c held X1 at AC ground through 1 F, broke the loop as the design review did (1e12 H from `OUT` to `INN`, the signal through 1 F), and measured the current into X1 per volt at `INN`: 9.47 uS at 1 kHz, 2.72 uS at 0.5 MHz and 2.40 uS at 1 MHz, against gm9 = 10.13 uS from the hand model's `.op` (section 9). Near the UGF Cc is thus driven by about a quarter of gm9. gm9 over 8 pi Cc is 0.615 MHz, 26 % above the bench's 0.489 MHz; the rest is stage 2's finite gain near the UGF. The phase of that current turns through -180 deg near 0.13 MHz and by about -350 deg at 0.5 MHz. In the closed buffer at AC, VX follows `INN` by 0.38 at 1 kHz, peaks at 0.45 near 0.1 to 0.18 MHz and falls to 0.08 at 0.3 MHz, so the common-mode loop of X and VX rings near 0.15 MHz, below the UGF. `VBN` moves by 0.05 to 0.16 of `INN` between 1 kHz and 0.3 MHz, and every NMOS of the core with its bulk on `VBN` sees it.
+Steps 7 and 8 drew stage 2 as a copy of stage 1 with `OUT` taken from one side. There `INN` reached X1, the side that feeds `OUT`, only through the correction mirror, so near the UGF only about a quarter of gm9 drove Cc. The UGF was 0.38 to 0.61 MHz and the phase margin 34 to 49 deg at the eleven corners at commit 75f9fa8, and three attempts at that form (Cc halved, stage 2's current doubled and `CANCEL` at 0.8) moved neither row past its limit (design review R33). The mirror form takes both sides of stage 1 into `OUT`, and the X2 network gives X2 the same load as X1, so the whole of gm9 drives Cc.
 
-Three attempts at the UGF and phase margin rows and one further run were made on a clone of commit 75f9fa8, each with one change to the design, and the loop bench run at three corners. In the clone the design code's current bound was doubled, so that attempt 2, which the design code counts at 12.28 uA, could be written. None of them was kept.
-
-| Run | Change | tt_27c gain, UGF, PM | ss_0c | ff_0c | Result |
-|---|---|---|---|---|---|
-| attempt 1 | Cc halved to 0.327 pF (MiM units of 8.9 um, in the built netlist) | 60.03 dB, 0.625 MHz, 17.3 deg | not run | not run | the UGF rises by 28 % and the phase margin falls by 24 deg: a second pole lies near 0.6 MHz |
-| attempt 2 | stage 2's current doubled (`POLE_SPLIT` 3.2, M9S 16 fingers a side) | 61.46 dB, 0.511 MHz, 48.3 deg | 58.86 dB, 0.409 MHz, 46.1 deg | 59.98 dB, 0.585 MHz, 42.1 deg | the output pole is not the one that limits; 12.28 uA by the design code's count |
-| attempt 3 | `CANCEL` 0.8, which the mirror's finger counts round to 0.67 of M9's current in M2 | 59.12 dB, 0.490 MHz, 50.1 deg | 56.21 dB, 0.393 MHz, 47.7 deg | 57.63 dB, 0.546 MHz, 44.5 deg | 9 deg more phase margin, no more UGF; the loads carry 0.147 uA of M9's 0.44 uA, closer to a small difference of two currents (design review R24) |
-| further run | the PMOS loads at L = 2 um (`LOAD_L` 2) | 59.31 dB, 0.567 MHz, 35.7 deg | 56.42 dB, 0.454 MHz, 35.1 deg | 57.94 dB, 0.652 MHz, 28.2 deg | a faster VX gives 16 % more UGF and 6 deg less phase margin |
-
-The rows need the signal of `INN` on `OUT`'s side at the full transconductance of the pair, for example a stage 2 that turns X1 and X2 into one output through a mirror load, or compensation that takes both sides into `OUT`, and a common-mode loop of X and VX well above the UGF. Both change the topology of the plan's section 4, which needs its own issue and a fresh review. The rows stay in `signoff/pending` with the figures of section 8.1.
+With the stage 2 pair at L = 4 um and M7 and M8 then on 5 um fingers, the first sizing of this step (eight 10 um fingers at 1.76 uA, Cc 0.66 pF) gave 68.7 to 73.1 dB, 1.40 to 1.87 MHz and 36 to 55 deg, because X1 held 2.1 pF of stage 2 gates. Raising Cc to 2.62 pF gave 52 to 75 deg, and trading Rc against the output pole moved the phase margin and the UGF against each other: 0.6 times the design Rc gave 55.0 deg at ff_0c but 0.82 MHz at fs_85c, 0.8 times gave 56.4 deg and 0.93 MHz (runs of `signoff sim signoff/ota.toml loop --schematic --samples 0` outside the tests). At L = 2 um the same current holds half the gate charge at X1, and all three rows are met with the design Rc.
 
 ### 8.3 Second Measurement
 
@@ -253,29 +267,30 @@ The break used by the design review, `INN` held at DC through 1e12 H from `OUT` 
 
 ## 9. Hand Model
 
-`benches/hand_model.py` (pytest `tests/test_hand_model.py`) reads the `.op` gm, gds and gmbs of the schematic at tt_27c in the `op` bench's buffer, and R1, R2, Rc and Cc from `views/ota.spice`. Each stage gain is gm of its input device over the conductance at its output, the gds of every device there and 1/R of R1 or R2, less the cross-coupled conductance (gm of M11 in stage 1, gmbs of M11S in stage 2). The gain at `OUT` is half the product of the two, and the UGF is gm9 over 4 pi Cc. Both are compared with the loop bench at tt_27c (`benches/loop.sp` through `benches/loopcheck/loopcheck.py`) as linear values, and each must agree within 30 %. The figures below are from `benches/hand_model.py OUT --bench` on the working tree that became commit 27f3261.
+`benches/hand_model.py` (pytest `tests/test_hand_model.py`) reads the `.op` gm, gds and gmbs of the schematic at tt_27c in the `op` bench's buffer, and R1, Rc and Cc from `views/ota.spice`. Stage 1's gain is gm9 over the conductance at X1 (the gds of M9, M1, M2 and M11 and 1/R1) less gm of M11. Stage 2's gain is gm9S over the conductance at `OUT` (the gds of M9S, M1S and M11S) less the conductance that the bulk-driven pair returns through the mirror, gmbs of M12S times the mirror's gain from Y2 to `OUT`. The gain at `OUT` is the product of the two, and the UGF is gm9 over 2 pi Cc. Both are compared with the loop bench at tt_27c (`benches/loop.sp` through `benches/loopcheck/loopcheck.py`) as linear values, and each must agree within 30 %. The figures below are from the test's report on the netlist of commit c00742a.
 
 | Figure | Hand model | Loop bench | Disagreement | Within 30 % |
 |---|---|---|---|---|
-| gm9, conductance at X1, gm of M11 | 10.13 uS, 681.05 nS, 429.84 nS | | | |
-| Stage 1 gain | 40.34 | | | |
-| gm9S, conductance at `OUT`, gmbs of M11S | 40.68 uS, 837.84 nS, 18.76 nS | | | |
-| Stage 2 gain | 49.67 | | | |
-| DC gain at `OUT` | 1001.7 (60.01 dB) | 1003.7 (60.03 dB) | -0.2 % | yes |
-| UGF | 1.230 MHz | 0.489 MHz | +151.7 % | no, a listed miss |
+| gm9, conductance at X1, gm of M11 | 10.15 uS, 681.2 nS, 428.6 nS | | | |
+| Stage 1 gain | 40.18 | | | |
+| gm9S, conductance at `OUT`, returned conductance | 44.89 uS, 1415.3 nS, 62.4 nS | | | |
+| Mirror's gain, conductance at Y2 | 0.970, 44.55 uS | | | |
+| Stage 2 gain | 33.18 | | | |
+| DC gain at `OUT` | 1333.0 (62.50 dB) | 1318.8 (62.40 dB) | +1.1 % | yes |
+| UGF | 1.233 MHz | 1.392 MHz | -11.4 % | yes |
 
-The gain agrees. The UGF does not, because near the UGF about a quarter of gm9 drives Cc, not half (section 8.2): gm9 over 8 pi Cc is 0.615 MHz, 26 % above the bench. The model keeps the formula of the plan's section 5.3, and its UGF case is a listed miss in `doc/misses.md`. The tests also check that a disagreement of 31 % fails and one of 29 % passes in both directions, that a missing or garbled `.op` or loop file fails, that doubling the gds at either stage's output lowers the predicted gain by the expected factor, and that a latched stage is refused.
+Both agree. The model's UGF is low by 11 %, because the X2 path reaches `OUT` through the mirror with a gain that the output pole lifts slightly near the UGF. The tests also check the model's rule, the stage 2 devices read from the netlist, a latched stage in either stage, rewired stage 2 nets, and missing or garbled inputs.
 
 ## 10. Faults
 
-Two planted faults of this step are patches in `tests/faults/`, listed in `signoff/ota.toml`, which `signoff run` applies to a copy of the project before it runs `make views` and the benches. `cc_quarter` draws each Cc unit at 6.25 um instead of 12.65 um in the design code, a quarter of the capacitance, and must fail `spec:phase_margin`. `m6_shrink` writes the core's M6 fingers at 1.7 um instead of 8.5 um, with the bias cell's replica of it unchanged, and must fail `spec:gain`.
+Two planted faults are patches in `tests/faults/`, listed in `signoff/ota.toml`, which `signoff run` applies to a copy of the project before it runs `make views` and the row's bench. `cc_quarter` draws each Cc unit at half its side in the design code, a quarter of the capacitance, and must fail `spec:phase_margin`. `m6_shrink` writes the core's M6 fingers at a fifth of their width, with the bias cell's replica of it unchanged, and must fail `spec:gain`. Both follow the mirror-form design code.
 
-`signoff run signoff/ota.toml --only faults` on the working tree that became commit 27f3261 failed both, because each row already fails without its fault (phase margin 33.7 deg at ff_0c, gain 56.52 dB at fs_85c), so a fault cannot turn it. They stand in `signoff/pending` as `ota:faults:cc_quarter` and `ota:faults:m6_shrink` until the rows pass. The loop bench on each faulted netlist at the eleven corners (`signoff sim` on a clone of commit 75f9fa8, whose design is the same, with the patch applied, outside the tests) gives the figures below, so each fault moves its row the expected way.
+`signoff run signoff/ota.toml` on a clone of commit c00742a caught both, because both rows now pass without their fault. The loop bench on each faulted netlist gives the figures below at the eleven corners.
 
 | Fault | Row | Without the fault | With the fault |
 |---|---|---|---|
-| `cc_quarter` | phase margin | 33.7 to 48.8 deg | -4.7 deg at ff_0c to 16.3 deg; UGF 0.597 to 0.913 MHz |
-| `m6_shrink` | gain | 56.52 to 74.39 dB, two corners met | 24.24 dB at sf_85c to 55.75 dB, every corner missed; current 3.71 to 7.78 uA |
+| `cc_quarter` | phase margin | 61.8 to 83.6 deg | 10.9 deg at ff_0c to 21.1 deg at fs_85c |
+| `m6_shrink` | gain | 60.46 to 76.10 dB | 35.02 to 59.40 dB, every corner missed |
 
 ## 11. Crossings
 
