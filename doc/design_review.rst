@@ -886,3 +886,114 @@ reviewer was asked; the findings come from the runs named in
      - None in this step: the servo (D3) and the phase margin at 0.4 V
        (V4) are the levers. The row is a stretch row and gates nothing.
      - ``thd`` at every corner; pytest ``test_thdcheck.py``.
+
+11. Findings of the Review after Steps 6 to 8, and of Step 9
+=============================================================
+
+The review after steps 6 to 8 (R33 to R37) and its fresh reviewer (R38 to
+R41) changed the plan, and step 9 builds its stage 2. Each finding below
+names the test or run that covers it, or the step that will. The design of
+step 9 follows the changed plan's sections, so no further reviewer was
+asked. S1 to S4 are faults that the runs of step 9 showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R33
+     - A one-sided stage 2 gives ``OUT`` a quarter of the input pair and the
+       common mode of X1 (0.38 to 0.61 MHz, 34 to 49 deg, CMRR 35.9 to
+       59.2 dB).
+     - high
+     - Stage 2 in the mirror form with Rc and Cc from ``OUT`` to X1 and an
+       equal pair from X2 to ``VSS``. Gain, UGF and phase margin are met at
+       every corner (60.46 dB, 1.017 MHz and 61.8 deg at the worst). CMRR
+       is met at four corners and missed at seven (S3).
+     - ``loop`` and ``rejection`` at eleven corners in
+       ``signoff run signoff/ota.toml``; pytest ``test_hand_model.py``
+       (gain +1.1 %, UGF -11.4 % against the loop bench).
+   * - R34
+     - The ``VL`` servo oscillates.
+     - high
+     - Step 10.
+     - ``unbuilt:ota:bench:startup``; pytest ``test_ota_settle.py`` (a
+       listed miss).
+   * - R35
+     - ``IREF`` of 110 nA is larger than the power-down row.
+     - medium
+     - Step 10.
+     - ``unbuilt:ota:bench:powerdown``.
+   * - R36, R39
+     - One ``VL`` cannot span the level shift at every corner.
+     - high
+     - Not mended. Three attempts are in ``doc/ota.md``, section 6.1. A
+       gate-driven M6 held ``VL`` within 0.269 to 0.324 V but its operating
+       points did not converge reliably (S1). The kept design has ``VL`` at
+       0.029 V at ff_85c, X 23.1 mV high and 12.60 uA.
+     - The operating-point check's rail bound on both netlists (pytest
+       ``test_opcheck.py``, a listed miss);
+       ``ota:spec:quiescent_current/schematic``.
+   * - R37
+     - CI was over its budget on two cores.
+     - medium
+     - The ``thd`` bench keeps the period after 0.5 ms and the THD check
+       runs 1.5 ms, and pytest runs as two processes (``doc/ci.rst``).
+       Step 11 brings it under 45 min with margin.
+     - The stage times of ``.ci/run`` in ``doc/ci.rst``.
+   * - R38
+     - Stage 2 at M9's length and density is slow: X1 carries about 0.8 pF
+       per uA of M9S.
+     - high
+     - M9S and M10S at L = 2 um. Cc is at least C_X1, and the output pole
+       of the Miller loop sets stage 2's width. The current against M9's
+       is shown at every corner (``doc/ota.md``, section 6).
+     - ``spec:phase_margin`` at every corner (61.8 to 83.6 deg); the
+       design code's output pole (1.53 MHz with C_X1 of 0.93 pF at
+       tt_27c, ``doc/ota.md``, section 5), beside the loop bench's UGF of
+       1.392 MHz there.
+   * - R40
+     - The enable header leaks far more than the power-down row.
+     - medium
+     - Step 10.
+     - ``unbuilt:ota:bench:powerdown``.
+   * - R41
+     - The CI budget leaves out model loading and the schematic variant.
+     - medium
+     - Steps 11, 13 and 14.
+     - The stage times of ``.ci/run``.
+   * - S1
+     - With M6 gated by ``VL``, ngspice's operating points settled in
+       non-physical states: VX at 23.7 V from the 0.2 V point, INN and
+       ``OUT`` apart across the loop's DC short at fs_0c, and ``VBN`` at
+       -0.51 V in mismatch samples.
+     - high
+     - The gate-driven trim was not kept. It needs a loop whose operating
+       point any start reaches, for step 10's servo redesign.
+     - ``doc/ota.md``, section 6.1, attempt 1.
+   * - S2
+     - A diode's forward-biased bulk on VCM loads the 20 MOhm divider, and
+       X fell 67 to 102 mV at five corners.
+     - medium
+     - The diode was removed. VCM drives MOS gates alone in the kept
+       design.
+     - ``doc/ota.md``, section 6.1, attempt 2.
+   * - S3
+     - CMRR follows the distance of the mirror's diode Y2 from ``OUT``:
+       28.59 dB at fs_85c, where Y2 is at 0.479 V, and 87.12 dB at sf_85c,
+       where it is at 0.266 V.
+     - high
+     - None in this step; three variants are in ``doc/ota.md``, section 12.
+       A mirror whose diode follows ``OUT`` over the corners, or a stage 1
+       with less common-mode gain, is the lever.
+     - ``rejection`` at every corner; ``ota:spec:cmrr/schematic``.
+   * - S4
+     - M7 and M8 on 5 um fingers, in another width bin of the model,
+       carried 24 to 42 % more than the tables.
+     - medium
+     - M7 and M8 stay on 10 um fingers.
+     - pytest ``test_ota_design.py``.

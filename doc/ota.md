@@ -2,7 +2,7 @@
 
 The OTA is a 0.6 V two-stage pseudo-differential amplifier with bulk-biased lvt NMOS and bulk-on-gate lvt PMOS, after the thesis "Design and TCAD Simulation of a ULV/P OTA" (sections Topology and Ultra-Low-Voltage Design Technique). The cell `ota` holds the core `ota_core` and the bias cell `ota_bias`, which servoes the three NMOS bulk rails `VBN`, `VL` and `VNR` from one reference current. Both are sized by `src/ota/design.rs` from the gm/ID and junction tables of `lut/` and written by `tiles ota --out build`, whose output is committed as `views/ota.spice`. The matched groups are instances of the primitives' own subcircuits, written from the same descriptions that will draw them.
 
-Every figure in this note comes from commit 2ff51df, except where a figure names another. The design figures were printed by `build/target/release/tiles ota --out build`. The operating points and the check's figures come from `python3 benches/opcheck/opcheck.py OUT --netlist plain` and `--netlist tc` (section 6), the same corners as `signoff run signoff/ota.toml`, and the mismatch figures from `signoff sim signoff/ota.toml op --corner tt_27c --schematic --samples 40`, all on the schematic netlist.
+Every figure in this note comes from the design of commit c00742a, except where a figure names another. The design figures were printed by `build/target/release/tiles ota --out build`. The operating points and the check's figures come from `python3 benches/opcheck/opcheck.py OUT --netlist plain` and `--netlist tc` (section 6), the benches' figures and the mismatch samples from `signoff run signoff/ota.toml` on a clone of that commit, all on the schematic netlist.
 
 ## 1. Ports
 
@@ -294,88 +294,99 @@ Two planted faults are patches in `tests/faults/`, listed in `signoff/ota.toml`,
 
 ## 11. Crossings
 
-The `op` and `loop` benches at the crossings of the plan's section 6.3 are in `doc/crossings.md`. At ss 0 C and 0.57 V, `VL` runs out of range at the top and the loop is not stable (phase margin -13.6 deg). At ss 0 C with low resistance, ngspice finds a second operating point with `VL` at its floor and X 142 mV low. At ff 85 C with high resistance and capacitance, the current is 10.30 uA.
+The `op` and `loop` benches at the crossings of the plan's section 6.3 are in `doc/crossings.md`, run on the mirror form. At ss 0 C and 0.57 V, `VL` runs out of range at the top, X sits 103 mV low and the loop gives 54.62 dB, 0.268 MHz and 12.6 deg. At ss 0 C with low resistance the gain is 55.85 dB, and with low capacitance the phase margin is 53.9 deg. At ff 85 C with high resistance and capacitance the current is 10.37 uA. The crossings are not judged by `signoff run`.
 
 ## 12. Rejection
 
-The `rejection` bench (`benches/rejection.sp`) closes the buffer's loop at DC from `OUT` to `INN` through 1e12 H, which holds the operating point, and opens it at AC through 1 F at `INN`. In that one set-up three AC runs at 1 kHz give the differential gain (over the measured v(`INP`) - v(`INN`)), the gain from a common-mode signal on both inputs and the gain from `VDD`, all to `OUT`, with `INP` at 0.3 V and 2 pF at `OUT`. `cmrr_db` is the differential gain over the common-mode gain and `psrr_db` the differential gain over the supply gain, both in dB, so good rejection is positive. The figures below are from `signoff run signoff/ota.toml` on the schematic netlist, on a clone of commit fc72874 (the same figures to every printed digit as at commit 7a039e3, where the bench was added).
+The `rejection` bench (`benches/rejection.sp`) closes the buffer's loop at DC from `OUT` to `INN` through 1e12 H, which holds the operating point, and opens it at AC through 1 F at `INN`. In that one set-up three AC runs at 1 kHz give the differential gain (over the measured v(`INP`) - v(`INN`)), the gain from a common-mode signal on both inputs and the gain from `VDD`, all to `OUT`, with `INP` at 0.3 V and 2 pF at `OUT`. `cmrr_db` is the differential gain over the common-mode gain and `psrr_db` the differential gain over the supply gain, both in dB, so good rejection is positive. The figures below are from `signoff run signoff/ota.toml` on the schematic netlist, on a clone of commit c00742a, with Y2 from the operating-point check (section 6).
 
-| Corner | CMRR (dB) | PSRR (dB) |
-|---|---|---|
-| tt_27c | 58.74 | 75.39 |
-| tt_0c | 58.70 | 77.77 |
-| tt_85c | 57.62 | 68.53 |
-| ss_0c | 56.59 | 75.30 |
-| ss_85c | 56.99 | 69.97 |
-| ff_0c | 58.23 | 75.13 |
-| ff_85c | 53.47 | 50.63 |
-| sf_0c | 58.61 | 102.97 |
-| sf_85c | 59.24 | 68.62 |
-| fs_0c | 56.49 | 63.18 |
-| fs_85c | 35.92 | 39.10 |
+| Corner | CMRR (dB) | PSRR (dB) | Y2 (V) |
+|---|---|---|---|
+| tt_27c | 62.69 | 68.98 | 0.301 |
+| tt_0c | 81.79 | 61.57 | 0.266 |
+| tt_85c | 51.00 | 60.14 | 0.375 |
+| ss_0c | 76.29 | 53.08 | 0.213 |
+| ss_85c | 59.84 | 73.38 | 0.317 |
+| ff_0c | 56.93 | 75.35 | 0.325 |
+| ff_85c | 43.59 | 40.57 | 0.411 |
+| sf_0c | 56.24 | 52.66 | 0.152 |
+| sf_85c | 87.12 | 61.14 | 0.266 |
+| fs_0c | 48.37 | 52.73 | 0.380 |
+| fs_85c | 28.59 | 35.16 | 0.479 |
 
-CMRR is under the 60 dB row at every corner, also without mismatch. Stage 1 turns the input common mode into X's common mode: per volt of input common mode at 1 kHz, X1 and X2 move by -0.96 and -0.82 V, VX by -0.78 V and VCMC by -0.94 V (runs outside the tests at tt_27c). The rejection from the input to the difference of X1 and X2 is 73.0 dB without mismatch. `OUT` is single-ended, and it follows X1's common mode through stage 2 at 0.85 V/V, which caps CMRR near 59 dB at tt_27c whatever the matching. At fs_85c, where `VL` stands at its floor and stage 2's level is 117 mV low (section 6), CMRR falls to 35.9 dB and PSRR to 39.1 dB. PSRR is a stretch row of 50 dB and is missed at fs_85c alone.
+CMRR is met at tt_27c, tt_0c, ss_0c and sf_85c (62.69 to 87.12 dB) and missed at the seven other corners, down to 28.59 dB at fs_85c. Stage 1 has no tail, so X's common mode follows the input's, and the mirror of stage 2 rejects it only as far as its two sides match. Y2, the mirror's diode, stands at `OUT`'s level only where the mirror's VSG is near 0.3 V. The three corners where Y2 stands highest above `OUT` (0.375 to 0.479 V at tt_85c, ff_85c and fs_85c) give the three lowest figures (28.59 to 51.00 dB), and sf_85c, where Y2 is at 0.266 V, gives the highest. At sf_0c, where Y2 is at 0.152 V, M10S keeps only 0.15 V across it and CMRR is 56.24 dB. PSRR, a stretch row of 50 dB, is missed at ff_85c and fs_85c (40.57 and 35.16 dB).
 
-Over the 40 mismatch samples at tt_27c, CMRR spreads from 29.49 dB (sample 14) to 60.92 dB (sample 28), with three samples at 60 dB or more. Sample 10, whose stage 1 is latched (section 8.1), prints 41.63 dB. The `cmrr_mismatch` row is expected to miss (design review R3). Its study belongs to step 10 (`unbuilt:ota:study:cmrr_mismatch`).
+Three variants of this step were run with the rejection bench at the eleven corners (`signoff sim signoff/ota.toml op loop rejection --schematic --samples 0`, outside the tests, M7 and M8 then on 5 um fingers), and none met the row at every corner.
 
-A second calculation compares one draw's CMRR with gm over delta-gm of the input pair (pytest `tests/test_cmrr_hand.py`, `benches/cmrr_hand.py`). It runs the bench at tt_27c with mismatch on and the seeds of samples 1 to 3, which give the same draws as the sign-off's samples (the figures agree to every printed digit), and compares the draw whose pair has the largest delta-gm over gm, seed 3, within 3 dB. The bench gives 42.77 dB against 35.35 dB from the pair's gm over delta-gm (1.71 %), +7.42 dB, a listed miss. Because X, VX and VCMC follow the input common mode, the other matched pairs of stage 1 convert it too. In that draw the differential currents per volt of common mode are 173.7 nS from M9 and M10, 180.3 nS of the opposite sign from M2 and M3, 30.4 nS from M1 and M4 and 30.5 nS from M11 and M12. Their sum, 67.5 nS, predicts 43.60 dB at X against 43.67 dB measured there (runs outside the tests). The formula of design review R3 therefore holds only for the input pair's share.
+| Attempt | Change | CMRR over the corners | Corners under 60 dB |
+|---|---|---|---|
+| 1 | stage 2's pair at L = 4 um, Cc 0.66 pF | 36.05 dB (fs_85c) to 76.59 dB | five |
+| 2 | M6 gated by `VL` (section 6.1), X within 10 mV of 0.3 V at every corner | 28.44 dB (fs_85c) to 73.66 dB | seven |
+| 3 | M6's finger at 7.0 um | 28.97 dB (fs_85c) to 77.87 dB | seven |
+
+Holding X at its level (attempt 2) leaves fs_85c where it was, so the level shift is not the cause there. A mirror whose diode follows `OUT`'s level over the corners, or a stage 1 with less common-mode gain, is the lever, and the row stays in `signoff/pending` with its figure.
+
+Over the 40 mismatch samples at tt_27c, CMRR spreads from 35.59 dB (sample 30) to 79.98 dB (sample 8), with three samples at 60 dB or more. The `cmrr_mismatch` row is expected to miss (design review R3), and its study belongs to step 12 (`unbuilt:ota:study:cmrr_mismatch`).
+
+A second calculation compares one draw's CMRR with gm over delta-gm of the input pair (pytest `tests/test_cmrr_hand.py`, `benches/cmrr_hand.py`). It runs the bench at tt_27c with mismatch on and the seeds of samples 1 to 3, which give the same draws as the sign-off's samples (42.70, 45.03 and 52.70 dB in both), and compares the draw whose pair has the largest delta-gm over gm, seed 1, within 3 dB. The bench gives 42.70 dB against 27.80 dB from the pair's gm over delta-gm (4.07 %), +14.90 dB, a listed miss. Seed 2, with a delta-gm of 0.65 %, agrees within 1.26 dB. As in step 8, X, VX and VCMC follow the input common mode, so the other matched pairs of stage 1 convert it too, and the formula of design review R3 holds only for the input pair's share.
 
 ## 13. Noise
 
-The `noise` bench (`benches/noise.sp`) runs `.noise` of the buffer with `INP` at 0.3 V and prints the input-referred density at 1 kHz, `vn_nv`. The kit's res_xhigh_po has a noiseless body in ngspice, so the figure leaves out the thermal noise of R1, R2 and Rc. The estimate 4kT/R1 on each side, referred through gm9, would add about 171 nV2/Hz, about 1 % on `vn_nv` (not run). The figures below are from `signoff run signoff/ota.toml` on the schematic netlist, on a clone of commit fc72874 (the same figures to every printed digit as at commit 7a039e3, where the bench was added). Every corner meets the stretch row of 200 nV/rtHz.
+The `noise` bench (`benches/noise.sp`) runs `.noise` of the buffer with `INP` at 0.3 V and prints the input-referred density at 1 kHz, `vn_nv`. The kit's res_xhigh_po has a noiseless body in ngspice, so the figure leaves out the thermal noise of R1, R2 and Rc. The estimate 4kT/R1 on each side, referred through gm9, would add about 171 nV2/Hz, about 1 % on `vn_nv` (not run). The figures below are from `signoff run signoff/ota.toml` on the schematic netlist, on a clone of commit c00742a. Every corner meets the stretch row of 200 nV/rtHz.
 
 | Corner | Input noise (nV/rtHz) |
 |---|---|
 | tt_27c | 89.0 |
 | tt_0c | 84.5 |
-| tt_85c | 99.6 |
+| tt_85c | 99.3 |
 | ss_0c | 88.1 |
-| ss_85c | 106.1 |
+| ss_85c | 105.6 |
 | ff_0c | 82.0 |
-| ff_85c | 97.3 |
-| sf_0c | 85.5 |
-| sf_85c | 101.8 |
-| fs_0c | 86.9 |
-| fs_85c | 104.6 |
+| ff_85c | 96.9 |
+| sf_0c | 85.6 |
+| sf_85c | 101.4 |
+| fs_0c | 86.6 |
+| fs_85c | 101.5 |
 
-A hand sum at tt_27c checks the bench within 20 % (pytest `tests/test_noise_sum.py`, `benches/noise_sum.py`). It takes the `.op` of the same netlist. The thermal part of each device is 2q|Id|, the weak-inversion form, referred to the input through the `.op` gm of the input device on its side (10.13 uS). The flicker part is taken from ngspice's own per-device contributions at 1 kHz, which `noise` keeps when its fifth argument is not zero (`onoise.m.PATH.1overf`). The sum holds M9 and M10, the loads M1 and M4, the correction mirror M2 and M3 with M5, M7 and M8 that feed it, and M11 and M12. By ngspice's per-device totals these carry 99.96 % of the output noise power, and a test checks that they carry over 99 %. Stage 2 is referred through stage 1's gain of about 40. The level shift, the bias cell and the rails reach X1 and X2 in common mode.
+A hand sum at tt_27c checks the bench within 20 % (pytest `tests/test_noise_sum.py`, `benches/noise_sum.py`). It takes the `.op` of the same netlist. The thermal part of each device is 2q|Id|, the weak-inversion form, referred to the input through the `.op` gm of the input device on its side (10.13 uS). The flicker part is taken from ngspice's own per-device contributions at 1 kHz, which `noise` keeps when its fifth argument is not zero (`onoise.m.PATH.1overf`). The sum holds M9 and M10, the loads M1 and M4, the correction mirror M2 and M3 with M5, M7 and M8 that feed it, and M11 and M12. By ngspice's per-device totals these carry 99.96 % of the output noise power, and a test checks that they carry over 99 %. Stage 2's devices are referred through gm9S and stage 1's gain of about 40, and Y2's through the mirror's gain as well, and together they carry under 0.03 %. The level shift, the bias cell and the rails reach X1 and X2 in common mode.
 
 The table below gives the hand sum at tt_27c in nV2/Hz at the input.
 
 | Group | Thermal, 2q Id | Flicker, from ngspice | Share of the sum |
 |---|---|---|---|
-| M9, M10 | 2597 | 1071 | 47.8 % |
-| M2, M3 | 1295 | 901 | 28.6 % |
-| M1, M4 | 1428 | 250 | 21.8 % |
+| M9, M10 | 2593 | 1071 | 47.8 % |
+| M2, M3 | 1294 | 901 | 28.6 % |
+| M1, M4 | 1425 | 250 | 21.8 % |
 | M11, M12 | 111 | 28 | 1.8 % |
 | M5, M7, M8 | under 0.001 | under 0.001 | 0 % |
+| M9S, M10S, M1S, M4S, M11S, M12S | 0.69 | 1.36 | 0.03 % |
 
-The sum is 87.64 nV/rtHz against 89.01 nV/rtHz from the bench, -1.5 %. The agreement of the groups is looser than that of the total. The kit's model (`tnoimod` = 1) gives the input pair 1.56 times 2qId and M11 and M12 1.45 times, while the PMOS loads and mirror, nearer moderate inversion at a gm/ID of about 18, get 0.50 to 0.57 times. These errors partly cancel in the total.
+The sum is 87.61 nV/rtHz against 88.96 nV/rtHz from the bench, -1.5 %, on the netlist of commit c00742a. The agreement of the groups is looser than that of the total. The kit's model (`tnoimod` = 1) gives the input pair 1.56 times 2qId and M11 and M12 1.45 times, while the PMOS loads and mirror, nearer moderate inversion at a gm/ID of about 18, get 0.50 to 0.57 times. These errors partly cancel in the total.
 
 ## 14. Distortion
 
 The `thd` bench (`benches/thd.sp`) drives the buffer's `INP` with a 1 kHz sine of 200 mVpp around 0.3 V, with 2 pF at `OUT`. The transient uses gear integration with the step held at 50 ns, runs for 1.5 ms, and keeps the period from 0.5 to 1.5 ms, which is written on a uniform grid. The step must stay that fine because `OUT` carries oscillations near 0.7 MHz (below). At a 1 us step, gear damps them out and reads 0.32 % at tt_27c instead of 16 %, and trap stopped with its timestep too small. With a step of 25, 50 and 100 ns, tt_27c reads 16.1 %, 16.3 to 16.45 % and 16.3 to 16.7 %. In runs of 3 ms the periods from 1 to 2 ms and from 2 to 3 ms agreed within 0.2 points at every corner but fs_0c, where they read 23.97 and 23.49 %. In runs of 2 ms at commit d809603 (`signoff sim` of the bench with `tran 50n 2m 0.5m 50n` at the eleven corners, each record read over both windows by the functions of `benches/thd/thd.py`), the periods from 0.5 to 1.5 ms and from 1 to 2 ms read the same THD within 0.05 points at every corner: 16.327 and 16.323 % at tt_27c, 23.950 and 23.970 % at fs_0c, and the widest difference, 0.042 points, at tt_0c. These were runs outside the tests. So the bench keeps the period after 0.5 ms, which cuts its run by a quarter against the period after 1 ms. The post script `benches/thd/thd.py` projects the record on the fundamental and its harmonics 2 to 10 over its whole periods, and prints `thd_pct`, the root sum square of harmonics 2 to 10 over the fundamental. It also prints `residual_mv`, the peak of `OUT` less its mean and harmonics 1 to 10, which shows an oscillation. It refuses a missing or garbled record, uneven steps, a record that is not a whole number of periods, and fewer than 100 points a period. Its tests cover a pure sine (under 0.01 %), a planted 1 % third and second harmonic (1 % within 0.05) and each refusal (pytest `tests/test_thd.py`).
 
-The THD and the residual below are from `signoff run signoff/ota.toml` on a clone of commit fc72874, at the eleven corners on the schematic netlist, where each corner's run of this bench took 67 to 136 s with six runs side by side. The columns on the right are from runs of 3 ms outside the tests: the peak-to-peak swing of `VL`, the servo's oscillation at `OUT` in the half of the cycle with the input under 0.3 V, and the THD with `VL` held at its operating point through 1 Ohm.
+The THD and the residual below are from `signoff run signoff/ota.toml` on a clone of commit c00742a, at the eleven corners on the schematic netlist.
 
-| Corner | THD (%) | Residual at `OUT` (mV) | `VL` peak to peak (mV) | Servo at `OUT`, input under 0.3 V (mV peak) | THD with `VL` held (%) |
-|---|---|---|---|---|---|
-| tt_27c | 16.33 | 44.6 | 447 | 23.3 | 2.80 |
-| tt_0c | 18.37 | 34.3 | 511 | 15.7 | 3.53 |
-| tt_85c | 5.98 | 118.8 | 267 | 19.6 | 1.94 |
-| ss_0c | 22.08 | 38.3 | 557 | 10.8 | 3.89 |
-| ss_85c | 8.12 | 90.2 | 346 | 25.4 | 1.43 |
-| ff_0c | 17.49 | 91.0 | 435 | 36.4 | 5.63 |
-| ff_85c | 1.89 | 60.0 | 10.6 | none (0.4) | 1.91 |
-| sf_0c | 20.83 | 15.7 | 468 | 11.8 | 5.29 |
-| sf_85c | 2.27 | 90.5 | 176 | 12.5 | 1.75 |
-| fs_0c | 23.95 | 116.6 | 533 | 32.8 | 5.38 |
-| fs_85c | 19.78 | 0.7 | 7.1 | none (0.2) | 20.04 |
+| Corner | THD (%) | Residual at `OUT` (mV) |
+|---|---|---|
+| tt_27c | 3.75 | 88.3 |
+| tt_0c | 5.60 | 98.6 |
+| tt_85c | 2.52 | 53.1 |
+| ss_0c | 15.39 | 59.5 |
+| ss_85c | 2.82 | 73.3 |
+| ff_0c | 2.52 | 90.3 |
+| ff_85c | 1.28 | 0.0 |
+| sf_0c | 11.90 | 54.3 |
+| sf_85c | 1.22 | 35.8 |
+| fs_0c | 3.41 | 90.7 |
+| fs_85c | 8.32 | 0.5 |
 
-The stretch row of 1 % is missed at every corner. At nine corners the `VL` servo oscillates at 0.48 to 1.17 MHz (0.74 MHz at tt_27c) with `VL` swinging nearly from rail to rail, and `OUT` carries it over the whole cycle (section 15). Holding `VL` cuts the THD to 1.4 to 5.6 % at those corners. Two effects remain with `VL` held. Above about 0.35 V input `OUT` oscillates at 0.58 to 0.85 MHz at ten corners, which agrees with the negative phase margin at 0.4 V (section 8.1). At fs_85c there is no oscillation, and the 20 % come from a static error: `OUT` sits 32 mV above `INP` at 0.2 V and 33 mV above at 0.4 V.
+The stretch row of 1 % is missed at every corner, from 1.22 % at sf_85c to 15.39 % at ss_0c. The residual is 35.8 to 98.6 mV at nine corners and under 1 mV at ff_85c and fs_85c, so `OUT` carries an oscillation at those nine corners. The `VL` servo oscillated in step 8's design (section 15), and its swing was not measured again on the mirror form. In step 8's design, with `OUT` taken from one side of a copied stage 1, the same bench read 1.89 to 23.95 %, and holding `VL` through 1 Ohm cut it to 1.4 to 5.6 % at the corners where the servo oscillated (runs of 3 ms outside the tests at commit 7a039e3). Those runs were not repeated on the mirror form.
 
 A second method checks the script at tt_27c (pytest `tests/test_thdcheck.py`, `benches/thd/thdcheck.py`). ngspice's `fourier` refuses a record of exactly one period ("wavelength longer than time span"), so the check runs the bench's deck with the record kept from 0.45 ms, adds `fourier` on `OUT`, which takes the record's last period, and gives the script that same period, from 0.5 to 1.5 ms, cut from the record. `benches/thd/thdcheck.py` on the files of commit fc72874 gives 16.3265 % from both, against a bound of 5 %. Both read the same samples, so the check catches an error in the script's harmonics, scaling or window, not one of the simulation; the step and window runs above cover the simulation. An earlier form of the check, with runs of 3 ms and the script over the last two periods, agreed with `fourier` within 1 % at every corner.
 
 ## 15. Not Covered
 
-The start-up, step and power-down benches are not built yet, and neither is the layout. The design review also measured the power-down current at 110 nA to 10.8 uA over the corners against the 50 nA stretch row: `IREF` alone is 110 nA, and the header's eight 10/0.35 um fingers leak 1.3 uA each at fs_85c. The servo loops are not stable yet. In a transient run from `EN` rising at tt_27c (pytest `test_ota_settle.py`, a listed miss), `VL` swings from rail to rail at about 0.7 MHz and `VBN` by 110 mV. With `VL` held by a source the rails settle, so the `VL` loop is the one that oscillates: its error amplifier has a gain near 80 and the replica's X and VX sit at megaohms with picofarads of well capacitance, which puts three poles close together. In runs outside the tests between commits 16fa572 and c8c2e7f, capacitors of 5 to 50 pF on `VL`, 2 to 5 pF on the replica's X, 1 to 50 pF across the replica's R1, and 1 to 20 pF from `VL` to the replica's X did not stop it. An AC run at b6e9452 with a voltage injected at the error amplifier's gate gives a loop gain of 43.7 dB at low frequency that peaks again at 31 dB near 0.3 MHz with its phase through 180 deg, which points to an underdamped loop inside the replica's half circuit. It needs a servo whose dominant pole lies well under the replica's own, or faster replica nodes, and the `startup` bench must show it settling with the rails' 10 pF observation load (design review R16).
+The start-up, step and power-down benches are not built yet, and neither is the layout. The VCMC pole is in section 6, but the ringing of the X and VX loop through the X2 network was not measured at the corners in this step. The design review also measured the power-down current at 110 nA to 10.8 uA over the corners against the 50 nA stretch row: `IREF` alone is 110 nA, and the header's eight 10/0.35 um fingers leak 1.3 uA each at fs_85c. The servo loops are not stable yet. In a transient run from `EN` rising at tt_27c (pytest `test_ota_settle.py`, a listed miss), `VL` swings from rail to rail at about 0.7 MHz and `VBN` by 110 mV. With `VL` held by a source the rails settle, so the `VL` loop is the one that oscillates: its error amplifier has a gain near 80 and the replica's X and VX sit at megaohms with picofarads of well capacitance, which puts three poles close together. In runs outside the tests between commits 16fa572 and c8c2e7f, capacitors of 5 to 50 pF on `VL`, 2 to 5 pF on the replica's X, 1 to 50 pF across the replica's R1, and 1 to 20 pF from `VL` to the replica's X did not stop it. An AC run at b6e9452 with a voltage injected at the error amplifier's gate gives a loop gain of 43.7 dB at low frequency that peaks again at 31 dB near 0.3 MHz with its phase through 180 deg, which points to an underdamped loop inside the replica's half circuit. It needs a servo whose dominant pole lies well under the replica's own, or faster replica nodes, and the `startup` bench must show it settling with the rails' 10 pF observation load (design review R16).
