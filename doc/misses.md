@@ -12,25 +12,20 @@ Twenty pytest cases fail (counting each parametrised device, terminal or criteri
 | `test_lut.py::test_table_point_against_fresh_op_in_another_width_bin[n]` and `[p]` | the 10 um table against a 5 um device in the bin from 5 to 7 um: nfet current -1.32 %, pfet current -3.30 % and gm/ID +6.18 % | one table width cannot follow the model's width bins; the same case failed the other way round with the first tables at 5 um against a 10 um device |
 | `test_junction.py::test_input_device_finger_against_fresh_op[drain]` and `[source]` | drain and source current of a 3.75 um nfet finger at fs_0c, L 4 um, vgs 0.3, vds 0.3, vsb -0.5 V, from the 10 um table and the junction table: 20.54 against 14.56 nA (+41 %), against a 2 % limit | the finger lies in the model's width bin from 3 to 5 um, where the channel current per um is 41 % under the 10 um table's; the bulk current, which the junction table gives, agrees to 0.012 % |
 | `test_ota_design.py::test_device_within_bound[M11]` and `[M11S]` | the tables' current and gm for M11 (0.75 um fingers) and M11S (0.42 um) at their tt_27c bias point, against a fresh operating point of each as drawn: +71 % and +111 % at tt_27c, up to +108 % and +204 % at ss_0c, against a 5 % bound | fingers under 1 um lie in the model's width bin from 0.42 to 1 um, where the current per um is half of the 10 um table's or less; their currents are held by their own replica (M11) or sized at the tables' overstated strongest corner (M11S) |
-| `test_opcheck.py::test_criterion[plain-rails]` and `[tc-rails]` | `VNR` 0.043 V at sf_85c; `VL` 0.028 V at ff_85c, and with the resistors at 85 C 0.022 V at ff_85c and 0.032 V at fs_85c, under 0.05 V | M11 at 12.2 nA/um needs a bulk under the window at sf_85c; the level shift's range is spent where the loads' VSG is small (`doc/ota.md`, section 6) |
-| `test_opcheck.py::test_criterion[plain-x_level]` and `[tc-x_level]` | X 23.3 mV above 0.3 V at ff_85c, and 33.7 and 31.5 mV at ff_85c and fs_85c with the resistors at 85 C, against 20 mV | `VL` at its floor |
-| `test_opcheck.py::test_criterion[plain-stage1_ratio]` and `[tc-stage1_ratio]` | stage 1's ratio 0.934 (ff_85c) and 0.906 (fs_85c), over 0.9; 1.009 and 1.050 with the resistors at 85 C, latched | X high with `VL` at its floor, and R1 13.9 % lower at 85 C |
-| `test_opcheck.py::test_criterion[plain-rail_share]` and `[tc-rail_share]` | `VNR` 1.30 to 2.84 % at ss_85c, fs_0c and fs_85c, `VL` 1.19 to 2.61 % at ss_0c, ss_85c and fs_0c, against 1 % | M11's fingers are narrow; M6's rows have single end columns at a rail near 0.5 V at the cold corners |
+| `test_opcheck.py::test_criterion[plain-rails]` and `[tc-rails]` | `VNR` 0.045 V at sf_85c; `VL` 0.029 V at ff_85c, and with the resistors at 85 C 0.022 V at ff_85c, under 0.05 V | `VL`'s span over the corners exceeds its window (`doc/ota.md`, section 6.1, design review R39); M11's density sets `VNR` |
+| `test_opcheck.py::test_criterion[plain-x_level]` and `[tc-x_level]` | X 23.1 mV above 0.3 V at ff_85c, and 33.5 and 30.2 mV at ff_85c and fs_85c with the resistors at 85 C, against 20 mV | `VL` at its floor, so the level shift cannot pull VX down further |
+| `test_opcheck.py::test_criterion[tc-stage1_ratio]` | stage 1's ratio 0.966 at ff_85c with the resistors at 85 C, over 0.9 (0.890 on the plain netlist) | X high with `VL` at its floor, and R1 14 % lower at 85 C |
+| `test_opcheck.py::test_criterion[plain-rail_share]` and `[tc-rail_share]` | `VNR` 1.35 to 2.88 % at ss_85c, fs_0c and fs_85c, `VL` 1.27 to 2.62 % at ss_0c, ss_85c and fs_0c, against 1 % | M11's fingers are narrow, and M6's rows have single end columns at a rail near 0.5 V at the cold corners |
+| `test_opcheck.py::test_criterion[plain-well_share]` and `[tc-well_share]` | the wells on PB conduct 20.2 % of PB's conductance at sf_85c (the bias cell's VXR 9.7 %), against 10 % | twelve PMOS wells of about 41 nS each at sf_85c against about 2 uS from the PB diode |
 | `test_ota_settle.py::test_rails_and_output_settle_after_enable` | 60 to 100 us after `EN` rises at tt_27c, `VBN` still swings 110 mV against a 10 mV limit, and `VL` swings from rail to rail | the `VL` servo of `ota_bias` oscillates at about 0.7 MHz: with `VL` held by a source the rails settle, and 5 or 20 pF on `VL` or 1 pF from `VL` to the replica's X did not stop it (runs outside the tests). The replica's nodes sit at megaohms with picofarads of well capacitance, so the loop has three poles near one another |
-| `test_hand_model.py::test_ugf_agrees_with_the_loop` | the hand model's UGF, gm9 over 4 pi Cc, 1.230 MHz against 0.489 MHz from the loop bench at tt_27c (+151.7 %), against 30 % | `OUT` is driven from X1, which `INN` reaches through the correction mirror, so near the UGF about a quarter of gm9 drives Cc, not half; gm9 over 8 pi Cc is 0.615 MHz, +26 % (`doc/ota.md`, sections 8.2 and 9) |
-| `test_cmrr_hand.py::test_cmrr_agrees_with_gm_over_delta_gm` | CMRR of the draw of seed 3 at tt_27c, 42.77 dB from the rejection bench against 35.35 dB from gm over delta-gm of M9 and M10 (1.71 %), +7.42 dB against 3 dB | X, VX and VCMC follow the input common mode, so M2 and M3, M1 and M4 and M11 and M12 turn it into differential currents as large as the pair's; their sum predicts 43.60 dB at X against 43.67 dB measured there (`doc/ota.md`, section 12) |
+| `test_cmrr_hand.py::test_cmrr_agrees_with_gm_over_delta_gm` | CMRR of the draw of seed 1 at tt_27c, 42.70 dB from the rejection bench against 27.80 dB from gm over delta-gm of M9 and M10 (4.07 %), +14.90 dB against 3 dB | X, VX and VCMC follow the input common mode, so M2 and M3, M1 and M4 and M11 and M12 turn it into differential currents as large as the pair's (`doc/ota.md`, section 12) |
 | `test_lut_interpolation.py::test_midpoint_against_fresh_op[n]` and `[p]` | midway on every axis (L 1.5 um), current -7.7 % (nfet, ss_0c) and +6.0 % (pfet, ff_85c) against a 5 % limit | linear interpolation along the gate length between 1 and 2 um |
 
 Two cases on `pair_l` failed at commit a3a72a7, where the dummies' leakage into `DA` read 0.061 uV on the matched schematic pair. They pass since the dummies were tied so that they carry no current (`doc/pair.md`, section 4).
 
 ## 2. Planted Faults That Cannot Be Shown Yet
 
-`signoff` counts a planted fault as caught only when its row passes without it. The two faults of the loop rows stand as rows of `signoff/pending` until the rows pass (`doc/ota.md`, section 10).
-
-| Fault | Row | Why it cannot be shown | What the fault does to the row |
-|---|---|---|---|
-| `cc_quarter` | `spec:phase_margin` | the row fails without the fault, 33.7 deg at ff_0c | -4.7 to 16.3 deg at the eleven corners |
-| `m6_shrink` | `spec:gain` | the row fails without the fault, 56.52 dB at fs_85c | 24.24 to 55.75 dB at the eleven corners |
+`signoff` counts a planted fault as caught only when its row passes without it. Both faults of the loop rows, `cc_quarter` and `m6_shrink`, are caught since step 9 (`doc/ota.md`, section 10), so no planted fault stands here.
 
 ## 3. Weaknesses Without a Failing Case
 
@@ -46,8 +41,8 @@ The weaknesses below are known and have no case that fails yet.
 | `sizing` | The tables hold one width (10 um) and five lengths. A device under 7 um wide, or at a length between the grid's, is predicted with errors of a few per cent or, under 1 um, of a factor of two (the listed misses above). | the design check of every OTA device, `tests/test_ota_design.py` |
 | bias range study | R1, the PMOS source into VX and the NPN's area scaling are idealised, and the junction share is taken from the MOS model's junction alone. The drawn pairs of section 9 were run at 21, 22 and 25 nA/um only, and `VL` was not run with drawn fingers (`doc/bias_range.md`, section 10). | the replica bias cell of step 6 at fs_85c and fs_0c, with its own source and the drawn diffusion |
 | extraction | Magic gives a second diffusion of the same net `as=0 ps=0`, and the kit's model then computes a junction far larger than the drawn one: a 3.75/4 nfet with `as=0 ps=0` on its source draws 137 nA from its bulk at 0.5 V forward bias at fs_0c, against 0.40 nA with the drawn `as=0.525 ps=4.03` (one ngspice operating point, outside the tests). In the pairs this falls on the dummies' second diffusions, which sit on the drain; a device with both diffusions on a forward-biased source would carry it at full bias. The sizing library refuses a perimeter shorter than the width for this reason. | the bulk current of each rail on the extracted OTA against the schematic at fs_0c (step 12) |
-| OTA | At ss 0 C with low resistance and capacitance the circuit has two operating points: ngspice's default one has `VL` at 0.037 V, X 142 mV low and 2.92 uA, and a `.nodeset` gives 6.64 uA with `VL` at 0.532 V (`doc/crossings.md`, row C2). Which one the OTA reaches from `EN` rising is not known, and the loop bench's `ac` runs land on the low one. | the `startup` bench at ss_0c with low resistance and capacitance |
-| OTA | At ss 0 C and 0.57 V `VL` stands 21 mV under `VDD`, X is 111 mV low and the phase margin is -13.6 deg (`doc/crossings.md`, row C1). The crossings are not judged by `signoff run`. | `make crossings`, outside CI |
+| OTA | In step 7's design, at ss 0 C with low resistance and capacitance, ngspice's default operating point had `VL` at 0.037 V and X 142 mV low, and a `.nodeset` gave another. The mirror form's run at that crossing did not show it, but which point the OTA reaches from `EN` rising is not known (`doc/crossings.md`). | the `startup` bench at ss_0c with low resistance and capacitance |
+| OTA | At ss 0 C and 0.57 V `VL` stands 19 mV under `VDD`, X is 103 mV low and the phase margin is 12.6 deg (`doc/crossings.md`, row C1). The crossings are not judged by `signoff run`. | `make crossings`, outside CI |
 | OTA noise | The hand sum agrees with the `noise` bench within 1.5 % at tt_27c, but group by group its thermal part (2q Id) is 0.50 to 1.56 times the model's (`tnoimod` = 1), and the errors partly cancel (`doc/ota.md`, section 13). | the hand sum at a corner where the PMOS groups' share is larger, for example ss_85c |
-| OTA | X's common-mode level follows VX plus the level-shift current through R1 and R2 (1.9 MOhm), so mismatch between the core's and the replica's level-shift currents moves it. Over 40 mismatch samples at tt_27c it spreads 11 mV rms and the quiescent current reaches 11.8 uA (`doc/ota.md`, section 6). | the row `quiescent_current_mismatch/schematic` in `signoff/pending` |
+| OTA | With M6 gated by `VL`, the operating points of the OTA did not converge reliably in ngspice (design review S1). The kept design is bulk-driven, and no case shows whether it has a second operating point at a corner not run. | `op` at every corner from more than one starting point, for example from the 0.2 and 0.4 V points |
 | `resistors_m` layout | A random layout fault drawn at the design review after steps 6 to 8 (seed 20261228) removed one of about a dozen mcons on a resistor head of `resistors_m`, and `signoff run signoff/primitives.toml` still ended in SIGNOFF PASS (the review record, section 7; not run here). The loss changes that head's resistance by well under 1 Ohm against hundreds of kOhm. By the review, the contact test (`tests/contacts.rs`, which counts the contacts of GDS files it writes itself) catches the same loss when the builder drops a contact, and the fault survives because no check reads the built GDS after the build. | a test that counts the mcons of every resistor head in the built GDS against the count the builder drew |
