@@ -935,8 +935,9 @@ asked. S1 to S4 are faults that the runs of step 9 showed.
        gate-driven M6 held ``VL`` within 0.269 to 0.324 V but its operating
        points did not converge reliably (S1). The kept design has ``VL`` at
        0.029 V at ff_85c, X 23.1 mV high and 12.60 uA.
-     - The operating-point check's rail bound on both netlists (pytest
-       ``test_opcheck.py``, a listed miss);
+     - The operating-point check's rail bound and its ``vl_spare``
+       criterion, ``VL`` inside 0.10 to 0.50 V, on both netlists (pytest
+       ``test_opcheck.py``, listed misses);
        ``ota:spec:quiescent_current/schematic``.
    * - R37
      - CI was over its budget on two cores.

@@ -23,11 +23,13 @@ KINDS = ("plain", "tc")
 # the wells on PB draw a fifth of the net's conductance.
 LISTED_MISSES = {
     ("plain", "rails"): "listed miss: VNR 0.0451 V at sf_85c and VL 0.0286 V at ff_85c, under 0.05 V",
+    ("plain", "vl_spare"): "listed miss: VL 0.0286 V at ff_85c and 0.5251 V at ss_0c, outside 0.10 to 0.50 V",
     ("plain", "x_level"): "listed miss: X 23.1 mV above 0.3 V at ff_85c, against 20 mV",
     ("plain", "rail_share"): "listed miss: VNR share 1.35 to 2.88 % at ss_85c, fs_0c and fs_85c, "
                              "VL share 1.31 to 2.62 % at ss_0c, ss_85c and fs_0c, nearly all junction current",
     ("plain", "well_share"): "listed miss: PB well share 20.21 % at sf_85c, over 10 %",
     ("tc", "rails"): "listed miss: VNR 0.0450 V at sf_85c and VL 0.0221 V at ff_85c, under 0.05 V",
+    ("tc", "vl_spare"): "listed miss: VL 0.0221 V at ff_85c and 0.5238 V at ss_0c, outside 0.10 to 0.50 V",
     ("tc", "x_level"): "listed miss: X 33.5 mV above 0.3 V at ff_85c and 30.2 mV at fs_85c, against 20 mV",
     ("tc", "stage1_ratio"): "listed miss: stage 1 ratio 0.966 at ff_85c, over 0.9",
     ("tc", "rail_share"): "listed miss: VNR share 1.35 to 2.50 % at ss_85c, fs_0c and fs_85c, "
@@ -124,6 +126,32 @@ def test_rail_just_outside_is_a_miss(rail, value):
 @pytest.mark.parametrize("value", [0.05, 0.55])
 def test_rail_at_its_bound_passes(rail, value):
     assert opcheck.misses(with_figure("sf_85c", rail, value), "rails") == []
+
+
+@pytest.mark.parametrize("value", [0.0999, 0.5001, math.nan])
+def test_vl_without_its_spare_is_a_miss(value):
+    found = opcheck.misses(with_figure("ff_85c", "vl", value), "vl_spare")
+    assert len(found) == 1 and "VL" in found[0] and "ff_85c" in found[0]
+
+
+@pytest.mark.parametrize("value", [0.1001, 0.4999])
+def test_vl_with_its_spare_passes(value):
+    assert opcheck.misses(with_figure("ff_85c", "vl", value), "vl_spare") == []
+
+
+@pytest.mark.parametrize("low, high", [("ff_85c", "ss_0c"), ("ss_0c", "ff_85c")])
+def test_both_vl_extremes_are_named(low, high):
+    results = with_figure(low, "vl", 0.0999)
+    results[high]["vl"] = 0.5001
+    assert opcheck.misses(results, "vl_spare") == [f"VL 0.0999 V at {low}, outside 0.10 to 0.50 V",
+                                                   f"VL 0.5001 V at {high}, outside 0.10 to 0.50 V"]
+
+
+def test_vl_missing_from_a_corner_fails():
+    results = passing()
+    del results["tt_27c"]["vl"]
+    with pytest.raises(KeyError):
+        opcheck.misses(results, "vl_spare")
 
 
 @pytest.mark.parametrize("value", [0.3201, 0.2799, math.nan])

@@ -39,6 +39,10 @@ SPICE = ROOT / "build/spice"
 VCM = 0.3
 RAIL_LOW = 0.05
 RAIL_HIGH = 0.55
+
+# VL trims the level shift, so it must keep room to move both ways at every
+# corner, not merely stay inside the rails' window
+VL_SPARE = 0.05
 SHARE_BOUND = 0.01
 STAGE2_BOUND = 0.5
 WELL_BOUND = 0.1
@@ -60,7 +64,7 @@ X_LEVEL_BOUND = 0.020
 RESISTOR_CURRENT = 100e-12
 
 RAILS = ("vbn", "vnr", "vl")
-CRITERIA = ("rails", "x_level", "stage1_ratio", "stage2_ratio", "rail_share", "well_share")
+CRITERIA = ("rails", "vl_spare", "x_level", "stage1_ratio", "stage2_ratio", "rail_share", "well_share")
 TC_NETLISTS = {0: "ota_tc0.spice", 27: "ota_tc27.spice", 85: "ota_tc85.spice"}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -671,6 +675,12 @@ def misses(results, criterion):
                 if not RAIL_LOW <= value <= RAIL_HIGH:
                     found.append(f"{rail.upper()} {value:.4f} V at {corner}, "
                                  f"outside {RAIL_LOW} to {RAIL_HIGH} V")
+    elif criterion == "vl_spare":
+        low, high = RAIL_LOW + VL_SPARE, RAIL_HIGH - VL_SPARE
+        values = {corner: figures["vl"] for corner, figures in results.items()}
+        for corner, value in dict([extreme(values, False), extreme(values, True)]).items():
+            if not low <= value <= high:
+                found.append(f"VL {value:.4f} V at {corner}, outside {low:.2f} to {high:.2f} V")
     elif criterion == "x_level":
         for corner, figures in results.items():
             offset = figures["x_level"] - VCM

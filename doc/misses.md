@@ -4,7 +4,7 @@ A test case that fails stays in the tests and is listed here. A listed miss does
 
 ## 1. Failing Cases
 
-Twenty pytest cases fail (counting each parametrised device, terminal or criterion) and are marked as expected failures, so that they do not stop `make test`. They are listed in the table below. No other case fails.
+Twenty-two pytest cases fail (counting each parametrised device, terminal or criterion) and are marked as expected failures, so that they do not stop `make test`. They are listed in the table below. No other case fails.
 
 | Case | What fails | Reason |
 |---|---|---|
@@ -13,6 +13,7 @@ Twenty pytest cases fail (counting each parametrised device, terminal or criteri
 | `test_junction.py::test_input_device_finger_against_fresh_op[drain]` and `[source]` | drain and source current of a 3.75 um nfet finger at fs_0c, L 4 um, vgs 0.3, vds 0.3, vsb -0.5 V, from the 10 um table and the junction table: 20.54 against 14.56 nA (+41 %), against a 2 % limit | the finger lies in the model's width bin from 3 to 5 um, where the channel current per um is 41 % under the 10 um table's; the bulk current, which the junction table gives, agrees to 0.012 % |
 | `test_ota_design.py::test_device_within_bound[M11]` and `[M11S]` | the tables' current and gm for M11 (0.75 um fingers) and M11S (0.42 um) at their tt_27c bias point, against a fresh operating point of each as drawn: +71 % and +111 % at tt_27c, up to +108 % and +204 % at ss_0c, against a 5 % bound | fingers under 1 um lie in the model's width bin from 0.42 to 1 um, where the current per um is half of the 10 um table's or less; their currents are held by their own replica (M11) or sized at the tables' overstated strongest corner (M11S) |
 | `test_opcheck.py::test_criterion[plain-rails]` and `[tc-rails]` | `VNR` 0.045 V at sf_85c; `VL` 0.029 V at ff_85c, and with the resistors at 85 C 0.022 V at ff_85c, under 0.05 V | `VL`'s span over the corners exceeds its window (`doc/ota.md`, section 6.1, design review R39); M11's density sets `VNR` |
+| `test_opcheck.py::test_criterion[plain-vl_spare]` and `[tc-vl_spare]` | `VL` 0.029 V at ff_85c and 0.525 V at ss_0c, and 0.022 and 0.524 V with the resistors at 85 C, against 0.10 to 0.50 V, the window less 50 mV at both ends | `VL`'s span over the corners exceeds its window (`doc/ota.md`, section 6.1, design review R39) |
 | `test_opcheck.py::test_criterion[plain-x_level]` and `[tc-x_level]` | X 23.1 mV above 0.3 V at ff_85c, and 33.5 and 30.2 mV at ff_85c and fs_85c with the resistors at 85 C, against 20 mV | `VL` at its floor, so the level shift cannot pull VX down further |
 | `test_opcheck.py::test_criterion[tc-stage1_ratio]` | stage 1's ratio 0.966 at ff_85c with the resistors at 85 C, over 0.9 (0.890 on the plain netlist) | X high with `VL` at its floor, and R1 14 % lower at 85 C |
 | `test_opcheck.py::test_criterion[plain-rail_share]` and `[tc-rail_share]` | `VNR` 1.35 to 2.88 % at ss_85c, fs_0c and fs_85c, `VL` 1.27 to 2.62 % at ss_0c, ss_85c and fs_0c, against 1 % | M11's fingers are narrow, and M6's rows have single end columns at a rail near 0.5 V at the cold corners |

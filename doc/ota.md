@@ -97,7 +97,7 @@ The gain and the phase margin are measured by the loop bench of step 7, and the 
 
 ## 6. Operating Point
 
-The operating-point check (`benches/opcheck/opcheck.py`, run by pytest `tests/test_opcheck.py`) runs the OTA as in the `op` bench, a unity-gain buffer with `INP` at 0.3 V and 2 pF at `OUT`, with one `.op` at each corner and the kit's resistor and capacitor corners as `signoff` sets them. It reads device figures by name on the schematic netlist, which a judged bench cannot do (design review R28). It fails when a rail leaves 0.05 to 0.55 V, when X's level is more than 20 mV from 0.3 V, when stage 1's ratio of negative to positive conductance exceeds 0.9 at any corner, when stage 2's exceeds 0.5 at its strongest corner, when a rail's junction and NPN current exceed 1 % of its devices' drain current, or when the wells on a net that holds the bulk of a bulk-on-gate PMOS conduct more than a tenth of that net's conductance. It runs the same check on the netlists whose resistors are redrawn for their value at each corner's temperature (`ota_tc0`, `ota_tc27`, `ota_tc85`, design review R32). Stage 1's ratio is gm of M11 over the gds of M9, M1, M2 and M11 on X1 plus 1/R1. Stage 2's is the bulk conductance of M12S, returned to `OUT` through the mirror's gain, and that of M11S at Y2's share of `OUT`'s swing, over the gds of M9S, M1S and M11S on `OUT`. The well share sums the junction conductances of every device whose bulk is on the net, against the conductance of the devices and resistor strings that end on it. The core's current is measured through a 0 V source in front of `ota_core`'s supply, in a wrapper of the check's own. The figures below are from the check on the netlist of commit c00742a.
+The operating-point check (`benches/opcheck/opcheck.py`, run by pytest `tests/test_opcheck.py`) runs the OTA as in the `op` bench, a unity-gain buffer with `INP` at 0.3 V and 2 pF at `OUT`, with one `.op` at each corner and the kit's resistor and capacitor corners as `signoff` sets them. It reads device figures by name on the schematic netlist, which a judged bench cannot do (design review R28). It fails when a rail leaves 0.05 to 0.55 V, when `VL` comes within 50 mV of either end of that window, when X's level is more than 20 mV from 0.3 V, when stage 1's ratio of negative to positive conductance exceeds 0.9 at any corner, when stage 2's exceeds 0.5 at its strongest corner, when a rail's junction and NPN current exceed 1 % of its devices' drain current, or when the wells on a net that holds the bulk of a bulk-on-gate PMOS conduct more than a tenth of that net's conductance. It runs the same check on the netlists whose resistors are redrawn for their value at each corner's temperature (`ota_tc0`, `ota_tc27`, `ota_tc85`, design review R32). Stage 1's ratio is gm of M11 over the gds of M9, M1, M2 and M11 on X1 plus 1/R1. Stage 2's is the bulk conductance of M12S, returned to `OUT` through the mirror's gain, and that of M11S at Y2's share of `OUT`'s swing, over the gds of M9S, M1S and M11S on `OUT`. The well share sums the junction conductances of every device whose bulk is on the net, against the conductance of the devices and resistor strings that end on it. The core's current is measured through a 0 V source in front of `ota_core`'s supply, in a wrapper of the check's own. The figures below are from the check on the netlist of commit c00742a.
 
 The table below gives the levels and currents at every corner on the plain netlist. X's level is given against 0.3 V.
 
@@ -163,9 +163,10 @@ The table below gives the well share of each such net, in per cent.
 | fs_0c | 0.002 | 0.002 | 0.000 | 0.000 | 0.002 | 0.001 |
 | fs_85c | 0.160 | 0.006 | 0.007 | 0.002 | 0.001 | 3.924 |
 
-The check fails in five ways on the plain netlist, each a listed miss with its figures:
+The check fails in six ways on the plain netlist, each a listed miss with its figures:
 
 - `VL` stands at its floor at ff_85c (0.029 V). There the loads' VSG is small, VX sits above X, and the level shift must sink less than its PMOS source gives. M6 cannot, because its own corner spread already takes the rail's window. X then rises 23.1 mV, stage 2 with it, and the quiescent current reaches 12.60 uA (section 6.1).
+- `VL` keeps less than 50 mV to spare at ff_85c (0.029 V) and at ss_0c (0.525 V), 0.022 and 0.524 V with the resistors at their temperature's value.
 - `VNR` falls to 0.045 V at sf_85c. M11 runs at 12.2 nA/um with 0.75 um fingers.
 - The junction share of `VNR` reaches 2.88 % (fs_85c) and that of `VL` 2.62 % (ss_0c). M11's fingers are narrow, and M6's rows have single end columns at a rail that sits near 0.5 V at the cold corners.
 - The wells on PB conduct 20.2 % of PB's conductance at sf_85c, where each of its twelve PMOS wells draws about 41 nS against about 2 uS from the PB diode. The bias cell's VXR follows at 9.7 %.
