@@ -953,10 +953,10 @@ asked. S1 to S4 are faults that the runs of step 9 showed.
      - M9S and M10S at L = 2 um. Cc is at least C_X1, and the output pole
        of the Miller loop sets stage 2's width. The current against M9's
        is shown at every corner (``doc/ota.md``, section 6).
-     - ``spec:phase_margin`` at every corner (61.8 to 83.6 deg); the
-       design code's output pole (1.53 MHz with C_X1 of 0.93 pF at
-       tt_27c, ``doc/ota.md``, section 5), beside the loop bench's UGF of
-       1.392 MHz there.
+     - ``spec:phase_margin`` at every corner (61.8 to 83.6 deg); a run at
+       tt_27c with Rc shorted that gives the output pole at 2.09 MHz beside
+       fT Cc/(Cc + C_X1) = 6.1 MHz and the design code's 1.53 MHz
+       (``doc/ota.md``, section 8.3).
    * - R40
      - The enable header leaks far more than the power-down row.
      - medium

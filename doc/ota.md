@@ -260,11 +260,15 @@ Steps 7 and 8 drew stage 2 as a copy of stage 1 with `OUT` taken from one side. 
 
 With the stage 2 pair at L = 4 um and M7 and M8 then on 5 um fingers, the first sizing of this step (eight 10 um fingers at 1.76 uA, Cc 0.66 pF) gave 68.7 to 73.1 dB, 1.40 to 1.87 MHz and 36 to 55 deg, because X1 held 2.1 pF of stage 2 gates. Raising Cc to 2.62 pF gave 52 to 75 deg, and trading Rc against the output pole moved the phase margin and the UGF against each other: 0.6 times the design Rc gave 55.0 deg at ff_0c but 0.82 MHz at fs_85c, 0.8 times gave 56.4 deg and 0.93 MHz (runs of `signoff sim signoff/ota.toml loop --schematic --samples 0` outside the tests). At L = 2 um the same current holds half the gate charge at X1, and all three rows are met with the design Rc.
 
-### 8.3 Second Measurement
+### 8.3 Output Pole
 
-A second measurement at tt_27c checks the probe (pytest `tests/test_loopcheck.py`, `benches/loopcheck/loopcheck.py`). It runs `benches/loopcheck/middlebrook.sp`, Middlebrook's double injection with the voltage injected between two 0 V sense sources and the current injected on the `INN` side, and fails when the two methods differ by more than 0.5 dB in gain, 3 % in UGF or 2 deg in phase margin. They agree within 0.0001 dB, MHz and deg (60.03 dB, 0.489 MHz, 41.3 deg).
+A run at tt_27c outside the tests gives the output pole beside its bound (design review R38). It drives `INP` with `INN` held at DC from `OUT` through 1e12 H and grounded at AC through 1 F, on a copy of the netlist of commit c00742a whose Rc strips are 1 mOhm resistors, and fits A0 (1 - s/z) over (1 + s/p1)(1 + s/p2)(1 + s/p3) to the response from 10 Hz to 30 MHz (a least-squares fit on the logarithm, rms error 0.11). The fit gives p2 = 2.09 MHz with a right-half-plane zero at 3.05 MHz, against 1.53 MHz from the design code. The bound fT Cc/(Cc + C_X1) is 6.1 MHz, with fT = 10.4 MHz for M9S at its tt_27c bias (gm 0.583 uS and cgg 8.9 fF per um of width, from the tables), Cc = 1.31 pF and C_X1 = 0.93 pF. Without Rc the same break gives 1.00 MHz and 46.8 deg, and with Rc 1.50 MHz and 71.4 deg. That break reads about 7 % and 5 deg above Tian's probe, because it leaves the input's capacitance off `OUT` (section 8.4).
 
-The break used by the design review, `INN` held at DC through 1e12 H from `OUT` and driven at AC through 1 F, reads high at tt_27c: 0.534 MHz and 47.6 deg (a run outside the tests). It leaves off `OUT` the load of `INN`, which the same run gives as 0.68 to 0.78 pF between 10 Hz and 0.5 MHz, against the 2 pF of CL. The figures of that break in the earlier version of this note are therefore superseded by the table above.
+### 8.4 Second Measurement
+
+A second measurement at tt_27c checks the probe (pytest `tests/test_loopcheck.py`, `benches/loopcheck/loopcheck.py`). It runs `benches/loopcheck/middlebrook.sp`, Middlebrook's double injection with the voltage injected between two 0 V sense sources and the current injected on the `INN` side, and fails when the two methods differ by more than 0.5 dB in gain, 3 % in UGF or 2 deg in phase margin. They agree within 0.0001 dB, MHz and deg (62.40 dB, 1.392 MHz, 65.9 deg) on the netlist of commit c00742a.
+
+The break used by the design review, `INN` held at DC through 1e12 H from `OUT` and driven at AC through 1 F, reads high, 1.50 MHz and 71.4 deg at tt_27c (section 8.3). It leaves off `OUT` the load of `INN`, which in step 7's design was 0.68 to 0.78 pF between 10 Hz and 0.5 MHz against the 2 pF of CL.
 
 ## 9. Hand Model
 
