@@ -892,9 +892,11 @@ reviewer was asked; the findings come from the runs named in
 
 The review after steps 6 to 8 (R33 to R37) and its fresh reviewer (R38 to
 R41) changed the plan, and step 9 builds its stage 2. Each finding below
-names the test or run that covers it, or the step that will. The design of
-step 9 follows the changed plan's sections, so no further reviewer was
-asked. S1 to S4 are faults that the runs of step 9 showed.
+names the test or run that covers it, or the step that will. S1 to S4 are
+faults that the runs of step 9 showed. One fresh reviewer then read the
+plan's requirements and the change of step 9 (the design code, the netlist,
+the sign-off configuration and the faults), ran decks of its own at the
+corners, and found F1 to F4.
 
 .. list-table::
    :header-rows: 1
@@ -998,3 +1000,52 @@ asked. S1 to S4 are faults that the runs of step 9 showed.
      - medium
      - M7 and M8 stay on 10 um fingers.
      - pytest ``test_ota_design.py``.
+   * - F1
+     - The quiescent current is 12.60 uA at ff_85c with low resistors and
+       capacitors, 11.10 uA with the kit's plain ff section and 14.59 uA
+       with the resistors at their 85 C value. X stands 21 to 35 mV high
+       because ``VL`` is at its floor, and stage 2's finger carries 2.12
+       times an M9 finger there. The design code predicts the current at
+       tt_27c alone.
+     - high
+     - Not mended in this step: the level shift's range (R39, three
+       attempts in ``doc/ota.md``, section 6.1). The design code judging
+       the current at every corner with each corner's X level is the
+       reviewer's proposal, left for the step that mends the level shift.
+     - ``ota:spec:quiescent_current/schematic``; the operating-point
+       check's ``x_level`` and ``vl_spare`` (listed misses).
+   * - F2
+     - Gain and UGF pass by 0.46 dB and 1.7 % at ss_0c because ngspice
+       holds the resistors at their 25 C value. With them scaled to 85 C,
+       tt_85c gives 59.71 dB and ss_85c with high resistors and capacitors
+       59.55 dB and 0.990 MHz. The mirror at L = 1 um carries 62 % of the
+       conductance at ``OUT``, and the design code takes the cross-coupled
+       boost at tt_27c.
+     - high
+     - None in this step. The sign-off's rows run on the plain netlist, as
+       the specification states them, and the operating-point check runs
+       the temperature-scaled netlist for the levels and ratios only. A
+       longer mirror, the boost budgeted at its weakest corner and the
+       UGF sized with the high-capacitance MiM are the reviewer's levers.
+     - ``doc/misses.md``, section 3 (the loop bench on the
+       temperature-scaled netlist).
+   * - F3
+     - The phase margin leans on Rc's zero, because the output pole is
+       sized at the UGF target (``POLE_SPLIT`` 1.0). At the crossings it
+       is 52.2 deg at ss 0 C with low resistors and capacitors and 28.5
+       deg at ss 0 C and 0.57 V, where ``VL`` is pinned and X falls.
+     - medium
+     - None in this step. With a split of 1.6 at L = 4 um, ``tiles ota``
+       asked for 2.64 uA a side and refused the design at 10.77 uA
+       predicted (a run outside the tests). The crossings stay rows of
+       ``doc/crossings.md``.
+     - ``make crossings`` (``doc/crossings.md``, rows C1 to C5).
+   * - F4
+     - ``VL`` and ``VNR`` leave 0.05 to 0.55 V at ff_85c (0.029 V),
+       sf_85c (0.045 V) and the ss 0 C, 0.57 V crossing (0.551 V). A
+       pinned ``VL`` now moves stage 2's current directly.
+     - high
+     - The check flags them, and they are listed misses. The coarse
+       tracking of the level shift is R39's fix.
+     - pytest ``test_opcheck.py`` (``rails`` and ``vl_spare``, listed
+       misses).

@@ -574,7 +574,6 @@ fn stage1(library: &Library, fingers9: u32) -> Result<Stage1, DesignError> {
     let i2 = i5 * fingers2 as f64 / fingers5 as f64;
 
     // Level shift: M6 of two fingers, sourced by the same current
-    // Level shift: M6 of two fingers, sourced by the same current
     let fingers6 = 2;
     let i6 = unit * fingers6 as f64;
 

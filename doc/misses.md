@@ -47,3 +47,4 @@ The weaknesses below are known and have no case that fails yet.
 | OTA noise | The hand sum agrees with the `noise` bench within 1.5 % at tt_27c, but group by group its thermal part (2q Id) is 0.50 to 1.56 times the model's (`tnoimod` = 1), and the errors partly cancel (`doc/ota.md`, section 13). | the hand sum at a corner where the PMOS groups' share is larger, for example ss_85c |
 | OTA | With M6 gated by `VL`, the operating points of the OTA did not converge reliably in ngspice (design review S1). The kept design is bulk-driven, and no case shows whether it has a second operating point at a corner not run. | `op` at every corner from more than one starting point, for example from the 0.2 and 0.4 V points |
 | `resistors_m` layout | A random layout fault drawn at the design review after steps 6 to 8 (seed 20261228) removed one of about a dozen mcons on a resistor head of `resistors_m`, and `signoff run signoff/primitives.toml` still ended in SIGNOFF PASS (the review record, section 7; not run here). The loss changes that head's resistance by well under 1 Ohm against hundreds of kOhm. By the review, the contact test (`tests/contacts.rs`, which counts the contacts of GDS files it writes itself) catches the same loss when the builder drops a contact, and the fault survives because no check reads the built GDS after the build. | a test that counts the mcons of every resistor head in the built GDS against the count the builder drew |
+| OTA | Gain and UGF are judged on the netlist whose resistors keep their 25 C value (design review R32). With the resistors scaled to 85 C, a reviewer's decks gave 59.71 dB at tt_85c and 59.55 dB and 0.990 MHz at ss_85c with high resistors and capacitors, under the rows (design review F2). | the `loop` bench on `ota_tc85.spice` at the 85 C corners |
