@@ -7,9 +7,12 @@ CI Budget
 
 The CI job (``.ci/run``) prints the time of each stage, and every budget must
 hold on a machine of 2 cores. The job was run on a fresh clone of commit
-c11f842 with an empty ``HOME`` under ``taskset -c 0,1``, while other jobs of
-this work used some of the machine's other cores, and its stage times are
-listed below.
+2c23138 (step 9, stage 2 in the mirror form) with an empty ``HOME`` under
+``taskset -c 0,1`` on an otherwise idle machine, and its stage times are
+listed below. Its OTA sign-off ended in SIGNOFF FAIL, because the planted
+fault ``m6_shrink`` was built with the other fault's binary (section 2); the
+next commit mends ``.ci/run``, and its run is named in the closing note of
+step 9.
 
 .. list-table::
    :header-rows: 1
@@ -19,30 +22,30 @@ listed below.
      - Time
      - Budget
    * - packages, tools, set-up
-     - 4 s
+     - 3 s
      -
    * - build (crates fetched and built)
-     - 50 s
+     - 57 s
      -
    * - views (``tiles primitives`` and ``tiles ota``)
      - 0 s
      - 10 s
-   * - tests (187 Rust tests; pytest as two processes side by side, 574
-       cases passed and 20 listed misses, 350 s and 336 s)
-     - 362 s
+   * - tests (187 Rust tests; pytest as two processes side by side, 661
+       cases passed and 22 listed misses, 406 s and 361 s)
+     - 421 s
      -
    * - ``signoff run signoff/ota.toml``, the schematic at eleven corners with
        the ``op``, ``loop``, ``rejection``, ``noise`` and ``thd`` benches and
-       40 mismatch samples of ``op``, ``loop`` and ``rejection`` (888 s), and
-       two faults (53 s)
-     - 942 s
+       40 mismatch samples of ``op``, ``loop`` and ``rejection`` (836 s), and
+       two faults (55 s)
+     - 892 s
      - 25 min
    * - ``signoff run signoff/primitives.toml``, eighteen cells, four
        benches and one fault
-     - 44 s
+     - 51 s
      - 6 min
    * - whole job
-     - 1402 s
+     - 1424 s
      - 45 min, never more than 60 min
 
 The build stage is the compilation of the crate and its dependencies, and the
@@ -59,10 +62,29 @@ tt_27c, and the THD check's one run of 1.5 ms at tt_27c (150 s on one core).
 on one core each the split gave 346 s and 327 s of test time at commit
 d809603.
 
-2. Earlier Runs
+2. The Faults' Builds
+=====================
+
+``signoff run`` builds each planted fault with ``make views`` in a copy of
+the project, and the two OTA faults run side by side. Until step 9,
+``.ci/run`` exported ``CARGO_TARGET_DIR`` into the main tree's ``build/``, so
+both copies compiled into one target folder and took whichever ``tiles``
+binary was there when they wrote their netlists. The faults could not be
+shown before step 9 in any case, so this stayed hidden. At commit 2c23138
+the build log of ``m6_shrink`` waited for the folder's lock and then
+compiled nothing, because ``cc_quarter``'s copy had just built its own
+binary there, and its netlist held M6 at full width. It read the same gain
+as the design without the fault, 60.46 dB at ss_0c. ``signoff run`` on a
+clone of commit c00742a, the same design, run without the export, caught it
+(35.0 to 59.4 dB). The Makefile now sets the folder under each copy's own
+``build/``.
+
+3. Earlier Runs
 ===============
 
-The same job on a fresh clone of commit d809603, whose ``thd`` bench ran
+The job on a fresh clone of commit c11f842, step 8 with the shorter ``thd``
+run and pytest as two processes, took 1402 s: 362 s of tests and 942 s in the
+OTA sign-off. The same job on a fresh clone of commit d809603, whose ``thd`` bench ran
 2 ms and kept the period from 1 to 2 ms, whose THD check ran 3 ms, and whose
 pytest ran as one process, took 2050 s on two otherwise idle cores: 823 s of
 tests (of which 292 s were the THD check) and 1130 s in the OTA sign-off.

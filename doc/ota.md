@@ -45,13 +45,13 @@ The stage 1 cross-coupled pair sets the design. A pair at the unit density and t
 - In runs outside the tests, 1 um fingers latched stage 1 at fs_0c, and 0.6 um fingers voided one mismatch sample with an ngspice error.
 - All three fed the `VNR` replica, one M11 device, from a PMOS source narrower than 3 um, which lies in another width bin of the model. At commit a1c1e04 that source was 1.2 um wide and gave 1.7 times its share of the PMOS diode's current, so M11 ran at 1.7 times its design current and stage 1 was latched at five corners, 1.04 at tt_27c (the design review of step 6 and the operating-point check both found it). The replica is now twelve fingers of M11's width fed by one 10 um PMOS finger, and M11's density was raised from 9 to 12.2 nA/um to keep `VNR` near its window.
 
-The bias range note's rule that every rail keeps junction and NPN current under 1 % of its devices' current cannot hold for such small devices. The operating-point check measures the share on the netlist: 1.48 % at fs_0c and 2.84 % at fs_85c (section 6).
+The bias range note's rule that every rail keeps junction and NPN current under 1 % of its devices' current cannot hold for such small devices. The operating-point check measures the share on the netlist: 1.48 % at fs_0c and 2.88 % at fs_85c (section 6).
 
 The PMOS loads run near the low end of their density window (5.5 and 7.3 nA/um at L = 4 um, against a window of 4.9 to 25 nA/um), so that their VSG at sf_0c still leaves M6 and M7 their drain voltage. Every PMOS finger is 10 um wide, the tables' own width, because a 4.5 um finger lies in another width bin and carries 32 % more at the same bias. M2 and M3 cancel half of the input pair's current, so the load current is no small difference (design review R24). The correction PMOS use L = 2 um for the VCMC pole (R25).
 
 M6's fingers are 8.5 um, narrower than the PMOS source feeding VX by a factor of 1.18. `VL` then rests above `VBN`, with room below it at sf_85c, where the level shift must sink less than its source gives.
 
-Stage 2 is sized first. At L = 4 um and the unit density the nfet's fT is only 4.1 to 4.8 MHz, so X1 would carry about 0.8 pF per uA of M9S (design review R38). M9S and M10S therefore use L = 2 um with their bulks on the same `VBN`, which halves the gate capacitance per um at about the same current. Their current against M9's, from the tables at the `VBN` that the L = 4 um replica sets, is 1.07 at tt_27c and spreads from 0.95 (fs_0c) to 1.28 (sf_85c). With Cc equal to C_X1, the output pole is gm9S over 2 C_out plus C_X1, and the width is the least that puts it at the UGF target at every corner, eight fingers of 10 um. Cc is then at least C_X1, M9's fingers are the fewest that give the UGF 15 % above its target at the weakest corner (fs_85c), and Cc is raised to take up what the even finger count gives beyond that. Rc puts its zero on the output pole of the Miller loop, gm9S Cc over C_X1 C_out plus Cc (C_X1 + C_out). The mirror uses L = 1 um at the density where its VSG is 0.3 V at tt_27c, so its gate capacitance keeps the mirror's pole well above the UGF. The cross-coupled pair has as many 0.42 um fingers as keep its bulk conductance at 0.4 of the positive conductance at `OUT` at its strongest corner (sf_85c).
+Stage 2 is sized first. At L = 4 um and the unit density the nfet's fT is only 4.1 to 4.8 MHz, so X1 would carry about 0.8 pF per uA of M9S (design review R38). M9S and M10S therefore use L = 2 um with their bulks on the same `VBN`, which halves the gate capacitance per um at about the same current. A stage 2 finger carries 1.08 times an M9 finger at tt_27c, and from 0.77 (ss_0c) to 1.73 (ff_85c and fs_85c) over the corners, where X's level adds to the length's own spread (section 6; 2.12 at ff_85c with its low resistors and capacitors, design review F1). With Cc equal to C_X1, the output pole is gm9S over 2 C_out plus C_X1, and the width is the least that puts it at the UGF target at every corner, eight fingers of 10 um. Cc is then at least C_X1, M9's fingers are the fewest that give the UGF 15 % above its target at the weakest corner (fs_85c), and Cc is raised to take up what the even finger count gives beyond that. Rc puts its zero on the output pole of the Miller loop, gm9S Cc over C_X1 C_out plus Cc (C_X1 + C_out). The mirror uses L = 1 um at the density where its VSG is 0.3 V at tt_27c, so its gate capacitance keeps the mirror's pole well above the UGF. The cross-coupled pair has as many 0.42 um fingers as keep its bulk conductance at 0.4 of the positive conductance at `OUT` at its strongest corner (sf_85c).
 
 ## 4. Devices
 
