@@ -100,7 +100,7 @@ def test_missing_netlist_fails(tmp_path, pdk_root):
 def test_check_deck_keeps_more_than_a_period_with_fourier():
     lines = thdcheck.deck_text("/pdk").splitlines()
     assert thdcheck.CHECK_TRAN in lines and thdcheck.BENCH_TRAN not in lines
-    assert thdcheck.CHECK_FINISH in lines
+    assert thdcheck.BENCH_FINISH in lines
     assert lines.index("fourier 1k v(out)") < lines.index("linearize v(out)")
 
 

@@ -44,7 +44,6 @@ class CheckError(Exception):
 BENCH_TRAN = "tran 50n 1.5m 0.5m 50n"
 BENCH_FINISH = "if finish < 1.49999e-3"
 CHECK_TRAN = "tran 50n 1.5m 0.45m 50n"
-CHECK_FINISH = BENCH_FINISH
 LAST_PERIOD = "thd_last.txt"
 FOURIER_LINES = ["set nfreqs = 11", "set fourgridsize = 20000", "fourier 1k v(out)"]
 

@@ -504,10 +504,16 @@ fn compensation(targets: &Targets, weakest: &(f64, String), s2: &Stage2) -> Resu
     let cc_units = 2;
     let side = (wanted / (cc_units as f64 * MIM_CA)).sqrt() - MIM_DW;
     let cc_unit = (side * 20.0).floor() / 20.0;
-    if cc_unit > MAX_MIM_UNIT {
+    if !(MIN_MIM_UNIT..=MAX_MIM_UNIT).contains(&cc_unit) {
         return Err(DesignError::Unreachable {
             target: "phase margin",
-            reason: format!("Cc of {:.3} pF needs MiM units over {} um", wanted * 1e12, MAX_MIM_UNIT),
+            reason: format!(
+                "Cc of {:.3} pF needs MiM units of {:.2} um, outside {} to {} um",
+                wanted * 1e12,
+                cc_unit,
+                MIN_MIM_UNIT,
+                MAX_MIM_UNIT
+            ),
         });
     }
     let cc = cc_units as f64 * mim_unit_farads(cc_unit);
@@ -975,6 +981,59 @@ pub fn predictions(library: &Library, device: &Device) -> Result<Vec<(String, f6
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn stage2_with_x1(c_x1: f64) -> Stage2 {
+        Stage2 {
+            fingers: 8,
+            current: 1.9e-6,
+            gm: 45e-6,
+            c_x1,
+            c_out: 2.3e-12,
+            mirror_fingers: 8,
+            mirror_density: 23.5e-9,
+            mirror_gm_id: 17.6,
+            conductance: 1.4e-6,
+            xc_fingers: 3,
+            xc_point: Point::new(&[("l_um", NMOS_L)]),
+            xc_current: 20e-9,
+            xc_gmb: 0.1e-6,
+            ratio: 0.36,
+            ratio_corner: "sf_85c".to_string(),
+        }
+    }
+
+    fn refused_mim(targets: &Targets, c_x1: f64) -> String {
+        match compensation(targets, &(22.0, "fs_85c".to_string()), &stage2_with_x1(c_x1)) {
+            Err(e @ DesignError::Unreachable { target: "phase margin", .. }) => e.to_string(),
+            other => panic!("not refused for its MiM units: {:?}", other),
+        }
+    }
+
+    #[test]
+    fn compensation_inside_the_mim_range_is_sized() {
+        let found = compensation(
+            &Targets::specification(),
+            &(22.0, "fs_85c".to_string()),
+            &stage2_with_x1(0.93e-12),
+        )
+        .expect("sized");
+        assert!((MIN_MIM_UNIT..=MAX_MIM_UNIT).contains(&found.cc_unit));
+        assert!(found.cc >= 0.93e-12);
+    }
+
+    #[test]
+    fn mim_units_under_the_least_are_refused() {
+        let targets = Targets {
+            ugf_hz: 100e6,
+            ..Targets::specification()
+        };
+        assert!(refused_mim(&targets, 1e-15).contains("outside 4 to 30 um"));
+    }
+
+    #[test]
+    fn mim_units_over_the_greatest_are_refused() {
+        assert!(refused_mim(&Targets::specification(), 5e-12).contains("outside 4 to 30 um"));
+    }
 
     #[test]
     fn resistor_factor_follows_the_card() {
