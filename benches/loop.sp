@@ -18,7 +18,7 @@ loop gain of the OTA as a unity-gain buffer, Tian probe
 vdd    vdd  0   {vdd}
 vref   ref  0   {vdd}
 ven    en   0   {vdd}
-iref   ref  iref 0.11u
+iref   ref  iref 27.5n
 vinp   inp  0   0.3
 
 xdut   vdd 0 inp inn out en iref vbn vnr vl ota

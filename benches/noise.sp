@@ -14,7 +14,7 @@ input-referred noise of the OTA as a unity-gain buffer
 vdd  vdd  0 {vdd}
 vref ref  0 {vdd}
 ven  en   0 {vdd}
-iref ref  iref 0.11u
+iref ref  iref 27.5n
 vinp inp  0 dc 0.3 ac 1
 
 xdut vdd 0 inp out out en iref vbn vnr vl ota

@@ -17,7 +17,7 @@ common-mode and supply rejection of the OTA at 1 kHz
 vdd   vdd   0    dc {vdd} ac 0
 vref  ref   0    {vdd}
 ven   en    0    {vdd}
-iref  ref   iref 0.11u
+iref  ref   iref 27.5n
 vinp  inp   0    dc 0.3 ac 0
 vinn  drive 0    dc 0 ac 0
 

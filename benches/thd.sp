@@ -8,7 +8,7 @@ harmonic distortion of the OTA as a unity-gain buffer
 vdd  vdd  0 {vdd}
 vref ref  0 {vdd}
 ven  en   0 {vdd}
-iref ref  iref 0.11u
+iref ref  iref 27.5n
 vinp inp  0 sin(0.3 0.1 1k)
 
 xdut vdd 0 inp out out en iref vbn vnr vl ota

@@ -402,6 +402,147 @@ fn compensation_capacitors_are_the_mim_primitive_with_dummies() {
 }
 
 // ----------------------------------------------------------------------------
+// Bias cell and enable
+// ----------------------------------------------------------------------------
+
+fn mos_rows<'a>(cell: &'a Subckt, prefix: &str) -> Vec<(&'a Flavour, [&'a str; 4], Nm, Nm)> {
+    cell.elements
+        .iter()
+        .filter_map(|e| match e {
+            Element::Mos {
+                name,
+                flavour,
+                d,
+                g,
+                s,
+                b,
+                w,
+                l,
+                ..
+            } if name.starts_with(&format!("{}_", prefix)) => {
+                Some((flavour, [d.as_str(), g.as_str(), s.as_str(), b.as_str()], *w, *l))
+            }
+            _ => None,
+        })
+        .collect()
+}
+
+#[test]
+fn every_device_on_vdd_is_a_pmos_switch_opened_by_en_low() {
+    let bias = cell("ota_bias");
+    let mut on_vdd = 0;
+    for e in &bias.elements {
+        let Element::Mos {
+            name,
+            flavour,
+            d,
+            g,
+            s,
+            b,
+            ..
+        } = e
+        else {
+            continue;
+        };
+        if ![d, s].iter().any(|n| *n == "VDD") {
+            continue;
+        }
+        on_vdd += 1;
+        assert_eq!(*flavour, Flavour::PfetLvt, "{} on VDD is not a PMOS", name);
+        assert_eq!(b, "VDD", "{}: a switch's n-well must be on VDD", name);
+        assert!(
+            g == "ENB" || (g == "EN" && d == "ENB"),
+            "{} on VDD is gated by {}, not by the enable",
+            name,
+            g
+        );
+    }
+    assert!(on_vdd > 0);
+    assert!(
+        !cell("ota_core").ports.iter().any(|p| p == "VDD"),
+        "the core takes VDD past the header"
+    );
+}
+
+#[test]
+fn vcm_divider_hangs_from_its_switch() {
+    let bias = cell("ota_bias");
+    let switch = mos_rows(bias, "XMCMT");
+    assert!(!switch.is_empty());
+    for (_, [d, g, s, b], _, _) in switch {
+        assert_eq!([d, g, s, b], ["VCMT", "ENB", "VDD", "VDD"]);
+    }
+    assert!(
+        bias.instances
+            .iter()
+            .any(|i| i == "XRCM VCMT VCM VCM VSS VSS ota_rcm"),
+        "{:?}",
+        bias.instances
+    );
+}
+
+#[test]
+fn iref_is_mirrored_up_to_pb() {
+    let design = design();
+    let bias = cell("ota_bias");
+    let reference = mos_rows(bias, "XMR");
+    let mirror = mos_rows(bias, "XMRO");
+    assert_eq!(reference.len(), 1);
+    assert_eq!(mirror.len(), ota::design::REF_MIRROR as usize);
+    assert_eq!(reference[0].2, mirror[0].2);
+    assert_eq!(reference[0].3, mirror[0].3);
+    assert!(design.iref < 50e-9, "IREF {} nA", design.iref * 1e9);
+    assert!((design.pb_current() - design.iref * ota::design::REF_MIRROR as f64).abs() < 1e-15);
+}
+
+#[test]
+fn vl_servo_capacitor_sits_between_vl_and_vdda() {
+    let design = design();
+    let caps: Vec<_> = cell("ota_bias")
+        .elements
+        .iter()
+        .filter_map(|e| match e {
+            Element::Cap {
+                name, top, bottom, ..
+            } if name.starts_with("XCVL_") => Some((top.as_str(), bottom.as_str())),
+            _ => None,
+        })
+        .collect();
+    assert_eq!(caps.len(), design.servo_cap_units as usize);
+    assert!(caps.iter().all(|c| *c == ("VL", "VDDA")), "{:?}", caps);
+    assert!(design.servo_cap_farads() >= ota::design::SERVO_CAP);
+}
+
+#[test]
+fn rails_reach_their_ports_through_the_isolation_strips() {
+    let design = design();
+    let top = cell("ota");
+    for rail in ["VBN", "VNR", "VL"] {
+        let strips: Vec<_> = top
+            .elements
+            .iter()
+            .filter_map(|e| match e {
+                Element::Res { name, a, b, .. } if name.starts_with(&format!("XRI{}_", rail)) => {
+                    Some((a.clone(), b.clone()))
+                }
+                _ => None,
+            })
+            .collect();
+        assert_eq!(strips.len() as u32, design.rail_strips.0, "{}", rail);
+        assert_eq!(strips.first().unwrap().0, format!("{}I", rail));
+        assert_eq!(strips.last().unwrap().1, rail);
+        for line in &top.instances {
+            assert!(
+                !line.split_whitespace().any(|n| n == rail),
+                "{} is wired past its strips: {}",
+                rail,
+                line
+            );
+        }
+    }
+}
+
+// ----------------------------------------------------------------------------
 // Committed view
 // ----------------------------------------------------------------------------
 

@@ -13,7 +13,7 @@ DECK = """enable step of the OTA as a unity-gain buffer
 vdd  vdd  0 0.6
 vref ref  0 0.6
 ven  en   0 pwl(0 0 1u 0 1.1u 0.6)
-iref ref  iref 0.11u
+iref ref  iref 27.5n
 vinp inp  0 0.3
 xdut vdd 0 inp out out en iref vbn vnr vl ota
 cl   out  0 2p

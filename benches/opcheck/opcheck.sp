@@ -11,7 +11,7 @@ operating-point check of the OTA
 vdd  vdd  0 {vdd}
 vref ref  0 {vdd}
 ven  en   0 {vdd}
-iref ref  iref 0.11u
+iref ref  iref 27.5n
 vinp inp  0 0.3
 
 xdut vdd 0 inp out out en iref vbn vnr vl ota_opcheck

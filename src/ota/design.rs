@@ -93,8 +93,22 @@ pub const MAX_MIM_UNIT: f64 = 30.0;
 pub const MIM_CA: f64 = 2e-15;
 pub const MIM_DW: f64 = 0.15;
 
-/// Each half of the VCM divider, Ohm.
-pub const VCM_DIVIDER: f64 = 20e6;
+/// Each half of the VCM divider, Ohm. VCM starts from VSS when EN rises
+/// and must settle in a few microseconds against the replicas' gates.
+pub const VCM_DIVIDER: f64 = 5e6;
+
+/// PB carries this many times IREF, so that IREF stays under the
+/// power-down row.
+pub const REF_MIRROR: u32 = 4;
+
+/// Capacitor from VL to VDDA that sets the VL servo's dominant pole, F.
+/// Tied to VDDA, it lifts VL when the header closes, so VL settles from
+/// above, where the error amplifier sinks far more than its source gives.
+pub const SERVO_CAP: f64 = 10e-12;
+
+/// Series resistor between each rail and its port, Ohm, so that an
+/// observation load on the port neither slows nor loads the servo.
+pub const RAIL_ISOLATION: f64 = 10e6;
 
 /// Smallest MiM unit side that the design uses, um.
 pub const MIN_MIM_UNIT: f64 = 4.0;
@@ -182,6 +196,10 @@ pub struct Design {
     pub cc_units: u32,
     /// Divider of VCM, strips of each half.
     pub vcm_strips: (u32, f64),
+    /// Isolation of each rail from its port, strips.
+    pub rail_strips: (u32, f64),
+    /// MiM units of the VL servo's capacitor, each of MAX_MIM_UNIT side.
+    pub servo_cap_units: u32,
     /// Fingers of each stage 2 input device.
     pub stage2_fingers: u32,
     /// Fingers of the VNR replica, each of M11's width.
@@ -208,6 +226,15 @@ impl Design {
     pub fn cc_farads(&self) -> f64 {
         self.cc_units as f64 * mim_unit_farads(self.cc_unit)
     }
+
+    pub fn servo_cap_farads(&self) -> f64 {
+        self.servo_cap_units as f64 * mim_unit_farads(MAX_MIM_UNIT)
+    }
+
+    /// Current of one PMOS source finger at PB.
+    pub fn pb_current(&self) -> f64 {
+        self.iref * REF_MIRROR as f64
+    }
 }
 
 /// Temperature coefficients of res_xhigh_po on the kit's model card, per K
@@ -233,6 +260,7 @@ impl Design {
             r1_strips: scaled(self.r1_strips),
             rc_strips: scaled(self.rc_strips),
             vcm_strips: scaled(self.vcm_strips),
+            rail_strips: scaled(self.rail_strips),
             ..self.clone()
         }
     }
@@ -310,8 +338,15 @@ fn nmos_point(library: &Library, corner: &str) -> Result<Point, SizingError> {
 /// Bias point of a stage 2 input device: gate and drain at VCM, bulk on
 /// the VBN that the L = 4 um replica sets at a corner, length S2_L.
 fn s2_point(library: &Library, corner: &str) -> Result<Point, SizingError> {
-    let vsb = nmos_point(library, corner)?.get("vsb").expect("the point has vsb");
-    Ok(Point::new(&[("l_um", S2_L), ("vgs", VCM), ("vds", VCM), ("vsb", vsb)]))
+    let vsb = nmos_point(library, corner)?
+        .get("vsb")
+        .expect("the point has vsb");
+    Ok(Point::new(&[
+        ("l_um", S2_L),
+        ("vgs", VCM),
+        ("vds", VCM),
+        ("vsb", vsb),
+    ]))
 }
 
 fn nmos_value(library: &Library, corner: &str, name: &str) -> Result<f64, SizingError> {
@@ -437,10 +472,13 @@ fn stage2(library: &Library, targets: &Targets) -> Result<Stage2, DesignError> {
         let n = library.table("nfet_01v8_lvt", corner)?;
         let gmb = n.value("gmb_id", &xc_point)? * n.value("id_per_w", &xc_point)? * MIN_FINGER;
         let p = library.table("pfet_01v8_lvt", corner)?;
-        let vsg = p.vgs_for_current_density(mirror_density, &Point::new(&[("l_um", S2_MIRROR_L), ("vsd", VDD - VCM)]))?;
+        let vsg = p.vgs_for_current_density(
+            mirror_density,
+            &Point::new(&[("l_um", S2_MIRROR_L), ("vsd", VDD - VCM)]),
+        )?;
         let p_at = Point::new(&[("l_um", S2_MIRROR_L), ("vsg", vsg), ("vsd", VDD - VCM)]);
-        let g = n.value("gds_id", &s2_point(library, corner)?)? * current
-            + p.value("gds_id", &p_at)? * current;
+        let g =
+            n.value("gds_id", &s2_point(library, corner)?)? * current + p.value("gds_id", &p_at)? * current;
         per_finger.push((gmb / g, corner.to_string()));
     }
     let strongest = per_finger
@@ -460,7 +498,8 @@ fn stage2(library: &Library, targets: &Targets) -> Result<Stage2, DesignError> {
     }
     let xc_current = tt.value("id_per_w", &xc_point)? * MIN_FINGER * xc_fingers as f64;
     let xc_gmb = tt.value("gmb_id", &xc_point)? * xc_current;
-    let c_x1 = cgg * NMOS_FINGER * fingers as f64 + tt.value("cgg_per_w", &xc_point)? * MIN_FINGER * xc_fingers as f64
+    let c_x1 = cgg * NMOS_FINGER * fingers as f64
+        + tt.value("cgg_per_w", &xc_point)? * MIN_FINGER * xc_fingers as f64
         + X_PARASITIC;
     Ok(Stage2 {
         fingers,
@@ -494,7 +533,11 @@ struct Compensation {
     output_pole: f64,
 }
 
-fn compensation(targets: &Targets, weakest: &(f64, String), s2: &Stage2) -> Result<Compensation, DesignError> {
+fn compensation(
+    targets: &Targets,
+    weakest: &(f64, String),
+    s2: &Stage2,
+) -> Result<Compensation, DesignError> {
     let unit = DENSITY * NMOS_FINGER;
     // M9's fingers for the UGF with Cc at C_X1, then Cc raised to take up
     // what the even finger count gives beyond the UGF's margin
@@ -564,7 +607,7 @@ struct Stage1 {
 
 fn stage1(library: &Library, fingers9: u32) -> Result<Stage1, DesignError> {
     let unit = DENSITY * NMOS_FINGER;
-    let iref = unit / 2.0;
+    let pb = unit / 2.0;
     let gm_id9 = nmos_value(library, "tt_27c", "gm_id")?;
     let gds_id9 = nmos_value(library, "tt_27c", "gds_id")?;
     let i9 = unit * fingers9 as f64;
@@ -596,8 +639,8 @@ fn stage1(library: &Library, fingers9: u32) -> Result<Stage1, DesignError> {
     // of M11's own width, as many as one PMOS source finger feeds at about
     // M11_DENSITY; its density is M11's
     let finger11 = M11_FINGER;
-    let vnr_fingers = (iref / (finger11 * M11_DENSITY)).round().max(1.0) as u32;
-    let density11 = iref / (vnr_fingers as f64 * finger11);
+    let vnr_fingers = (pb / (finger11 * M11_DENSITY)).round().max(1.0) as u32;
+    let density11 = pb / (vnr_fingers as f64 * finger11);
     let i11 = density11 * 2.0 * finger11;
     let gm11 = gm_id9 * i11;
     let g_dev1 = gds_id9 * (i9 + i11) + gds_id1 * i1 + gds_id2 * i2;
@@ -648,7 +691,8 @@ fn stage1(library: &Library, fingers9: u32) -> Result<Stage1, DesignError> {
 /// input pair from the UGF, then stage 1 and the bias cell.
 pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError> {
     let unit = DENSITY * NMOS_FINGER;
-    let iref = unit / 2.0;
+    let pb = unit / 2.0;
+    let iref = pb / REF_MIRROR as f64;
     let weakest = weakest_gm_id(library)?;
     let s2 = stage2(library, targets)?;
     let comp = compensation(targets, &weakest, &s2)?;
@@ -667,7 +711,7 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
     let vcm_strips = strips_for(VCM_DIVIDER);
     let divider = VDD / (2.0 * strips_ohms(vcm_strips));
     let half = s1.i9 + s1.i7 + s1.i6 / 2.0;
-    let bias = iref + iref + unit + iref + half + unit + divider;
+    let bias = iref + pb + unit + pb + half + unit + divider;
     let core = 2.0 * (s1.i9 + s1.i11) + s1.i5 + s1.i6 + 2.0 * (s2.current + s2.xc_current);
     let iq = core + bias;
 
@@ -688,7 +732,7 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
         };
         Ok(Point::new(&[("l_um", l), ("vsg", vsg), ("vsd", vsd)]))
     };
-    let density_s = iref / LOAD_FINGER;
+    let density_s = pb / LOAD_FINGER;
     let (_, gm_id_ms, _) = pmos_values(library, "tt_27c", LOAD_L, density_s, VDD - VCM)?;
     let devices = vec![
         nmos("M9", comp.fingers9, s1.i9, s1.gm_id9, "VBN", point9.clone()),
@@ -740,14 +784,21 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
             "MS",
             LOAD_FINGER,
             LOAD_L,
-            (s1.i6 / iref).round() as u32,
+            (s1.i6 / pb).round() as u32,
             s1.i6,
             gm_id_ms,
             pmos_point(LOAD_L, density_s, false)?,
         ),
         Device {
             l: S2_L,
-            ..nmos("M9S", s2.fingers, s2.current, s2.gm / s2.current, "VBN", s2_point(library, "tt_27c")?)
+            ..nmos(
+                "M9S",
+                s2.fingers,
+                s2.current,
+                s2.gm / s2.current,
+                "VBN",
+                s2_point(library, "tt_27c")?,
+            )
         },
         pmos(
             "M1S",
@@ -802,6 +853,8 @@ pub fn size(library: &Library, targets: &Targets) -> Result<Design, DesignError>
         cc_unit: comp.cc_unit,
         cc_units: comp.cc_units,
         vcm_strips,
+        rail_strips: strips_for(RAIL_ISOLATION),
+        servo_cap_units: (SERVO_CAP / mim_unit_farads(MAX_MIM_UNIT)).ceil() as u32,
         stage2_fingers: s2.fingers,
         vnr_fingers: s1.vnr_fingers,
         predicted,
@@ -906,11 +959,16 @@ pub fn summary(design: &Design) -> String {
     }
     let p = &design.predicted;
     out.push_str(&format!("# weakest gm/ID of M9 at {}\n", p.ugf_weakest_corner));
-    out.push_str(&format!("# stage 2's cross-coupled pair strongest at {}\n", p.stage2_ratio_corner));
+    out.push_str(&format!(
+        "# stage 2's cross-coupled pair strongest at {}\n",
+        p.stage2_ratio_corner
+    ));
     for (name, value) in [
         ("r1_mohm", design.r1_ohms() / 1e6),
         ("rc_kohm", design.rc_ohms() / 1e3),
         ("cc_pf", design.cc_farads() * 1e12),
+        ("servo_cap_pf", design.servo_cap_farads() * 1e12),
+        ("rail_mohm", strips_ohms(design.rail_strips) / 1e6),
         ("stage1_gain", p.stage1_gain),
         ("stage2_gain", p.stage2_gain),
         ("gain_db", p.gain_db),
@@ -1004,7 +1062,12 @@ mod tests {
 
     fn refused_mim(targets: &Targets, c_x1: f64) -> String {
         match compensation(targets, &(22.0, "fs_85c".to_string()), &stage2_with_x1(c_x1)) {
-            Err(e @ DesignError::Unreachable { target: "phase margin", .. }) => e.to_string(),
+            Err(
+                e @ DesignError::Unreachable {
+                    target: "phase margin",
+                    ..
+                },
+            ) => e.to_string(),
             other => panic!("not refused for its MiM units: {:?}", other),
         }
     }

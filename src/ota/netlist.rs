@@ -2,7 +2,7 @@
 // netlist.rs   ota, ota_core and ota_bias as SPICE subcircuits
 // ----------------------------------------------------------------------------
 
-use super::design::{Design, Device, MIN_FINGER};
+use super::design::{Design, Device, MAX_MIM_UNIT, MIN_FINGER, REF_MIRROR};
 use crate::device::{Element, Flavour};
 use crate::pin::Direction;
 use crate::prim::fingers::finger_elements;
@@ -38,8 +38,10 @@ pub const BIAS_PORTS: [&str; 11] = [
 /// Enable switches: the header and the inverter at L = 0.35 um, the
 /// pull-downs at L = 1 um to keep their leakage low.
 const HEADER_FINGER: f64 = 10.0;
-const HEADER_FINGERS: u32 = 8;
+const HEADER_FINGERS: u32 = 96;
+const HEADER_L: f64 = 1.0;
 const SWITCH_L: f64 = 0.35;
+const DIVIDER_SWITCH_FINGERS: u32 = 2;
 const PULL_DOWN_L: f64 = 1.0;
 
 /// The block's cells: the matched groups' subcircuits, then ota_core,
@@ -228,10 +230,18 @@ pub fn netlist(design: &Design) -> Result<Netlist, BuildError> {
         .extend(device_row(ms, ms.fingers, "XMS", ["VX", "PB", "VDDA", "PB"]));
     // Stage 2's cross-coupled pair, each device with its bulk on the other
     // side of the mirror
-    core.elements
-        .extend(device_row(m11s, m11s.fingers, "XM11S", ["OUT", "X1", "VSS", "Y2"]));
-    core.elements
-        .extend(device_row(m11s, m11s.fingers, "XM12S", ["Y2", "X2", "VSS", "OUT"]));
+    core.elements.extend(device_row(
+        m11s,
+        m11s.fingers,
+        "XM11S",
+        ["OUT", "X1", "VSS", "Y2"],
+    ));
+    core.elements.extend(device_row(
+        m11s,
+        m11s.fingers,
+        "XM12S",
+        ["Y2", "X2", "VSS", "OUT"],
+    ));
     core.elements
         .extend(pull_downs(&["X1", "X2", "VX", "VCMC", "OUT", "Y2"]));
 
@@ -250,14 +260,14 @@ pub fn netlist(design: &Design) -> Result<Netlist, BuildError> {
         "XMH",
         true,
         HEADER_FINGER,
-        SWITCH_L,
+        HEADER_L,
         HEADER_FINGERS,
         ["VDDA", "ENB", "VDD", "VDD"],
     ));
     bias.elements
         .extend(device_row(unit, 1, "XMR", ["IREF", "IREF", "VSS", "VSS"]));
     bias.elements
-        .extend(device_row(unit, 1, "XMRO", ["PB", "IREF", "VSS", "VSS"]));
+        .extend(device_row(unit, REF_MIRROR, "XMRO", ["PB", "IREF", "VSS", "VSS"]));
     bias.elements
         .extend(device_row(ms, 1, "XMPB", ["PB", "PB", "VDDA", "PB"]));
 
@@ -305,18 +315,27 @@ pub fn netlist(design: &Design) -> Result<Netlist, BuildError> {
     bias.elements
         .extend(device_row(unit, 1, "XME", ["VL", "XR", "VSS", "VBN"]));
     bias.elements.extend(q("XMQE", ms.fingers / 2, "VL"));
+    bias.elements
+        .extend((1..=design.servo_cap_units).map(|k| Element::Cap {
+            name: format!("XCVL_{}", k),
+            top: "VL".to_string(),
+            bottom: "VDDA".to_string(),
+            w: nm(MAX_MIM_UNIT),
+            l: nm(MAX_MIM_UNIT),
+        }));
 
-    // VCM from a divider of matched strips
+    // VCM from a divider of matched strips, switched at VDD, so VCM rises
+    // from VSS and every replica approaches its bias from below
     let rcm = cell("ota_rcm");
     bias.instances
-        .push(instance("XRCM", &["VDD", "VCM", "VCM", "VCMF", "VSS"], &rcm));
+        .push(instance("XRCM", &["VCMT", "VCM", "VCM", "VSS", "VSS"], &rcm));
     bias.elements.extend(row(
-        "XMCMF",
-        false,
-        1.0,
-        SWITCH_L,
-        1,
-        ["VCMF", "EN", "VSS", "VSS"],
+        "XMCMT",
+        true,
+        HEADER_FINGER,
+        HEADER_L,
+        DIVIDER_SWITCH_FINGERS,
+        ["VCMT", "ENB", "VDD", "VDD"],
     ));
     bias.elements
         .extend(pull_downs(&["VBN", "VNR", "VL", "XR", "VXR", "VCR"]));
@@ -326,23 +345,33 @@ pub fn netlist(design: &Design) -> Result<Netlist, BuildError> {
     let core_cell = cells[cells.len() - 2].clone();
     let bias_cell = cells[cells.len() - 1].clone();
     let ports: Vec<&str> = OTA_PORTS.iter().map(|(p, _)| *p).collect();
+    let mut isolation = Vec::new();
+    for rail in ["VBN", "VNR", "VL"] {
+        let inner = format!("{}I", rail);
+        isolation.extend(res_strips(
+            &format!("XRI{}", rail),
+            design.rail_strips,
+            &inner,
+            rail,
+        ));
+    }
     cells.push(subckt(
         "ota",
         &ports,
         Body {
-            elements: Vec::new(),
+            elements: isolation,
             instances: vec![
                 instance(
                     "XBIAS",
                     &[
-                        "VDD", "VSS", "EN", "IREF", "VDDA", "ENB", "VBN", "VNR", "VL", "VCM", "PB",
+                        "VDD", "VSS", "EN", "IREF", "VDDA", "ENB", "VBNI", "VNRI", "VLI", "VCM", "PB",
                     ],
                     &bias_cell,
                 ),
                 instance(
                     "XCORE",
                     &[
-                        "VDDA", "VSS", "INP", "INN", "OUT", "ENB", "VBN", "VNR", "VL", "VCM", "PB",
+                        "VDDA", "VSS", "INP", "INN", "OUT", "ENB", "VBNI", "VNRI", "VLI", "VCM", "PB",
                     ],
                     &core_cell,
                 ),

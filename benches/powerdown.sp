@@ -1,0 +1,26 @@
+power-down current of the OTA with EN low
+* ----------------------------------------------------------------------------
+* powerdown.sp   current from VDD and IREF, EN low
+* ----------------------------------------------------------------------------
+
+* IREF keeps its value with EN low and flows to VSS through the bias cell's
+* diode, so it counts with the supply's current. The buffer and its load
+* are those of the op bench.
+
+vdd  vdd  0 {vdd}
+vref ref  0 {vdd}
+ven  en   0 0
+iref ref  iref 27.5n
+vinp inp  0 0.3
+
+xdut vdd 0 inp out out en iref vbn vnr vl ota
+cl   out  0 2p
+
+.control
+set noaskquit
+op
+let ipd_na = (abs(i(vdd)) + abs(i(vref))) * 1e9
+let vdda_mv = v(xdut.vdda) * 1e3
+print ipd_na vdda_mv
+.endc
+.end
