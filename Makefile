@@ -55,7 +55,8 @@ views: tiles
 # The split gave 346 s and 327 s on one core each at commit d809603.
 PYTEST       := PYTHONPATH=$(PYLIB) $(PYTHON) -m pytest -q -p no:cacheprovider
 PYTEST_FIRST := tests/test_thdcheck.py tests/test_lut_interpolation.py \
-                tests/test_lut.py tests/test_ota_design.py tests/test_opcheck.py
+                tests/test_lut.py tests/test_ota_design.py tests/test_opcheck.py \
+                tests/test_servo.py
 
 test: setup views
 	cargo test --release --locked

@@ -24,6 +24,11 @@ vinp   inp  0   0.3
 xdut   vdd 0 inp inn out en iref vbn vnr vl ota
 cl     out  0   2p
 
+* Observer on each rail port, so the port has a DC path behind its string
+rvbn   vbn  0   1t
+rvnr   vnr  0   1t
+rvl    vl   0   1t
+
 vprobe inn  out dc 0 ac 0
 iprobe 0    out dc 0 ac 0
 

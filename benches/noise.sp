@@ -20,6 +20,11 @@ vinp inp  0 dc 0.3 ac 1
 xdut vdd 0 inp out out en iref vbn vnr vl ota
 cl   out  0 2p
 
+* Observer on each rail port, so the port has a DC path behind its string
+rvbn vbn  0 1t
+rvnr vnr  0 1t
+rvl  vl   0 1t
+
 .control
 set noaskquit
 let vn_nv = 0

@@ -8,8 +8,8 @@ start-up of the OTA as a unity-gain buffer from the EN edge
 * 30 mV from INP voids the run, so an output stuck at a rail never counts
 * as settled. settle_us is the time from the EN edge to the last entry of
 * OUT into the 1 % band around that value, the later of two runs: the rail
-* ports unloaded, and 10 pF on each of VBN, VNR and VL. A run that ends
-* outside the band voids the figure.
+* ports unloaded, and 10 pF on each of VBN, VNR and VL. OUT must then stay
+* in the band for the last 5 us of each run, or the figure is void.
 *
 * The rails are watched at the servos' own nets (VBNI, VNRI, VLI), which
 * reach the ports through 10 MOhm. Each prints its larger distance from its
@@ -23,6 +23,11 @@ vinp inp  0 0.3
 
 xdut vdd 0 inp out out en iref vbn vnr vl ota
 cl   out  0 2p
+
+* Observer on each rail port, so the port has a DC path behind its string
+rvbn vbn  0 1t
+rvnr vnr  0 1t
+rvl  vl   0 1t
 cvbn vbn  0 1e-18
 cvnr vnr  0 1e-18
 cvl  vl   0 1e-18
@@ -50,7 +55,7 @@ foreach load 1e-18 10p
   tran 50n 31u 0 100n
   let final = {$op_plot}.final
 
-  * OUT inside its band at the end, and its last entry into it
+  * OUT in its band over the last 5 us, and its last entry into it
   let excess = abs(v(out) - final) - 0.01 * final
   let last_excess = excess[length(excess) - 1]
   if last_excess >= 0
@@ -63,6 +68,10 @@ foreach load 1e-18 10p
     echo "no entry of OUT into its band after the EN edge; the run is void"
     quit 1
   end
+  if entry > 26u
+    echo "OUT leaves its band in the last 5 us; the run is void"
+    quit 1
+  end
   let settled = (entry - 1u) * 1e6
 
   * rails at the end of the run
@@ -71,20 +80,24 @@ foreach load 1e-18 10p
   let vl_dev = abs(v(xdut.vli)[length(time) - 1] - {$op_plot}.vl_final) * 1e3
   if $load = 1e-18
     set unloaded = $curplot
+  else
+    set loaded = $curplot
   end
 end
 
 * the later of the two runs
-let first = {$unloaded}.settled
-let settle_us = settled + (first - settled) * (first gt settled)
-let first = {$unloaded}.vbn_dev
-let vbn_dev_mv = vbn_dev + (first - vbn_dev) * (first gt vbn_dev)
-let first = {$unloaded}.vnr_dev
-let vnr_dev_mv = vnr_dev + (first - vnr_dev) * (first gt vnr_dev)
-let first = {$unloaded}.vl_dev
-let vl_dev_mv = vl_dev + (first - vl_dev) * (first gt vl_dev)
 let settle_us_unloaded = {$unloaded}.settled
-let settle_us_loaded = settled
+let settle_us_loaded = {$loaded}.settled
+let settle_us = settle_us_loaded + (settle_us_unloaded - settle_us_loaded) * (settle_us_unloaded gt settle_us_loaded)
+let first = {$unloaded}.vbn_dev
+let second = {$loaded}.vbn_dev
+let vbn_dev_mv = second + (first - second) * (first gt second)
+let first = {$unloaded}.vnr_dev
+let second = {$loaded}.vnr_dev
+let vnr_dev_mv = second + (first - second) * (first gt second)
+let first = {$unloaded}.vl_dev
+let second = {$loaded}.vl_dev
+let vl_dev_mv = second + (first - second) * (first gt second)
 print settle_us settle_us_unloaded settle_us_loaded vbn_dev_mv vnr_dev_mv vl_dev_mv
 .endc
 .end

@@ -174,23 +174,26 @@ The findings are listed in the table below.
      - medium
      - ``IREF`` stays on, flows to ground through a defined path in the bias
        cell, and counts in ``ipd_na``.
-     - Step 7. Pending: ``unbuilt:ota:bench:powerdown``,
-       ``unbuilt:ota:bench:startup``.
+     - ``powerdown`` and ``startup`` (step 10), both with ``IREF`` at 27.5 nA
+       throughout.
    * - R16
      - No bench watched ``VBN``, ``VNR`` or ``VL``, and only ``OUT`` was
        loaded, so a ringing rail servo passes every row.
      - high
      - ``startup`` watches the three rails and runs with and without 10 pF on
        each.
-     - Step 7. Pending: ``unbuilt:ota:bench:startup``,
-       ``unbuilt:ota:bias_cell``.
+     - ``startup`` (step 10) prints each rail's distance from its operating
+       point at the end of both runs; the servo loop check
+       (``tests/test_servo.py``) gives each loop's margin with and without the
+       load.
    * - R17
      - A final value read at the end of a run of unset length lets a slow
        start-up tail pass.
      - high
      - The final value comes from a separate operating point with ``EN``
        high, and the settling time is the last entry into the 1 % band.
-     - Step 7. Pending: ``unbuilt:ota:bench:startup``.
+     - ``startup`` (step 10), which also voids a run that ends outside the
+       band; ``tests/test_startup.py``.
    * - R18
      - With M6 only sinking, the load's VSG must lie between 0.3 V and about
        0.55 V. A pfet_01v8_lvt of W/L = 4/1 with its bulk on its gate carries
@@ -232,7 +235,8 @@ The findings are listed in the table below.
      - high
      - The enable switches have their n-well on ``VDD``, the one stated
        exception, and no path through R1, R2 or Rc remains with ``EN`` low.
-     - ``powerdown`` (step 7). Pending: ``unbuilt:ota:bench:powerdown``.
+     - ``powerdown`` (step 10); ``tests/ota.rs``
+       (``every_device_on_vdd_is_a_pmos_switch_opened_by_en_low``).
 
 2. Findings of the Step 1 Review
 ================================
@@ -922,14 +926,15 @@ corners, and found F1 to F4.
    * - R34
      - The ``VL`` servo oscillates.
      - high
-     - Step 10.
-     - ``unbuilt:ota:bench:startup``; pytest ``test_ota_settle.py`` (a
-       listed miss).
+     - A 10.91 pF MiM from ``VL`` to VDDA sets the loop's dominant pole
+       (step 10, T1).
+     - ``tests/test_servo.py`` at the eleven corners; ``startup``; pytest
+       ``test_ota_settle.py``.
    * - R35
      - ``IREF`` of 110 nA is larger than the power-down row.
      - medium
-     - Step 10.
-     - ``unbuilt:ota:bench:powerdown``.
+     - ``IREF`` is 27.5 nA, mirrored four times into PB (step 10).
+     - ``powerdown``; ``tests/ota.rs`` (``iref_is_mirrored_up_to_pb``).
    * - R36, R39
      - One ``VL`` cannot span the level shift at every corner.
      - high
@@ -962,8 +967,11 @@ corners, and found F1 to F4.
    * - R40
      - The enable header leaks far more than the power-down row.
      - medium
-     - Step 10.
-     - ``unbuilt:ota:bench:powerdown``.
+     - The header is 96 fingers of 10/1 um, which leak 2.54 uA at fs_85c
+       against 14.0 uA for step 9's; six headers were compared, and no lvt
+       header meets the 50 nA stretch row (step 10, ``doc/ota.md``,
+       section 17).
+     - ``powerdown`` (stretch row ``powerdown_current``).
    * - R41
      - The CI budget leaves out model loading and the schematic variant.
      - medium
@@ -1049,3 +1057,76 @@ corners, and found F1 to F4.
        tracking of the level shift is R39's fix.
      - pytest ``test_opcheck.py`` (``rails`` and ``vl_spare``, listed
        misses).
+
+12. Findings of Step 10
+=======================
+
+Step 10 made the bias cell's three servo loops stable, brought ``IREF`` under
+the power-down row and built the ``startup`` and ``powerdown`` benches. T1 to
+T6 are faults that its runs showed. One fresh reviewer then read the plan's
+requirements and the change of step 10 (the design code, the netlist and the
+two benches), ran decks of its own, and found G1 to G5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The ``VL`` loop of commit 9a18ae3, broken at its error amplifier's
+       gate at tt_27c, had 39.1 dB at DC, a peak of 54.6 dB near 10 kHz with
+       its phase through 180 deg, and crossed 0 dB at 2.55 MHz with a
+       negative margin. The peak came from its coupling to the ``VBN`` loop.
+     - high
+     - A 10.91 pF MiM from ``VL`` to VDDA sets the dominant pole: at least
+       75.8 deg wherever the loop has gain, at every corner, with and
+       without 10 pF on the ports.
+     - ``tests/test_servo.py``; ``startup``.
+   * - T2
+     - The VCM divider of 20 MOhm halves, switched at its foot, held VCM at
+       ``VDD`` with ``EN`` low. At ``EN`` rising every replica's gate was
+       high, X stood at VDDA and ``OUT`` stayed at 0.08 V for 25 us at
+       tt_27c.
+     - high
+     - The divider is switched at its top by two PMOS fingers of 10/1 um,
+       with halves of 5 MOhm, so VCM rises from ``VSS`` with a time
+       constant of about 9 us and every replica approaches its bias from
+       below.
+     - ``startup`` at every corner and over 40 samples.
+   * - T3
+     - With 10 pF on each rail port, each rail charged its load from its
+       0.11 to 0.22 uA source, and ``OUT`` had not settled 39 us after the
+       ``EN`` edge at tt_27c and sf_0c.
+     - high
+     - Each rail reaches its port through 10 MOhm. The port then lags with
+       a time constant of 100 us, and the string's current pulls the rail
+       by up to 38 mV (``VNR`` at fs_0c, 30 us after the edge).
+     - ``startup`` (its loaded run and the rails' end distances).
+   * - T4
+     - A divider switch of one 5/1 um PMOS dropped 19 mV at 60 nA at
+       sf_0c, so VCM stood 9.4 mV low.
+     - medium
+     - Two fingers of 10/1 um, which leave VCM 2 mV low at sf_0c. No row
+       judges VCM itself.
+     - ``doc/misses.md``, section 3.
+   * - T5
+     - A header of 48 fingers of 10/1 um, which leaks 1.29 uA at fs_85c,
+       dropped enough at ss_0c that gain and UGF missed their rows (59.90
+       dB, 0.987 MHz).
+     - medium
+     - 96 fingers of 10/1 um, with 60.28 dB and 1.012 MHz at ss_0c and 2.54
+       uA of power-down current at fs_85c.
+     - ``loop`` at ss_0c; ``powerdown`` (stretch row).
+   * - T6
+     - The ``VL`` loop has no gain at ff_85c and fs_85c (-4.86 and -2.44 dB
+       at 1 Hz), and the ``VNR`` loop none at sf_85c (-4.45 dB), where
+       those rails stand at or near their floor. ``VBN`` keeps 0.22 dB at
+       fs_85c.
+     - high
+     - None in this step. It is R39's range of the level shift and M11's
+       density (``doc/ota.md``, sections 6.1 and 15).
+     - ``tests/test_servo.py`` (listed misses).

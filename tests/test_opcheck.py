@@ -22,19 +22,19 @@ KINDS = ("plain", "tc")
 # form. At ff_85c VL stands at its floor and X rises with it, and at sf_85c
 # the wells on PB draw a fifth of the net's conductance.
 LISTED_MISSES = {
-    ("plain", "rails"): "listed miss: VNR 0.0451 V at sf_85c and VL 0.0286 V at ff_85c, under 0.05 V",
-    ("plain", "vl_spare"): "listed miss: VL 0.0286 V at ff_85c and 0.5251 V at ss_0c, outside 0.10 to 0.50 V",
-    ("plain", "x_level"): "listed miss: X 23.1 mV above 0.3 V at ff_85c, against 20 mV",
-    ("plain", "rail_share"): "listed miss: VNR share 1.35 to 2.88 % at ss_85c, fs_0c and fs_85c, "
-                             "VL share 1.31 to 2.62 % at ss_0c, ss_85c and fs_0c, nearly all junction current",
-    ("plain", "well_share"): "listed miss: PB well share 20.21 % at sf_85c, over 10 %",
-    ("tc", "rails"): "listed miss: VNR 0.0450 V at sf_85c and VL 0.0221 V at ff_85c, under 0.05 V",
-    ("tc", "vl_spare"): "listed miss: VL 0.0221 V at ff_85c and 0.5238 V at ss_0c, outside 0.10 to 0.50 V",
-    ("tc", "x_level"): "listed miss: X 33.5 mV above 0.3 V at ff_85c and 30.2 mV at fs_85c, against 20 mV",
-    ("tc", "stage1_ratio"): "listed miss: stage 1 ratio 0.966 at ff_85c, over 0.9",
-    ("tc", "rail_share"): "listed miss: VNR share 1.35 to 2.50 % at ss_85c, fs_0c and fs_85c, "
-                          "VL share 1.27 to 2.54 % at ss_0c, ss_85c and fs_0c",
-    ("tc", "well_share"): "listed miss: PB well share 20.21 % at sf_85c, over 10 %",
+    ("plain", "rails"): "listed miss: VNR 0.0466 V at sf_85c and VL 0.0297 V at ff_85c, under 0.05 V",
+    ("plain", "vl_spare"): "listed miss: VL 0.0297 V at ff_85c and 0.5282 V at ss_0c, outside 0.10 to 0.50 V",
+    ("plain", "x_level"): "listed miss: X 21.3 mV above 0.3 V at ff_85c, against 20 mV",
+    ("plain", "rail_share"): "listed miss: VNR share 1.44 to 3.06 % at ss_85c, fs_0c and fs_85c, "
+                             "VL share 1.38 to 2.92 % at ss_0c, ss_85c and fs_0c, nearly all junction current",
+    ("plain", "well_share"): "listed miss: PB well share 20.23 % at sf_85c, over 10 %",
+    ("tc", "rails"): "listed miss: VNR 0.0467 V at sf_85c and VL 0.0227 V at ff_85c, under 0.05 V",
+    ("tc", "vl_spare"): "listed miss: VL 0.0227 V at ff_85c and 0.5268 V at ss_0c, outside 0.10 to 0.50 V",
+    ("tc", "x_level"): "listed miss: X 31.9 mV above 0.3 V at ff_85c and 29.1 mV at fs_85c, against 20 mV",
+    ("tc", "stage1_ratio"): "listed miss: stage 1 ratio 0.947 at ff_85c, over 0.9",
+    ("tc", "rail_share"): "listed miss: VNR share 1.45 to 2.67 % at ss_85c, fs_0c and fs_85c, "
+                          "VL share 1.34 to 2.81 % at ss_0c, ss_85c and fs_0c",
+    ("tc", "well_share"): "listed miss: PB well share 20.23 % at sf_85c, over 10 %",
 }
 
 
@@ -369,8 +369,8 @@ def test_stage1_devices_sit_on_x1(netlist):
 
 def test_stage2_devices_sit_on_out_and_y2(netlist):
     groups = opcheck.Design(netlist).groups
-    placed = {"m9s": ("out", "xdut.xcore.x1", "vbn"),
-              "m10s": ("xdut.xcore.y2", "xdut.xcore.x2", "vbn"),
+    placed = {"m9s": ("out", "xdut.xcore.x1", "xdut.vbni"),
+              "m10s": ("xdut.xcore.y2", "xdut.xcore.x2", "xdut.vbni"),
               "m1s": ("out", "xdut.xcore.y2", "xdut.xcore.y2"),
               "m4s": ("xdut.xcore.y2", "xdut.xcore.y2", "xdut.xcore.y2"),
               "m11s": ("out", "xdut.xcore.x1", "xdut.xcore.y2"),

@@ -2,8 +2,6 @@
 # test_ota_settle.py   rails and output after EN rises
 # ----------------------------------------------------------------------------
 
-import pytest
-
 from conftest import ROOT, figures_of, ngspice
 
 DECK = """enable step of the OTA as a unity-gain buffer
@@ -17,6 +15,11 @@ iref ref  iref 27.5n
 vinp inp  0 0.3
 xdut vdd 0 inp out out en iref vbn vnr vl ota
 cl   out  0 2p
+
+* Observer on each rail port, so the port has a DC path behind its string
+rvbn vbn  0 1t
+rvnr vnr  0 1t
+rvl  vl   0 1t
 .control
 tran 50n 100u
 foreach node vbn vnr vl out
@@ -47,10 +50,6 @@ def swings(tmp_path, pdk_root):
     return found
 
 
-# Listed miss (doc/misses.md): the VL servo of ota_bias oscillates at about
-# 0.7 MHz, with VL swinging from rail to rail; a 20 pF capacitor on VL did
-# not stop it. Holding VL with a source stops it.
-@pytest.mark.xfail(reason="listed miss: the VL servo loop of ota_bias oscillates", strict=False)
 def test_rails_and_output_settle_after_enable(tmp_path, pdk_root):
     found = swings(tmp_path, pdk_root)
     print(", ".join(f"{node} {1e3 * value:.1f} mV" for node, value in found.items()))

@@ -15,48 +15,103 @@ servo = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(servo)
 
 LOOPS = [loop for loop, _, _ in servo.BREAKS]
+CORNERS = list(servo.CORNERS)
 FREQUENCY = servo.FREQUENCY
 
-# The VL servo oscillates unloaded (doc/misses.md, test_ota_settle.py), and
-# its redesign will move this entry to a pass.
-VL_MISS = "the VL servo is unstable unloaded: PM -91.8 deg at 2.545 MHz at tt_27c"
+# Listed misses (doc/misses.md). A rail at its floor leaves its servo with
+# less than unity gain, in both load cases.
+LISTED_MISSES = {
+    ("vnr", "sf_85c"): "listed miss: VNR at its floor (0.047 V) at sf_85c, loop gain -4.45 dB at 1 Hz",
+    ("vl", "ff_85c"): "listed miss: VL at its floor (0.030 V) at ff_85c, loop gain -4.86 dB at 1 Hz "
+                      "(design review R39)",
+    ("vl", "fs_85c"): "listed miss: VL at its floor (0.066 V) at fs_85c, loop gain -2.44 dB at 1 Hz "
+                      "(design review R39)",
+}
 
 
 # ----------------------------------------------------------------------------
-# The three loops at tt_27c
+# The three loops at every corner
 # ----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def tt_27c(pdk_root, built, tmp_path_factory):
-    """One run at tt_27c, kept as its error if it failed."""
+def runs(pdk_root, built, tmp_path_factory):
+    """Figures, errors and run time of every corner, two ngspice at once."""
+    return servo.run_all(tmp_path_factory.mktemp("servo"), pdk_root, CORNERS, jobs=2)
+
+
+def entry(runs, corner, loop, load):
+    results, errors, _ = runs
+    if corner in errors:
+        raise servo.CheckError(errors[corner])
+    return results[corner][(loop, load)]
+
+
+def test_table(runs):
+    results, errors, seconds = runs
+    print()
+    print(servo.table(results))
+    print("run time: " + ", ".join(f"{corner} {seconds[corner]:.1f} s" for corner in CORNERS))
+    print(servo.verdict(results, errors))
+    assert not errors, "; ".join(errors.values())
+    assert list(results) == CORNERS
+    assert all(set(figures) == {(loop, load) for loop in LOOPS for load in servo.LOADS}
+               for figures in results.values())
+
+
+# A run that fails raises CheckError, which is not an expected failure.
+def listed(loop, corner):
+    if (loop, corner) not in LISTED_MISSES:
+        return ()
+    return pytest.mark.xfail(reason=LISTED_MISSES[(loop, corner)], raises=AssertionError, strict=False)
+
+
+@pytest.mark.parametrize("loop, load, corner", [
+    pytest.param(loop, load, corner, marks=listed(loop, corner))
+    for loop in LOOPS for load in servo.LOADS for corner in CORNERS])
+def test_loop_meets_its_margin(runs, loop, load, corner):
+    figures = entry(runs, corner, loop, load)
+    assert figures["miss"] is None, figures["miss"]
+    assert figures["gain_db"] > 0 and figures["crossings"] >= 1
+
+
+# ----------------------------------------------------------------------------
+# Unity-gain frequency of the VL loop by hand
+# ----------------------------------------------------------------------------
+
+# The hand value gm_ME * A_p / (2 pi C_VL) leaves out VL's own capacitance
+# (the junctions on VL and the bulks of M6 and MH6, a few hundred fF against
+# 10.9 pF) and the loop's further poles. Both lower the simulated crossing,
+# so the ratio of simulated to hand value is expected a little under 1. A
+# factor of two either way, or C_VL taken as one unit instead of six, falls
+# outside the bound.
+UGF_RATIO = (0.8, 1.1)
+UGF_MISS = ("listed miss: the VL loop crosses unity at 212.1 kHz against 170.6 kHz by hand (1.244), "
+            "because A_p rises from 2.26 at DC to 2.9 near the crossing")
+
+
+@pytest.fixture(scope="module")
+def plant(pdk_root, built, tmp_path_factory):
+    """XME's gm, A_p and C_VL at tt_27c, kept as its error if the runs failed."""
     try:
-        return servo.run_corner(tmp_path_factory.mktemp("servo"), pdk_root, "tt_27c")
+        return servo.vl_plant(tmp_path_factory.mktemp("plant"), pdk_root, "tt_27c")
     except servo.CheckError as error:
         return error
 
 
-def figures(tt_27c):
-    if isinstance(tt_27c, Exception):
-        raise tt_27c
-    return tt_27c
-
-
-def test_table_at_tt_27c(tt_27c):
-    results = {"tt_27c": figures(tt_27c)}
-    assert set(results["tt_27c"]) == {(loop, load) for loop in LOOPS for load in servo.LOADS}
+@pytest.mark.xfail(reason=UGF_MISS, raises=AssertionError, strict=True)
+def test_vl_unity_gain_against_hand_value(runs, plant):
+    if isinstance(plant, Exception):
+        raise plant
+    measured = entry(runs, "tt_27c", "vl", "none")["ugf_hz"]
+    if not math.isfinite(measured):
+        raise servo.CheckError("tt_27c: the VL loop has no unity-gain frequency")
+    hand = plant["gm_me"] * plant["a_p"] / (2 * math.pi * plant["c_vl"])
+    ratio = measured / hand
     print()
-    print(servo.table(results))
-    print(servo.verdict(results, {}))
-
-
-@pytest.mark.parametrize("loop, load", [
-    pytest.param(loop, load, marks=pytest.mark.xfail(reason=VL_MISS, strict=True)
-                 if (loop, load) == ("vl", "none") else ())
-    for loop in LOOPS for load in servo.LOADS])
-def test_loop_meets_its_margin_at_tt_27c(tt_27c, loop, load):
-    entry = figures(tt_27c)[(loop, load)]
-    assert entry["miss"] is None, entry["miss"]
-    assert entry["gain_db"] > 0 and entry["crossings"] >= 1
+    print(f"gm_ME {plant['gm_me'] * 1e6:.4f} uS, A_p {plant['a_p']:.4f}, "
+          f"C_VL {plant['c_vl'] * 1e12:.4f} pF ({plant['units']} units)")
+    print(f"UGF simulated {measured / 1e3:.2f} kHz, by hand {hand / 1e3:.2f} kHz, ratio {ratio:.3f}")
+    assert UGF_RATIO[0] <= ratio <= UGF_RATIO[1], f"ratio {ratio:.3f} outside {UGF_RATIO[0]} to {UGF_RATIO[1]}"
 
 
 # ----------------------------------------------------------------------------
@@ -241,7 +296,7 @@ def test_the_loops_are_broken_inside_ota_bias(netlist, top_nets):
     assert all(rows[f"xmr11_{n}"][4] == "break_vnr" for n in range(1, 13))
     assert rows["xme_1"][2] == "break_vl"
     assert rows["vprobe_vl"][1:3] == ["break_vl", "xr"] and rows["iprobe_vl"][1:3] == ["0", "xr"]
-    assert probes["vbn"]["old"] == "vbn" and probes["vl"]["old"] == "xdut.xbias.xr"
+    assert probes["vbn"]["old"] == "xdut.vbni" and probes["vl"]["old"] == "xdut.xbias.xr"
     assert probes["vnr"]["new"] == "xdut.xbias.break_vnr"
     assert probes["vl"]["vprobe"] == "v.xdut.xbias.vprobe_vl"
     unchanged = {name: words for name, words in bias_rows(netlist).items()
@@ -267,3 +322,46 @@ def test_a_net_named_like_the_break_fails(netlist, top_nets):
                                                 ".ends ota_bias")
     with pytest.raises(servo.CheckError, match="already holds a net break_vl"):
         servo.break_loops(damaged, top_nets)
+
+
+def test_a_port_of_ota_takes_the_deck_net(netlist, top_nets):
+    cells = servo.opcheck.read_cells(netlist)
+    assert servo.flat_net(cells, "vdd", top_nets) == "vdd"
+    assert servo.flat_net(cells, "vss", top_nets) == "0"
+    assert servo.flat_net(cells, "vl", top_nets) == "xdut.vli"
+
+
+# ----------------------------------------------------------------------------
+# Opening the VL loop for its plant
+# ----------------------------------------------------------------------------
+
+def test_the_plant_names(netlist, top_nets):
+    names = servo.vl_plant_names(netlist, top_nets)
+    assert names["row"] == "xme_1" and names["drain"] == "vl"
+    assert names["vl"] == "xdut.vli" and names["xr"] == "xdut.xbias.xr"
+    assert names["gm"] == "@m.xdut.xbias.xme_1.msky130_fd_pr__nfet_01v8_lvt[gm]"
+    assert names["units"] == 6
+    assert names["c_vl"] == pytest.approx(6 * 2e-15 * 30.15 ** 2, rel=1e-12)
+
+
+def test_the_vl_loop_is_opened_at_the_drain_of_xme(netlist, top_nets):
+    names = servo.vl_plant_names(netlist, top_nets)
+    text = servo.open_vl_loop(netlist, names, 0.374)
+    rows = bias_rows(text)
+    assert rows["xme_1"][1:5] == ["open_vl", "xr", "vss", "vbn"]
+    assert rows["vhold_vl"] == ["vhold_vl", "open_vl", "0", "dc", "0.374"]
+    assert rows["vdrive_vl"] == ["vdrive_vl", "vl", "0", "dc", "0.374", "ac", "1"]
+    unchanged = {name: words for name, words in bias_rows(netlist).items() if name != "xme_1"}
+    assert all(rows[name] == words for name, words in unchanged.items())
+
+
+@pytest.mark.parametrize("line, damaged, message", [
+    ("XCVL_3 VL VDDA", "XCVL_3 VDDA VL", "xcvl_3 has its top plate on vdda"),
+    ("XCVL_3 VL VDDA sky130_fd_pr__cap_mim_m3_1 W=30 L=30", "XCVL_3 VL VDDA sky130_fd_pr__cap_mim_m3_1 W=30",
+     "not a plain"),
+    ("XME_1 VL XR", "XME_2 VL XR VSS VBN sky130_fd_pr__nfet_01v8_lvt W=10 L=4\nXME_1 VL XR", "2 rows XME_<n>"),
+], ids=["plates_swapped", "no_length", "two_fingers"])
+def test_a_changed_vl_loop_fails(netlist, top_nets, line, damaged, message):
+    assert line in netlist
+    with pytest.raises(servo.CheckError, match=message):
+        servo.vl_plant_names(netlist.replace(line, damaged), top_nets)

@@ -18,6 +18,11 @@ vinp        inp  0    0.3
 xdut        vdd 0 inp inn out en iref vbn vnr vl ota
 cl          out  0    2p
 
+* Observer on each rail port, so the port has a DC path behind its string
+rvbn        vbn  0    1t
+rvnr        vnr  0    1t
+rvl         vl   0    1t
+
 vsense_out  out  near 0
 vinject     far  near dc 0 ac 0
 vsense_inn  far  inn  0

@@ -64,6 +64,10 @@ X_LEVEL_BOUND = 0.020
 RESISTOR_CURRENT = 100e-12
 
 RAILS = ("vbn", "vnr", "vl")
+
+# Each rail's own net under ota, which reaches its port through the
+# isolation strips; the devices' bulks sit on it
+RAIL_NETS = {"vbn": "xdut.vbni", "vnr": "xdut.vnri", "vl": "xdut.vli"}
 CRITERIA = ("rails", "vl_spare", "x_level", "stage1_ratio", "stage2_ratio", "rail_share", "well_share")
 TC_NETLISTS = {0: "ota_tc0.spice", 27: "ota_tc27.spice", 85: "ota_tc85.spice"}
 
@@ -299,9 +303,9 @@ def groups_of(devices):
         if not all(d in groups["vcmc"] for d in groups[required]):
             raise CheckError(f"{required.upper()} is not on VCMC")
     for rail in RAILS:
-        group = [d for d in nmos if d["nets"]["b"] == rail]
+        group = [d for d in nmos if d["nets"]["b"] == RAIL_NETS[rail]]
         if not group:
-            raise CheckError(f"no NMOS with its bulk on {rail}")
+            raise CheckError(f"no NMOS with its bulk on {RAIL_NETS[rail]}")
         groups[rail] = group
     groups["stage1_pos"] = [d for group in groups["stage1_pos"] for d in group]
     return groups

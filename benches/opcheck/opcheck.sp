@@ -17,6 +17,11 @@ vinp inp  0 0.3
 xdut vdd 0 inp out out en iref vbn vnr vl ota_opcheck
 cl   out  0 2p
 
+* Observer on each rail port, so the port has a DC path behind its string
+rvbn vbn  0 1t
+rvnr vnr  0 1t
+rvl  vl   0 1t
+
 * Parasitic vertical NPN of a 1 um2 emitter at each rail's voltage and at
 * zero base bias. The base is driven by a buffer, so the rails carry no
 * base current.

@@ -95,19 +95,24 @@ def dut_nets(deck_text):
     return [word.lower() for word in found[0][1:-1]]
 
 
+def bias_instance(cells):
+    """The words of the one instance of ota_bias in ota."""
+    bias = [words for words in cells["ota"][1] if words[0].startswith("x") and words[-1] == "ota_bias"]
+    if len(bias) != 1:
+        raise CheckError(f"ota holds {len(bias)} instances of ota_bias")
+    return bias[0]
+
+
 def flat_net(cells, net, top_nets):
     """A net of ota_bias as ngspice names it in the deck."""
     if net == "0":
         return "0"
-    ota_ports, ota_elements = cells["ota"]
-    bias = [words for words in ota_elements if words[0].startswith("x") and words[-1] == "ota_bias"]
-    if len(bias) != 1:
-        raise CheckError(f"ota holds {len(bias)} instances of ota_bias")
-    instance = bias[0][0]
+    ota_ports = cells["ota"][0]
+    instance = bias_instance(cells)
     ports = cells["ota_bias"][0]
     if net not in ports:
-        return f"xdut.{instance}.{net}"
-    outer = bias[0][1 + ports.index(net)]
+        return f"xdut.{instance[0]}.{net}"
+    outer = instance[1 + ports.index(net)]
     if outer not in ota_ports:
         return f"xdut.{outer}"
     if len(top_nets) != len(ota_ports):
@@ -164,7 +169,14 @@ def break_loops(text, top_nets, breaks=BREAKS):
                         "vprobe": f"v.{bias_path}.vprobe_{loop}", "iprobe": f"i.{bias_path}.iprobe_{loop}",
                         "lines": [f"vprobe_{loop} {new} {old} dc 0 ac 0", f"iprobe_{loop} 0 {old} dc 0 ac 0"]}
 
-    # Copy with the rows moved and the probes added
+    added = [probe for loop in probes for probe in probes[loop]["lines"]]
+    return rewrite_bias(text, moves, added), probes
+
+
+def rewrite_bias(text, moves, added):
+    """The netlist with terminals of ota_bias rows moved, moves mapping a
+    row to its word position and new net, and the added lines put in front
+    of the cell's .ends."""
     lines = []
     inside = False
     for line in logical_lines(text):
@@ -173,14 +185,14 @@ def break_loops(text, top_nets, breaks=BREAKS):
         if head[:1] == [".subckt"]:
             inside = head[1:] == ["ota_bias"]
         elif head[:1] == [".ends"] and inside:
-            lines += [probe for loop in probes for probe in probes[loop]["lines"]]
+            lines += added
             inside = False
         elif inside and words and words[0].lower() in moves:
             position, new = moves[words[0].lower()]
             words[position] = new
             line = " ".join(words)
         lines.append(line)
-    return "\n".join(lines) + "\n", probes
+    return "\n".join(lines) + "\n"
 
 
 # ----------------------------------------------------------------------------
@@ -215,6 +227,12 @@ def deck_text(template, pdk_root, corner, netlist, probes):
         runs += ["", f"* Rail loads {load}", *(f"alter {cap} = {value}" for cap in LOAD_CAPS), ""]
         for loop, probe in probes.items():
             runs += loop_runs(load, loop, probe)
+    return assemble(template, pdk_root, corner, netlist, runs)
+
+
+def assemble(template, pdk_root, corner, netlist, runs):
+    """The deck with the corner's models and the netlist in front and the
+    control lines runs in place of @runs@."""
     lines = template.splitlines()
     if sum(line.strip() == "@runs@" for line in lines) != 1:
         raise CheckError(f"{DECK.name} must hold exactly one line @runs@")
@@ -349,19 +367,8 @@ def run_corner(out, pdk_root, name, netlist=NETLIST):
     text, probes = break_loops(netlist.read_text(), dut_nets(template))
     copy = folder / "ota_servo.spice"
     copy.write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "servo.sp").write_text(deck_text(template, pdk_root, CORNERS[name], copy.resolve(), probes))
-
-    try:
-        run = subprocess.run(["ngspice", "-b", "servo.sp"], cwd=folder, capture_output=True, text=True,
-                             timeout=HANG_SECONDS)
-    except FileNotFoundError:
-        raise CheckError(f"{name}: no ngspice on the path") from None
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"{name}: ngspice still running after {HANG_SECONDS} s") from None
-    log = run.stdout + run.stderr
-    (folder / "run.log").write_text(log)
-    check_log(log, run.returncode, name)
+    run_deck(folder, "servo.sp", name)
 
     results = {}
     for load in LOADS:
@@ -373,6 +380,22 @@ def run_corner(out, pdk_root, name, netlist=NETLIST):
             except CheckError as error:
                 raise CheckError(f"{label}: {error}") from None
     return results
+
+
+def run_deck(folder, deck, label):
+    """One ngspice run in folder, its log kept as run.log and returned."""
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    try:
+        run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                             timeout=HANG_SECONDS)
+    except FileNotFoundError:
+        raise CheckError(f"{label}: no ngspice on the path") from None
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"{label}: ngspice still running after {HANG_SECONDS} s") from None
+    log = run.stdout + run.stderr
+    (folder / "run.log").write_text(log)
+    check_log(log, run.returncode, label)
+    return log
 
 
 def run_all(out, pdk_root, names, jobs=2, netlist=NETLIST):
@@ -391,6 +414,126 @@ def run_all(out, pdk_root, names, jobs=2, netlist=NETLIST):
     errors = {name: run[1] for name, run in done.items() if run[1] is not None}
     seconds = {name: run[2] for name, run in done.items()}
     return results, errors, seconds
+
+
+# ----------------------------------------------------------------------------
+# Plant of the VL loop
+# ----------------------------------------------------------------------------
+
+MIM_MODEL    = "sky130_fd_pr__cap_mim_m3_1"
+MIM_CA       = 2e-15
+MIM_DW       = 0.15
+PLANT_HERTZ  = 1.0
+
+# The open run must bias the replica as the closed loop does, or A_p is
+# taken at another operating point.
+X_TOLERANCE  = 1e-3
+
+
+def mim_farads(words):
+    """Capacitance of one MiM row, as the kit's model computes it."""
+    try:
+        _, model, sizes = opcheck.split_instance(words)
+    except opcheck.CheckError as error:
+        raise CheckError(str(error)) from None
+    if model != MIM_MODEL or set(sizes) != {"w", "l"}:
+        raise CheckError(f"{words[0]} is not a plain {MIM_MODEL} of W and L")
+    return MIM_CA * (sizes["w"] + MIM_DW) * (sizes["l"] + MIM_DW)
+
+
+def vl_plant_names(text, top_nets):
+    """The row of the error amplifier XME, its flat nets and gm probe, and
+    the capacitance of the MiM rows XCVL_<n> on its drain."""
+    try:
+        cells = opcheck.read_cells(text)
+    except opcheck.CheckError as error:
+        raise CheckError(str(error)) from None
+    if "ota_bias" not in cells or "ota" not in cells:
+        raise CheckError("the netlist has no cell ota or ota_bias")
+    elements = cells["ota_bias"][1]
+    amplifiers = [words for words in elements if re.fullmatch(r"xme_\d+", words[0])]
+    if len(amplifiers) != 1:
+        raise CheckError(f"ota_bias holds {len(amplifiers)} rows XME_<n>, not one")
+    row = amplifiers[0]
+    try:
+        nets, model, _ = opcheck.split_instance(row)
+    except opcheck.CheckError as error:
+        raise CheckError(str(error)) from None
+    drain, gate = nets[:2]
+
+    capacitors = [words for words in elements if re.fullmatch(r"xcvl_\d+", words[0])]
+    if not capacitors:
+        raise CheckError("ota_bias holds no row XCVL_<n>")
+    for words in capacitors:
+        if words[1] != drain:
+            raise CheckError(f"{words[0]} has its top plate on {words[1]}, not on {drain}")
+
+    return {"row": row[0], "drain": drain, "vl": flat_net(cells, drain, top_nets),
+            "xr": flat_net(cells, gate, top_nets),
+            "gm": f"@m.xdut.{bias_instance(cells)[0]}.{row[0]}.m{model}[gm]",
+            "units": len(capacitors), "c_vl": sum(mim_farads(words) for words in capacitors)}
+
+
+def open_vl_loop(text, names, volts):
+    """The netlist with XME's drain held at volts on a net of its own and
+    VL driven at the same DC voltage with an AC magnitude of 1."""
+    if "open_vl" in {word for words in opcheck.read_cells(text)["ota_bias"][1] for word in words[1:]}:
+        raise CheckError("ota_bias already holds a net open_vl")
+    added = [f"vhold_vl open_vl 0 dc {volts:.12g}",
+             f"vdrive_vl {names['drain']} 0 dc {volts:.12g} ac 1"]
+    return rewrite_bias(text, {names["row"]: (1, "open_vl")}, added)
+
+
+def read_figures(log, names, label):
+    try:
+        return opcheck.parse(log, {name: name for name in names}, label)
+    except opcheck.CheckError as error:
+        raise CheckError(str(error)) from None
+
+
+def vl_plant(out, pdk_root, name="tt_27c", netlist=NETLIST):
+    """gm of XME and VL at the closed loop's operating point, and the DC
+    gain A_p from VL to the replica's X with XME's drain cut off VL."""
+    if name not in CORNERS:
+        raise CheckError(f"no corner {name}")
+    netlist = pathlib.Path(netlist)
+    if not netlist.is_file():
+        raise CheckError(f"no netlist {netlist}; run 'make views' first")
+    text = netlist.read_text()
+    template = DECK.read_text()
+    names = vl_plant_names(text, dut_nets(template))
+    corner = CORNERS[name]
+
+    # Closed loop
+    closed = pathlib.Path(out) / f"plant_{name}" / "closed"
+    closed.mkdir(parents=True, exist_ok=True)
+    runs = ["op",
+            f"let gm_me = {names['gm']}",
+            f"let v_vl = v({names['vl']})",
+            f"let v_xr = v({names['xr']})",
+            "print gm_me", "print v_vl", "print v_xr"]
+    (closed / "plant.sp").write_text(assemble(template, pdk_root, corner, netlist.resolve(), runs))
+    figures = read_figures(run_deck(closed, "plant.sp", f"{name} closed"), ("gm_me", "v_vl", "v_xr"),
+                           f"{name} closed")
+
+    # VL driven, XME's drain held
+    opened = pathlib.Path(out) / f"plant_{name}" / "open"
+    opened.mkdir(parents=True, exist_ok=True)
+    copy = opened / "ota_plant.spice"
+    copy.write_text(open_vl_loop(text, names, figures["v_vl"]))
+    runs = ["op",
+            f"let x_open = v({names['xr']})",
+            "print x_open",
+            f"ac lin 1 {PLANT_HERTZ:g} {PLANT_HERTZ:g}",
+            f"let a_p = real(v({names['xr']}) / v({names['vl']}))",
+            "print a_p"]
+    (opened / "plant.sp").write_text(assemble(template, pdk_root, corner, copy.resolve(), runs))
+    figures.update(read_figures(run_deck(opened, "plant.sp", f"{name} open"), ("x_open", "a_p"), f"{name} open"))
+
+    if abs(figures["x_open"] - figures["v_xr"]) > X_TOLERANCE:
+        raise CheckError(f"{name}: X at {figures['x_open']:.4f} V with VL driven, "
+                         f"{figures['v_xr']:.4f} V in the closed loop")
+    return dict(figures, units=names["units"], c_vl=names["c_vl"])
 
 
 # ----------------------------------------------------------------------------

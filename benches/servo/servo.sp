@@ -8,7 +8,8 @@ loop gain of the bias cell's three servo loops, Tian probe
 * amplifier by a Tian probe inside ota_bias, whose sources carry no AC
 * magnitude until a run sets one, so the three probes sit in one netlist.
 * The runner writes both load cases and every loop's two AC runs in place
-* of the line @runs@.
+* of the line @runs@. The plant of the VL loop is run on the same bench,
+* with an operating point and one AC point in place of that line.
 
 vdd  vdd  0    {vdd}
 vref ref  0    {vdd}
@@ -18,6 +19,11 @@ vinp inp  0    0.3
 
 xdut vdd 0 inp out out en iref vbn vnr vl ota
 cl   out  0    2p
+
+* Observer on each rail port, so the port has a DC path behind its string
+rvbn vbn  0    1t
+rvnr vnr  0    1t
+rvl  vl   0    1t
 
 * Rail loads
 cvbn vbn  0    1e-18

@@ -41,9 +41,9 @@ class CheckError(Exception):
 # refuses a record of exactly one period ("wavelength longer than time
 # span"), so the check keeps the record from 0.45 ms. fourier takes the last
 # period of it, and thd.py is given that same period, cut from the record.
-BENCH_TRAN = "tran 50n 1.5m 0.5m 50n"
+BENCH_TRAN = "tran 100n 1.5m 0.5m 100n"
 BENCH_FINISH = "if finish < 1.49999e-3"
-CHECK_TRAN = "tran 50n 1.5m 0.45m 50n"
+CHECK_TRAN = "tran 100n 1.5m 0.45m 100n"
 LAST_PERIOD = "thd_last.txt"
 FOURIER_LINES = ["set nfreqs = 11", "set fourgridsize = 20000", "fourier 1k v(out)"]
 

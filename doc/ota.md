@@ -15,8 +15,8 @@ The ports of `ota` are listed in the table below.
 | `INP`, `INN` | input | non-inverting and inverting inputs |
 | `OUT` | output | stage 2 output that follows `INP` |
 | `EN` | input | enable, high is on |
-| `IREF` | input | reference current into the bias cell, 0.11 uA |
-| `VBN`, `VNR`, `VL` | output | bulk rails of the input and correction NMOS, the stage 1 cross-coupled pair and the level shift |
+| `IREF` | input | reference current into the bias cell, 27.5 nA at every corner, temperature and sample, on also while `EN` is low |
+| `VBN`, `VNR`, `VL` | output | bulk rails of the input and correction NMOS, the stage 1 cross-coupled pair and the level shift, each through 10 MOhm, for observation with at most 10 pF |
 
 ## 2. Circuit
 
@@ -32,7 +32,9 @@ The bias cell holds the three servo loops.
 | `VNR` | twelve fingers of M11's width, gate at VCM | their bulk is tied to their drain, which takes one PMOS source finger's 0.11 uA |
 | `VL` | stage 1's half circuit: M9, M1, R1, M2 with M7 and half of M5, M11 gated by its own X, half of M6 and of MS | a 10 um M9 finger with its gate at the replica's X drives `VL` from its drain against a 0.22 uA source, so the replica's X settles where that finger carries the unit density, at VCM |
 
-VCM is taken from a divider of two matched res_xhigh_po strings from `VDD`, whose foot is switched by `EN`. `IREF` enters an NMOS diode, which is mirrored into the PMOS diode that sets PB, the gate and n-well of every PMOS source. The enable logic is an inverter from `EN` to ENB, a PMOS header from `VDD` to the internal supply VDDA (eight fingers of 10/0.35 um, n-well on `VDD`), and NMOS pull-downs on every high-impedance node of the core and the bias cell. With `EN` low, `IREF` still flows to `VSS` through its diode. No path through R1, R2 or Rc remains. With `EN` high the switches add no current: with the header replaced by a short and the pull-downs removed, the `op` bench's quiescent current was 0.03 to 1.67 % higher at the eleven corners (ss_0c the most), because the header's drop lowers VDDA by a few millivolts (runs outside the tests).
+`IREF` enters an NMOS diode of one 10 um finger, which four equal fingers mirror into the PMOS diode that sets PB, the gate and n-well of every PMOS source, so each PMOS source finger carries 0.11 uA. VCM is taken from a divider of two matched res_xhigh_po strings of 5 MOhm, whose top is switched to `VDD` by two PMOS fingers of 10/1 um gated by ENB. With `EN` low, VCM rests at `VSS` through the lower string, and when `EN` rises it reaches 0.3 V with a time constant of about 9 us, set by the replicas' gates. The `VL` servo's dominant pole is a 10.9 pF MiM capacitor from `VL` to VDDA (six units of 30 um). Tied to VDDA, it lifts `VL` as the header closes, so `VL` settles from above, where its error amplifier sinks many times the 0.22 uA that its source gives. The three rails reach the ports `VBN`, `VNR` and `VL` through 10 MOhm strings (eight strips of 169.5 um each), so that a servo need not charge an observation load of 10 pF on its port. The port then follows its rail with a time constant of 100 us, and while it lags, the string's current pulls the rail by up to about a tenth of the lag (section 16). The core and the bias cell use the rails' own nets, VBNI, VNRI and VLI.
+
+The enable logic is an inverter from `EN` to ENB, a PMOS header from `VDD` to the internal supply VDDA (96 fingers of 10/1 um, n-well on `VDD`), and NMOS pull-downs on every high-impedance node of the core and the bias cell. With `EN` low, `IREF` still flows to `VSS` through its diode, and no path through R1, R2, Rc or the VCM divider remains. Every device with a terminal on `VDD` is a PMOS switch with its n-well on `VDD` that `EN` low opens (`tests/ota.rs`). With `EN` high the switches add no current beyond the header's drop: with the header replaced by a short and the pull-downs removed, the `op` bench's quiescent current was 0.03 to 1.67 % higher at the eleven corners (ss_0c the most), because the header's drop lowers VDDA by a few millivolts (runs outside the tests at commit c00742a, with the header of eight 10/0.35 um fingers, whose drop at sf_0c is about the same as the kept header's, section 17).
 
 ## 3. Design Choices
 
@@ -78,7 +80,9 @@ The passives are listed in the table below. The resistances are the kit model's 
 | R1, R2 | 1.883 MOhm each | resistor pair, 2 strips of 0.35 by 127.7 um res_xhigh_po each |
 | Rc | 101.1 kOhm each side | resistor pair, 2 strips of 6.88 um each |
 | Cc | 1.310 pF each side | MiM pair, two 17.95 um units each, with a ring of dummies |
-| VCM divider | 20.0 MOhm each half | resistor pair, 14 strips of 193.7 um each |
+| VCM divider | 5.0 MOhm each half | resistor pair, 4 strips of 169.5 um each |
+| `VL` servo capacitor | 10.91 pF | six cap_mim_m3_1 units of 30 um, from `VL` to VDDA |
+| Rail isolation | 10.0 MOhm each rail | 8 strips of 169.5 um from VBNI, VNRI and VLI to the ports |
 
 ## 5. Targets and Predicted Figures
 
@@ -97,82 +101,82 @@ The gain and the phase margin are measured by the loop bench of step 7, and the 
 
 ## 6. Operating Point
 
-The operating-point check (`benches/opcheck/opcheck.py`, run by pytest `tests/test_opcheck.py`) runs the OTA as in the `op` bench, a unity-gain buffer with `INP` at 0.3 V and 2 pF at `OUT`, with one `.op` at each corner and the kit's resistor and capacitor corners as `signoff` sets them. It reads device figures by name on the schematic netlist, which a judged bench cannot do (design review R28). It fails when a rail leaves 0.05 to 0.55 V, when `VL` comes within 50 mV of either end of that window, when X's level is more than 20 mV from 0.3 V, when stage 1's ratio of negative to positive conductance exceeds 0.9 at any corner, when stage 2's exceeds 0.5 at its strongest corner, when a rail's junction and NPN current exceed 1 % of its devices' drain current, or when the wells on a net that holds the bulk of a bulk-on-gate PMOS conduct more than a tenth of that net's conductance. It runs the same check on the netlists whose resistors are redrawn for their value at each corner's temperature (`ota_tc0`, `ota_tc27`, `ota_tc85`, design review R32). Stage 1's ratio is gm of M11 over the gds of M9, M1, M2 and M11 on X1 plus 1/R1. Stage 2's is the bulk conductance of M12S, returned to `OUT` through the mirror's gain, and that of M11S at Y2's share of `OUT`'s swing, over the gds of M9S, M1S and M11S on `OUT`. The well share sums the junction conductances of every device whose bulk is on the net, against the conductance of the devices and resistor strings that end on it. The core's current is measured through a 0 V source in front of `ota_core`'s supply, in a wrapper of the check's own. The figures below are from the check on the netlist of commit c00742a.
+The operating-point check (`benches/opcheck/opcheck.py`, run by pytest `tests/test_opcheck.py`) runs the OTA as in the `op` bench, a unity-gain buffer with `INP` at 0.3 V and 2 pF at `OUT`, with one `.op` at each corner and the kit's resistor and capacitor corners as `signoff` sets them. It reads device figures by name on the schematic netlist, which a judged bench cannot do (design review R28). It fails when a rail leaves 0.05 to 0.55 V, when `VL` comes within 50 mV of either end of that window, when X's level is more than 20 mV from 0.3 V, when stage 1's ratio of negative to positive conductance exceeds 0.9 at any corner, when stage 2's exceeds 0.5 at its strongest corner, when a rail's junction and NPN current exceed 1 % of its devices' drain current, or when the wells on a net that holds the bulk of a bulk-on-gate PMOS conduct more than a tenth of that net's conductance. It runs the same check on the netlists whose resistors are redrawn for their value at each corner's temperature (`ota_tc0`, `ota_tc27`, `ota_tc85`, design review R32). Stage 1's ratio is gm of M11 over the gds of M9, M1, M2 and M11 on X1 plus 1/R1. Stage 2's is the bulk conductance of M12S, returned to `OUT` through the mirror's gain, and that of M11S at Y2's share of `OUT`'s swing, over the gds of M9S, M1S and M11S on `OUT`. The well share sums the junction conductances of every device whose bulk is on the net, against the conductance of the devices and resistor strings that end on it. The core's current is measured through a 0 V source in front of `ota_core`'s supply, in a wrapper of the check's own. The figures below are from the check on the netlist of commit f894ec8 (`python3 benches/opcheck/opcheck.py OUT --netlist plain` and `--netlist tc`).
 
 The table below gives the levels and currents at every corner on the plain netlist. X's level is given against 0.3 V.
 
 | Corner | `VBN` (V) | `VNR` (V) | `VL` (V) | X level (mV) | Y2 (V) | I(M2)/I(M9) | I(M1) (nA) | Iq (uA) | Core (uA) | Bias from `VDD` (uA) | `IREF` (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27c | 0.342 | 0.335 | 0.372 | +0.4 | 0.301 | 0.499 | 229.0 | 7.61 | 5.77 | 1.73 | 0.110 |
-| tt_0c | 0.412 | 0.403 | 0.456 | -0.4 | 0.266 | 0.491 | 245.5 | 7.13 | 5.32 | 1.70 | 0.110 |
-| tt_85c | 0.179 | 0.172 | 0.157 | +1.8 | 0.375 | 0.515 | 186.4 | 8.52 | 6.63 | 1.78 | 0.110 |
-| ss_0c | 0.461 | 0.471 | 0.525 | -6.1 | 0.213 | 0.480 | 248.1 | 5.99 | 4.30 | 1.58 | 0.110 |
-| ss_85c | 0.228 | 0.251 | 0.260 | +3.5 | 0.317 | 0.503 | 196.5 | 7.44 | 5.72 | 1.61 | 0.110 |
-| ff_0c | 0.354 | 0.327 | 0.370 | +0.2 | 0.325 | 0.503 | 216.4 | 7.70 | 5.84 | 1.74 | 0.110 |
-| ff_85c | 0.114 | 0.084 | 0.029 | +23.1 | 0.411 | 0.528 | 178.4 | 12.60 | 10.46 | 2.03 | 0.110 |
-| sf_0c | 0.320 | 0.297 | 0.400 | -0.7 | 0.152 | 0.468 | 319.4 | 7.49 | 5.65 | 1.74 | 0.110 |
-| sf_85c | 0.058 | 0.045 | 0.076 | +1.1 | 0.266 | 0.494 | 252.5 | 8.52 | 6.74 | 1.67 | 0.110 |
-| fs_0c | 0.481 | 0.490 | 0.498 | +3.2 | 0.380 | 0.515 | 145.6 | 6.37 | 4.70 | 1.56 | 0.110 |
-| fs_85c | 0.263 | 0.289 | 0.064 | +15.4 | 0.479 | 0.564 | 76.4 | 8.93 | 6.86 | 1.97 | 0.110 |
+| tt_27c | 0.345 | 0.338 | 0.374 | -0.4 | 0.303 | 0.499 | 231.4 | 7.60 | 5.78 | 1.79 | 0.028 |
+| tt_0c | 0.415 | 0.406 | 0.458 | -1.5 | 0.268 | 0.491 | 248.2 | 7.11 | 5.33 | 1.75 | 0.028 |
+| tt_85c | 0.181 | 0.175 | 0.159 | +1.2 | 0.376 | 0.515 | 188.6 | 8.53 | 6.66 | 1.84 | 0.028 |
+| ss_0c | 0.464 | 0.475 | 0.528 | -8.7 | 0.217 | 0.481 | 250.7 | 5.89 | 4.25 | 1.62 | 0.028 |
+| ss_85c | 0.231 | 0.254 | 0.262 | +2.8 | 0.319 | 0.503 | 197.7 | 7.42 | 5.73 | 1.66 | 0.028 |
+| ff_0c | 0.356 | 0.329 | 0.372 | -0.5 | 0.326 | 0.503 | 219.0 | 7.70 | 5.86 | 1.81 | 0.028 |
+| ff_85c | 0.117 | 0.087 | 0.030 | +21.3 | 0.414 | 0.529 | 178.2 | 12.41 | 10.29 | 2.09 | 0.028 |
+| sf_0c | 0.329 | 0.306 | 0.408 | -5.1 | 0.154 | 0.469 | 331.1 | 7.39 | 5.58 | 1.79 | 0.028 |
+| sf_85c | 0.060 | 0.047 | 0.079 | +0.5 | 0.269 | 0.494 | 252.8 | 8.48 | 6.74 | 1.72 | 0.028 |
+| fs_0c | 0.483 | 0.493 | 0.500 | +1.9 | 0.382 | 0.515 | 146.9 | 6.30 | 4.67 | 1.61 | 0.028 |
+| fs_85c | 0.265 | 0.292 | 0.066 | +14.1 | 0.482 | 0.564 | 76.3 | 8.83 | 6.78 | 2.02 | 0.028 |
 
 The table below gives the conductances at the stage outputs, the worst well share and the VCMC pole, gm of M5 over the capacitance at VCMC from the `.op` capacitances. The n-well's capacitance to the substrate is not in the model, so the pole is an upper bound.
 
 | Corner | R1 (MOhm) | gm M11 (nS) | g at X1 (nS) | Stage 1 ratio | g at Y2 (nS) | Mirror gain | Y2 per `OUT` | g neg at `OUT` (nS) | g at `OUT` (nS) | Stage 2 ratio | Worst well | Well share (%) | gm M5 (uS) | C at VCMC (fF) | VCMC pole (MHz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27c | 1.883 | 428.6 | 681.3 | 0.629 | 44545.3 | 0.969 | 0.0014 | 62.41 | 1415.3 | 0.044 | PB | 0.14 | 15.39 | 409 | 5.99 |
-| tt_0c | 1.883 | 431.3 | 685.9 | 0.629 | 41941.9 | 0.955 | 0.0009 | 35.97 | 1336.4 | 0.027 | PB | 0.03 | 15.23 | 405 | 5.98 |
-| tt_85c | 1.883 | 409.1 | 670.8 | 0.610 | 48933.0 | 0.995 | 0.0030 | 149.02 | 1568.0 | 0.095 | PB | 1.93 | 15.19 | 422 | 5.73 |
-| ss_0c | 2.165 | 345.5 | 604.2 | 0.572 | 32096.9 | 0.933 | 0.0004 | 13.24 | 990.7 | 0.013 | PB | 0.19 | 13.63 | 447 | 4.86 |
-| ss_85c | 2.165 | 379.4 | 587.5 | 0.646 | 42823.7 | 0.975 | 0.0019 | 79.45 | 1325.4 | 0.060 | PB | 8.13 | 13.04 | 441 | 4.71 |
-| ff_0c | 1.600 | 461.3 | 783.6 | 0.589 | 46422.0 | 0.977 | 0.0018 | 81.12 | 1535.4 | 0.053 | PB | 0.01 | 16.19 | 374 | 6.89 |
-| ff_85c | 1.600 | 695.9 | 782.2 | 0.890 | 83232.7 | 1.007 | 0.0047 | 394.83 | 2701.4 | 0.146 | Y2 | 0.45 | 16.46 | 405 | 6.47 |
-| sf_0c | 1.883 | 459.4 | 697.0 | 0.659 | 47264.3 | 0.912 | 0.0019 | 83.10 | 1411.7 | 0.059 | PB | 0.59 | 15.03 | 496 | 4.82 |
-| sf_85c | 1.883 | 437.8 | 675.0 | 0.649 | 52058.2 | 0.958 | 0.0054 | 272.35 | 1582.3 | 0.172 | PB | 20.21 | 14.52 | 461 | 5.02 |
-| fs_0c | 1.883 | 411.2 | 661.6 | 0.622 | 36237.8 | 1.001 | 0.0004 | 16.19 | 1240.2 | 0.013 | PB | 0.00 | 13.59 | 361 | 5.98 |
-| fs_85c | 1.883 | 481.4 | 652.0 | 0.738 | 53767.2 | 1.045 | 0.0017 | 97.78 | 1827.3 | 0.054 | Y2 | 3.92 | 13.43 | 392 | 5.45 |
+| tt_27c | 1.883 | 427.4 | 682.8 | 0.626 | 44373.0 | 0.969 | 0.0014 | 61.27 | 1408.0 | 0.044 | PB | 0.14 | 15.64 | 410 | 6.07 |
+| tt_0c | 1.883 | 428.1 | 687.7 | 0.623 | 41601.5 | 0.955 | 0.0009 | 35.02 | 1324.7 | 0.026 | PB | 0.03 | 15.53 | 407 | 6.08 |
+| tt_85c | 1.883 | 409.5 | 672.0 | 0.609 | 48927.2 | 0.996 | 0.0030 | 147.32 | 1564.4 | 0.094 | PB | 1.93 | 15.41 | 424 | 5.79 |
+| ss_0c | 2.165 | 334.0 | 606.3 | 0.551 | 30878.2 | 0.934 | 0.0004 | 12.37 | 953.6 | 0.013 | PB | 0.19 | 13.99 | 449 | 4.96 |
+| ss_85c | 2.165 | 379.3 | 588.2 | 0.645 | 42692.7 | 0.976 | 0.0019 | 78.42 | 1318.5 | 0.059 | PB | 8.14 | 13.21 | 442 | 4.76 |
+| ff_0c | 1.600 | 460.0 | 785.4 | 0.586 | 46279.4 | 0.978 | 0.0018 | 79.67 | 1529.5 | 0.052 | PB | 0.01 | 16.46 | 376 | 6.97 |
+| ff_85c | 1.600 | 678.0 | 782.4 | 0.867 | 81344.1 | 1.009 | 0.0046 | 383.33 | 2634.6 | 0.145 | Y2 | 0.50 | 16.70 | 406 | 6.54 |
+| sf_0c | 1.883 | 438.1 | 703.9 | 0.622 | 44995.1 | 0.912 | 0.0018 | 74.74 | 1347.5 | 0.055 | PB | 0.59 | 15.98 | 506 | 5.03 |
+| sf_85c | 1.883 | 434.5 | 675.3 | 0.643 | 51822.6 | 0.959 | 0.0054 | 269.53 | 1570.9 | 0.172 | PB | 20.23 | 14.67 | 461 | 5.06 |
+| fs_0c | 1.883 | 405.6 | 662.8 | 0.612 | 35578.1 | 1.002 | 0.0004 | 15.64 | 1218.7 | 0.013 | PB | 0.00 | 13.80 | 363 | 6.06 |
+| fs_85c | 1.883 | 473.8 | 652.3 | 0.726 | 52896.8 | 1.046 | 0.0017 | 95.17 | 1796.2 | 0.053 | Y2 | 4.22 | 13.57 | 393 | 5.50 |
 
 The table below gives each rail's junction and NPN current over its devices' drain current, in per cent.
 
 | Corner | `VBN` Junction | `VBN` NPN | `VBN` Share | `VNR` Junction | `VNR` NPN | `VNR` Share | `VL` Junction | `VL` NPN | `VL` Share |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27c | 0.054 | 0.000 | 0.054 | 0.125 | 0.000 | 0.125 | 0.263 | 0.002 | 0.266 |
-| tt_0c | 0.041 | 0.000 | 0.041 | 0.087 | -0.000 | 0.087 | 0.289 | 0.003 | 0.292 |
-| tt_85c | 0.064 | 0.001 | 0.064 | 0.164 | 0.001 | 0.166 | 0.108 | 0.001 | 0.109 |
-| ss_0c | 0.250 | 0.003 | 0.253 | 0.863 | 0.007 | 0.871 | 2.582 | 0.040 | 2.622 |
-| ss_85c | 0.264 | 0.004 | 0.268 | 1.334 | 0.016 | 1.350 | 1.296 | 0.017 | 1.313 |
-| ff_0c | 0.006 | -0.000 | 0.005 | 0.010 | -0.000 | 0.010 | 0.020 | -0.000 | 0.020 |
-| ff_85c | 0.008 | 0.000 | 0.008 | 0.011 | -0.000 | 0.011 | 0.001 | -0.000 | 0.001 |
-| sf_0c | 0.002 | -0.000 | 0.002 | 0.006 | -0.000 | 0.006 | 0.037 | -0.000 | 0.037 |
-| sf_85c | 0.001 | -0.000 | 0.001 | 0.003 | -0.000 | 0.003 | 0.010 | -0.000 | 0.010 |
-| fs_0c | 0.433 | 0.008 | 0.440 | 1.462 | 0.019 | 1.481 | 1.546 | 0.023 | 1.569 |
-| fs_85c | 0.524 | 0.012 | 0.536 | 2.824 | 0.051 | 2.875 | 0.022 | -0.000 | 0.022 |
+| tt_27c | 0.058 | 0.000 | 0.058 | 0.134 | 0.001 | 0.134 | 0.278 | 0.003 | 0.281 |
+| tt_0c | 0.045 | 0.000 | 0.045 | 0.094 | -0.000 | 0.094 | 0.308 | 0.003 | 0.311 |
+| tt_85c | 0.068 | 0.001 | 0.069 | 0.176 | 0.001 | 0.177 | 0.115 | 0.001 | 0.116 |
+| ss_0c | 0.283 | 0.003 | 0.286 | 0.982 | 0.009 | 0.991 | 2.870 | 0.046 | 2.916 |
+| ss_85c | 0.279 | 0.004 | 0.284 | 1.424 | 0.017 | 1.441 | 1.366 | 0.019 | 1.384 |
+| ff_0c | 0.006 | -0.000 | 0.006 | 0.010 | -0.000 | 0.010 | 0.022 | -0.000 | 0.021 |
+| ff_85c | 0.008 | 0.000 | 0.008 | 0.012 | 0.000 | 0.012 | 0.001 | -0.000 | 0.001 |
+| sf_0c | 0.003 | -0.000 | 0.003 | 0.007 | -0.000 | 0.007 | 0.049 | 0.000 | 0.049 |
+| sf_85c | 0.002 | -0.000 | 0.002 | 0.003 | -0.000 | 0.003 | 0.010 | -0.000 | 0.010 |
+| fs_0c | 0.464 | 0.008 | 0.472 | 1.578 | 0.021 | 1.599 | 1.667 | 0.025 | 1.693 |
+| fs_85c | 0.554 | 0.013 | 0.566 | 3.008 | 0.056 | 3.063 | 0.024 | -0.000 | 0.023 |
 
 The table below gives the well share of each such net, in per cent.
 
 | Corner | PB | VXR | VCR | VCMC | VX | Y2 |
 |---|---|---|---|---|---|---|
-| tt_27c | 0.138 | 0.058 | 0.006 | 0.002 | 0.006 | 0.001 |
+| tt_27c | 0.138 | 0.058 | 0.006 | 0.002 | 0.007 | 0.001 |
 | tt_0c | 0.031 | 0.015 | 0.001 | 0.000 | 0.003 | 0.000 |
-| tt_85c | 1.925 | 0.597 | 0.093 | 0.028 | 0.052 | 0.317 |
-| ss_0c | 0.186 | 0.102 | 0.009 | 0.003 | 0.010 | 0.000 |
-| ss_85c | 8.125 | 3.283 | 0.406 | 0.122 | 0.282 | 0.100 |
+| tt_85c | 1.929 | 0.599 | 0.093 | 0.028 | 0.053 | 0.331 |
+| ss_0c | 0.186 | 0.101 | 0.009 | 0.003 | 0.010 | 0.000 |
+| ss_85c | 8.137 | 3.273 | 0.407 | 0.122 | 0.284 | 0.105 |
 | ff_0c | 0.006 | 0.003 | 0.000 | 0.000 | 0.002 | 0.000 |
-| ff_85c | 0.449 | 0.096 | 0.021 | 0.006 | 0.009 | 0.453 |
-| sf_0c | 0.587 | 0.372 | 0.029 | 0.009 | 0.033 | 0.001 |
-| sf_85c | 20.207 | 9.743 | 1.061 | 0.317 | 0.842 | 0.063 |
+| ff_85c | 0.450 | 0.095 | 0.021 | 0.006 | 0.009 | 0.503 |
+| sf_0c | 0.589 | 0.370 | 0.029 | 0.009 | 0.034 | 0.001 |
+| sf_85c | 20.232 | 9.667 | 1.061 | 0.318 | 0.842 | 0.064 |
 | fs_0c | 0.002 | 0.002 | 0.000 | 0.000 | 0.002 | 0.001 |
-| fs_85c | 0.160 | 0.006 | 0.007 | 0.002 | 0.001 | 3.924 |
+| fs_85c | 0.160 | 0.006 | 0.007 | 0.002 | 0.001 | 4.222 |
 
 The check fails in six ways on the plain netlist, each a listed miss with its figures:
 
-- `VL` stands at its floor at ff_85c (0.029 V). There the loads' VSG is small, VX sits above X, and the level shift must sink less than its PMOS source gives. M6 cannot, because its own corner spread already takes the rail's window. X then rises 23.1 mV, stage 2 with it, and the quiescent current reaches 12.60 uA (section 6.1).
-- `VL` keeps less than 50 mV to spare at ff_85c (0.029 V) and at ss_0c (0.525 V), 0.022 and 0.524 V with the resistors at their temperature's value.
-- `VNR` falls to 0.045 V at sf_85c. M11 runs at 12.2 nA/um with 0.75 um fingers.
-- The junction share of `VNR` reaches 2.88 % (fs_85c) and that of `VL` 2.62 % (ss_0c). M11's fingers are narrow, and M6's rows have single end columns at a rail that sits near 0.5 V at the cold corners.
+- `VL` stands at its floor at ff_85c (0.030 V). There the loads' VSG is small, VX sits above X, and the level shift must sink less than its PMOS source gives. M6 cannot, because its own corner spread already takes the rail's window. X then rises 21.3 mV, stage 2 with it, and the quiescent current reaches 12.41 uA (section 6.1).
+- `VL` keeps less than 50 mV to spare at ff_85c (0.030 V) and at ss_0c (0.528 V), 0.023 and 0.527 V with the resistors at their temperature's value.
+- `VNR` falls to 0.047 V at sf_85c. M11 runs at 12.2 nA/um with 0.75 um fingers.
+- The junction share of `VNR` reaches 3.06 % (fs_85c) and that of `VL` 2.92 % (ss_0c). M11's fingers are narrow, and M6's rows have single end columns at a rail that sits near 0.5 V at the cold corners.
 - The wells on PB conduct 20.2 % of PB's conductance at sf_85c, where each of its twelve PMOS wells draws about 41 nS against about 2 uS from the PB diode. The bias cell's VXR follows at 9.7 %.
-- With the resistors at their 85 C value, X rises 33.5 mV at ff_85c and 30.2 mV at fs_85c, and stage 1's ratio reaches 0.966 at ff_85c.
+- With the resistors at their 85 C value, X rises 31.9 mV at ff_85c and 29.1 mV at fs_85c, and stage 1's ratio reaches 0.947 at ff_85c.
 
-Stage 2's ratio stays at 0.172 or less (sf_85c), well under its bound, and the wells on Y2 take at most 3.9 % (fs_85c, nearly all from M11S's tubs, because Y2 stands at 0.479 V there). The current of a stage 2 input finger against an M9 finger, from one `.op` at each corner with the kit's typical resistors and capacitors, is 1.08 at tt_27c and spreads from 0.77 (ss_0c) to 1.73 (ff_85c and fs_85c), where X stands 15 to 23 mV high.
+Stage 2's ratio stays at 0.172 or less (sf_85c), well under its bound, and the wells on Y2 take at most 4.2 % (fs_85c, nearly all from M11S's tubs, because Y2 stands at 0.482 V there). The current of a stage 2 input finger against an M9 finger, from one `.op` at each corner with the kit's typical resistors and capacitors, is 1.08 at tt_27c and spreads from 0.77 (ss_0c) to 1.73 (ff_85c and fs_85c), where X stands 15 to 23 mV high (commit c00742a, not run again on this netlist).
 
 ### 6.1 Level Shift's Range
 
@@ -392,6 +396,88 @@ The stretch row of 1 % is missed at every corner, from 1.22 % at sf_85c to 15.39
 
 A second method checks the script at tt_27c (pytest `tests/test_thdcheck.py`, `benches/thd/thdcheck.py`). ngspice's `fourier` refuses a record of exactly one period ("wavelength longer than time span"), so the check runs the bench's deck with the record kept from 0.45 ms, adds `fourier` on `OUT`, which takes the record's last period, and gives the script that same period, from 0.5 to 1.5 ms, cut from the record. `benches/thd/thdcheck.py` on the files of commit fc72874 gives 16.3265 % from both, against a bound of 5 %. Both read the same samples, so the check catches an error in the script's harmonics, scaling or window, not one of the simulation; the step and window runs above cover the simulation. An earlier form of the check, with runs of 3 ms and the script over the last two periods, agreed with `fourier` within 1 % at every corner.
 
-## 15. Not Covered
+## 15. Servo Loops
 
-The start-up, step and power-down benches are not built yet, and neither is the layout. The VCMC pole is in section 6, but the ringing of the X and VX loop through the X2 network was not measured at the corners in this step. The design review also measured the power-down current at 110 nA to 10.8 uA over the corners against the 50 nA stretch row: `IREF` alone is 110 nA, and the header's eight 10/0.35 um fingers leak 1.3 uA each at fs_85c. The servo loops are not stable yet. In a transient run from `EN` rising at tt_27c (pytest `test_ota_settle.py`, a listed miss), `VL` swings from rail to rail at about 0.7 MHz and `VBN` by 110 mV. With `VL` held by a source the rails settle, so the `VL` loop is the one that oscillates: its error amplifier has a gain near 80 and the replica's X and VX sit at megaohms with picofarads of well capacitance, which puts three poles close together. In runs outside the tests between commits 16fa572 and c8c2e7f, capacitors of 5 to 50 pF on `VL`, 2 to 5 pF on the replica's X, 1 to 50 pF across the replica's R1, and 1 to 20 pF from `VL` to the replica's X did not stop it. An AC run at b6e9452 with a voltage injected at the error amplifier's gate gives a loop gain of 43.7 dB at low frequency that peaks again at 31 dB near 0.3 MHz with its phase through 180 deg, which points to an underdamped loop inside the replica's half circuit. It needs a servo whose dominant pole lies well under the replica's own, or faster replica nodes, and the `startup` bench must show it settling with the rails' 10 pF observation load (design review R16).
+The three rails are held by servo loops in `ota_bias`. `VBN` and `VNR` are each a replica whose bulk is tied to its drain, so the loop closes through the device's own bulk transconductance with one node, the rail, inside it. `VL` is held by an error amplifier, a 10 um M9 finger with its gate at the replica's X, driving `VL` against a PMOS source of 0.22 uA. That loop runs through the replica's half circuit (`VL` to M6's bulk, VXR, the loads and X) and its plant gain from `VL` to X is 2.26 at tt_27c. Its dominant pole is set by the 10.91 pF capacitor from `VL` to VDDA. The earlier servo had no such capacitor. Its loop gain, broken at the error amplifier's gate on the netlist of commit 9a18ae3 at tt_27c, was 39.1 dB at DC with a peak of 54.6 dB near 10 kHz and its phase through 180 deg there, and it crossed 0 dB at 2.55 MHz with a negative margin. The peak came from the coupling of the `VL` loop to the `VBN` loop, and it vanished with `VBN` held by a source (39 dB with a first pole near 80 kHz, still unstable at 2.55 MHz). With 10 pF on `VL` the same break read 233 kHz and 74 deg, with 20 pF 109 kHz and 88 deg, and with 5 pF 426 kHz and 59 deg (runs outside the tests). The kept 10.91 pF sits at VDDA rather than at `VSS`, because then `VL` starts above its operating point when the header closes and settles from above, where its error amplifier is strong (section 16).
+
+The loop check (`benches/servo/servo.py`, run by pytest `tests/test_servo.py` at the eleven corners) breaks each loop at its error amplifier with a Tian probe (`VBN` and `VNR` at the replica's bulk, `VL` at the error amplifier's gate) and gives the loop gain at 1 Hz, the unity-gain frequency and the phase margin at every downward crossing of 0 dB, once with the rail ports unloaded and once with 10 pF on each. Every loop must have at least 60 deg. A loop without a crossing, for example one whose gain stays under 0 dB, is a miss, because the servo then does not hold its rail. The table below gives the figures on the netlist of commit f894ec8, unloaded and with 10 pF on each port. The 10 pF move no figure by more than a few per cent, because each port hangs from its rail through 10 MOhm.
+
+| Corner | `VBN` gain (dB) | `VBN` UGF (kHz) | `VBN` PM (deg) | `VNR` gain (dB) | `VNR` UGF (kHz) | `VNR` PM (deg) | `VL` gain (dB) | `VL` UGF (kHz) | `VL` PM (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27c | 18.20 | 75.1 / 73.0 | 112.7 / 116.5 | 23.82 | 717 / 780 | 95.0 / 96.9 | 39.13 | 212.1 / 212.5 | 80.0 / 80.3 |
+| tt_0c | 18.80 | 77.1 / 75.4 | 111.7 / 115.3 | 22.99 | 752 / 812 | 94.6 / 96.1 | 36.09 | 273.6 / 274.1 | 75.8 / 76.0 |
+| tt_85c | 15.66 | 67.5 / 64.4 | 115.7 / 120.6 | 21.81 | 628 / 694 | 98.4 / 101.9 | 36.83 | 100.5 / 100.8 | 86.9 / 87.6 |
+| ss_0c | 8.03 | 55.5 / 52.6 | 128.0 / 131.6 | 14.68 | 661 / 707 | 101.1 / 101.6 | 19.66 | 240.1 / 240.4 | 88.2 / 88.4 |
+| ss_85c | 6.54 | 43.9 / 39.3 | 133.1 / 138.2 | 16.22 | 544 / 598 | 101.9 / 104.0 | 30.06 | 122.3 / 122.6 | 87.0 / 87.4 |
+| ff_0c | 25.37 | 85.2 / 83.1 | 108.2 / 112.4 | 25.18 | 807 / 878 | 93.2 / 96.8 | 42.05 | 201.1 / 201.3 | 82.8 / 83.2 |
+| ff_85c | 17.27 | 72.4 / 67.8 | 115.5 / 121.2 | 11.68 | 620 / 654 | 116.4 / 124.6 | -4.86 | none | none |
+| sf_0c | 25.93 | 82.5 / 81.1 | 106.8 / 110.7 | 25.08 | 739 / 805 | 94.6 / 96.3 | 41.54 | 151.9 / 152.0 | 99.8 / 100.0 |
+| sf_85c | 1.09 | 13.4 / 4.7 | 161.5 / 171.3 | -4.45 | none | none | 24.79 | 96.5 / 96.7 | 92.1 / 92.8 |
+| fs_0c | 3.11 | 32.8 / 27.5 | 147.0 / 151.6 | 10.88 | 663 / 709 | 106.0 / 108.2 | 23.29 | 167.6 / 167.8 | 83.6 / 84.0 |
+| fs_85c | 0.22 | 4.4 / 0.9 | 172.1 / 176.2 | 11.22 | 604 / 655 | 106.9 / 110.6 | -2.44 | none | none |
+
+Every loop with a crossing has at least 75.8 deg (`VL` at tt_0c). Three loops have no gain at all and are listed misses: `VL` at ff_85c and fs_85c, where `VL` stands at 0.030 and 0.066 V, at or near its floor, and `VNR` at sf_85c, where `VNR` stands at 0.047 V. A bulk near its source moves the device's current little, so the loop gain falls under unity, and these are the corners where the rail leaves its window (section 6.1, design review R39). `VBN` keeps 0.22 dB at fs_85c and 1.09 dB at sf_85c, so it holds its rail there only just.
+
+The second calculation compares the `VL` loop's unity-gain frequency at tt_27c with gm over C of its dominant node, gm_ME A_p / (2 pi C_VL), with gm_ME = 5.18 uS from the `.op`, the plant gain A_p = 2.26 from `VL` to X at 1 Hz (with the error amplifier's drain held and `VL` driven) and C_VL = 10.91 pF. The hand value is 170.6 kHz against 212.1 kHz from the probe, a ratio of 1.24, outside the 0.8 to 1.1 that the test set before the run, so the case is a listed miss. The plant gain is not flat: it rises from 2.26 at DC to about 2.75 above 100 kHz with `VBN` and `VNR` held, and to 2.94 near 250 kHz with them free. Between 10 and 50 kHz the loop's magnitude times frequency is 164 to 170 kHz, within 4 % of the hand value (runs outside the tests).
+
+## 16. Start-up
+
+The `startup` bench (`benches/startup.sp`) runs the unity-gain buffer with `INP` at 0.3 V and 2 pF on `OUT`, `IREF` on throughout and `EN` rising at 1 us. The final value of `OUT` comes from a separate operating point with `EN` high, and the run is void when it lies more than 30 mV from `INP`. `settle_us` is the time from the `EN` edge to the last entry of `OUT` into the 1 % band around that value, the later of two runs of 31 us, one with the rail ports unloaded and one with 10 pF on each. A run that ends with `OUT` outside its band, or that finds no entry, is void. The bench also prints each run's figure and each rail's largest distance from its operating point at the end of the runs, watched at the servo's own nets. The table below gives the figures of the sign-off on the netlist of commit f894ec8.
+
+| Corner | `settle_us` (us) | Unloaded (us) | 10 pF (us) | `VBN` end (mV) | `VNR` end (mV) | `VL` end (mV) |
+|---|---|---|---|---|---|---|
+| tt_27c | 3.41 | 3.14 | 3.41 | 13.7 | 29.5 | 2.3 |
+| tt_0c | 4.00 | 4.00 | 3.67 | 17.2 | 34.7 | 1.6 |
+| tt_85c | 3.90 | 3.90 | 3.85 | 4.9 | 14.0 | 4.5 |
+| ss_0c | 8.53 | 6.50 | 8.53 | 15.8 | 36.1 | 2.0 |
+| ss_85c | 7.17 | 6.49 | 7.17 | 5.9 | 20.9 | 4.8 |
+| ff_0c | 3.17 | 3.17 | 2.88 | 17.2 | 31.2 | 2.8 |
+| ff_85c | 1.45 | 1.39 | 1.45 | 3.5 | 5.5 | 0.9 |
+| sf_0c | 5.20 | 4.80 | 5.20 | 13.4 | 26.4 | 2.3 |
+| sf_85c | 4.29 | 4.25 | 4.29 | 5.1 | 2.9 | 7.7 |
+| fs_0c | 4.29 | 4.08 | 4.29 | 15.6 | 37.9 | 5.3 |
+| fs_85c | 1.95 | 1.92 | 1.95 | 8.7 | 25.9 | 19.2 |
+
+The row is met at every corner, 8.53 us at ss_0c at the worst against 20 us. Over the 40 mismatch samples at tt_27c `settle_us` spreads from 3.29 to 3.64 us (sample 7), so `startup_mismatch` is met too.
+
+`OUT` settles before the rails do. In the unloaded run at tt_27c, `OUT` enters its band at 3.1 us, while `VBN`, `VNR` and `VL` come within 2 mV of their operating points 31 to 32 us after the edge (a run outside the sign-off). VCM rises from `VSS` with a time constant of about 9 us, set by the divider's 2.5 MOhm and the replicas' gates, and each rail follows it. The buffer's output does not wait for them, because its offset moves by only microvolts when `VBN` moves by 0.1 V, and by under 3 mV when `VL` lies anywhere from 0 to 0.35 V at tt_27c (operating points with the rail held by a source, outside the tests). A `VL` above its operating point, in contrast, raises X and can saturate stage 2 (at tt_27c, `VL` held 30 mV high left `OUT` at `VSS` in one operating point), which is why `VL` is brought down onto its value from above by the strong side of its error amplifier. With 10 pF on the ports, a port lags its rail with a time constant of 100 us, and the current through its 10 MOhm pulls the rail by up to a tenth of the lag, which is the 13 to 38 mV of `VBN` and `VNR` in the table. Without the isolation, the rails charged their 10 pF from their 0.11 to 0.22 uA sources, and `OUT` had not settled 39 us after the edge at tt_27c and sf_0c (runs outside the tests).
+
+A first version of the bias cell's start-up was tried on the way. With the VCM divider of 20 MOhm halves switched at its foot, VCM started at `VDD`, every replica gate was high, X stood at VDDA and `OUT` stayed at 0.08 V for 25 us at tt_27c. With the divider switched at its top and VCM rising from `VSS`, every replica approaches its bias from below.
+
+The second calculation compares `settle_us` at tt_27c with the slowest servo's closed-loop time constant plus the output's slew time (pytest `tests/test_startup.py`), within a factor of two.
+
+## 17. Power-down
+
+The `powerdown` bench (`benches/powerdown.sp`) holds `EN` low and prints `ipd_na`, the current from `VDD` and `IREF`. `IREF` is 27.5 nA at every corner and flows to `VSS` through its diode, and the rest is leakage, nearly all of it the header's. The table below gives the figures of the sign-off on the netlist of commit f894ec8, with VDDA as the header leaves it.
+
+| Corner | `ipd_na` (nA) | VDDA (mV) |
+|---|---|---|
+| tt_27c | 30.2 | 50.6 |
+| tt_0c | 27.8 | 50.4 |
+| tt_85c | 137.3 | 59.8 |
+| ss_0c | 27.6 | 73.1 |
+| ss_85c | 42.4 | 55.4 |
+| ff_0c | 31.5 | 49.3 |
+| ff_85c | 767.6 | 70.8 |
+| sf_0c | 27.6 | 104.1 |
+| sf_85c | 31.7 | 54.2 |
+| fs_0c | 52.5 | 51.7 |
+| fs_85c | 2539.2 | 105.1 |
+
+The stretch row of 50 nA is met at seven corners and missed at tt_85c, ff_85c, fs_0c and fs_85c, 2.54 uA at fs_85c at the worst. The header must supply the block's current with little drop at sf_0c, and its off current at fs_85c grows with the same width. The table below gives the header's drop at 7.6 uA at sf_0c and its off current at fs_85c with 0.6 V across it, from one operating point of the header alone at each corner (runs outside the tests), and, where it was run, the gain and UGF of the whole block at ss_0c, the corner where they are closest to their rows.
+
+| Header | Drop at sf_0c (mV) | Off current at fs_85c (uA) | Gain, UGF at ss_0c |
+|---|---|---|---|
+| 8 fingers of 10/0.35 um, step 9's | 13.7 | 14.0 | 60.34 dB, 1.011 MHz |
+| 32 fingers of 10/0.5 um | 13.5 | 6.69 | 60.42 dB, 1.018 MHz |
+| 48 fingers of 10/1 um | 33.8 | 1.29 | 59.90 dB, 0.987 MHz |
+| 64 fingers of 10/1 um | 22.4 | 1.72 | 60.09 dB, 0.9997 MHz |
+| 96 fingers of 10/1 um, kept | 13.6 | 2.57 | 60.28 dB, 1.012 MHz |
+| two stacked rows of 96 fingers of 10/1 um | 33.3 | 1.12 | not run |
+| 96 fingers of 10/4 um | cannot supply 7.6 uA | 0.46 | not run |
+
+At equal drop the off current falls about fivefold from L = 0.35 um to L = 1 um and little beyond, and a stacked header gives about the same drop-times-leakage as a single one of twice the length. An lvt header of any of these forms leaks at least twenty times the row at fs_85c, so the stretch row stays unmet with the kept header's 2.54 uA. The kept header trades leakage for the margins of gain and UGF at ss_0c, which are 0.28 dB and 1.2 %.
+
+## 18. Not Covered
+
+The step bench is not built yet, and neither is the layout. The VCMC pole is in section 6, but the ringing of the X and VX loop through the X2 network was not measured at the corners. The area of the new passives is large for the block: the `VL` servo capacitor takes six 30 um MiM units, the three isolation strings 24 strips of 169.5 um and the header 96 fingers of 10/1 um, and the layout step will give the block's area against its 30000 um2 stretch row.
