@@ -25,7 +25,10 @@ rvl  vl   0 1t
 set noaskquit
 op
 let ipd_na = (abs(i(vdd)) + abs(i(vref))) * 1e9
+print ipd_na
+
+* the header's side of the supply, on a net of the schematic
 let vdda_mv = v(xdut.vdda) * 1e3
-print ipd_na vdda_mv
+print vdda_mv
 .endc
 .end

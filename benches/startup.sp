@@ -89,6 +89,9 @@ end
 let settle_us_unloaded = {$unloaded}.settled
 let settle_us_loaded = {$loaded}.settled
 let settle_us = settle_us_loaded + (settle_us_unloaded - settle_us_loaded) * (settle_us_unloaded gt settle_us_loaded)
+print settle_us settle_us_unloaded settle_us_loaded
+
+* rails, on nets of the schematic, apart from the judged figure
 let first = {$unloaded}.vbn_dev
 let second = {$loaded}.vbn_dev
 let vbn_dev_mv = second + (first - second) * (first gt second)
@@ -98,6 +101,6 @@ let vnr_dev_mv = second + (first - second) * (first gt second)
 let first = {$unloaded}.vl_dev
 let second = {$loaded}.vl_dev
 let vl_dev_mv = second + (first - second) * (first gt second)
-print settle_us settle_us_unloaded settle_us_loaded vbn_dev_mv vnr_dev_mv vl_dev_mv
+print vbn_dev_mv vnr_dev_mv vl_dev_mv
 .endc
 .end

@@ -120,15 +120,21 @@ def flat_net(cells, net, top_nets):
     return top_nets[ota_ports.index(outer)]
 
 
-def break_loops(text, top_nets, breaks=BREAKS):
-    """The netlist with every loop of breaks opened by a Tian probe inside
-    ota_bias, and the flat names the deck needs for each loop."""
+def bias_cells(text):
+    """The netlist's cells, which must hold ota and ota_bias."""
     try:
         cells = opcheck.read_cells(text)
     except opcheck.CheckError as error:
         raise CheckError(str(error)) from None
     if "ota_bias" not in cells or "ota" not in cells:
         raise CheckError("the netlist has no cell ota or ota_bias")
+    return cells
+
+
+def break_loops(text, top_nets, breaks=BREAKS):
+    """The netlist with every loop of breaks opened by a Tian probe inside
+    ota_bias, and the flat names the deck needs for each loop."""
+    cells = bias_cells(text)
     ports, elements = cells["ota_bias"]
     used = set(ports)
     for words in elements:
@@ -444,12 +450,7 @@ def mim_farads(words):
 def vl_plant_names(text, top_nets):
     """The row of the error amplifier XME, its flat nets and gm probe, and
     the capacitance of the MiM rows XCVL_<n> on its drain."""
-    try:
-        cells = opcheck.read_cells(text)
-    except opcheck.CheckError as error:
-        raise CheckError(str(error)) from None
-    if "ota_bias" not in cells or "ota" not in cells:
-        raise CheckError("the netlist has no cell ota or ota_bias")
+    cells = bias_cells(text)
     elements = cells["ota_bias"][1]
     amplifiers = [words for words in elements if re.fullmatch(r"xme_\d+", words[0])]
     if len(amplifiers) != 1:

@@ -42,6 +42,7 @@ const HEADER_FINGERS: u32 = 96;
 const HEADER_L: f64 = 1.0;
 const SWITCH_L: f64 = 0.35;
 const DIVIDER_SWITCH_FINGERS: u32 = 2;
+const INVERTER_PMOS_L: f64 = 4.0;
 const PULL_DOWN_L: f64 = 1.0;
 
 /// The block's cells: the matched groups' subcircuits, then ota_core,
@@ -252,8 +253,16 @@ pub fn netlist(design: &Design) -> Result<Netlist, BuildError> {
     };
     let unit = design.device("M9");
     let q = |prefix: &str, fingers: u32, d: &str| device_row(ms, fingers, prefix, [d, "PB", "VDDA", "PB"]);
-    bias.elements
-        .extend(row("XMIP", true, 1.0, SWITCH_L, 1, ["ENB", "EN", "VDD", "VDD"]));
+    // The inverter's PMOS is long because it is off with EN high, where
+    // at L = 0.35 um it leaked 0.38 uA at fs_85c, 4 % of the block's current
+    bias.elements.extend(row(
+        "XMIP",
+        true,
+        1.0,
+        INVERTER_PMOS_L,
+        1,
+        ["ENB", "EN", "VDD", "VDD"],
+    ));
     bias.elements
         .extend(row("XMIN", false, 1.0, SWITCH_L, 1, ["ENB", "EN", "VSS", "VSS"]));
     bias.elements.extend(row(
@@ -338,7 +347,7 @@ pub fn netlist(design: &Design) -> Result<Netlist, BuildError> {
         ["VCMT", "ENB", "VDD", "VDD"],
     ));
     bias.elements
-        .extend(pull_downs(&["VBN", "VNR", "VL", "XR", "VXR", "VCR"]));
+        .extend(pull_downs(&["VBN", "VNR", "VL", "XR", "VXR", "VCR", "VCMT"]));
 
     cells.push(subckt("ota_core", &CORE_PORTS, core));
     cells.push(subckt("ota_bias", &BIAS_PORTS, bias));
