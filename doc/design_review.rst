@@ -1130,3 +1130,60 @@ two benches), ran decks of its own, and found G1 to G5.
      - None in this step. It is R39's range of the level shift and M11's
        density (``doc/ota.md``, sections 6.1 and 15).
      - ``tests/test_servo.py`` (listed misses).
+   * - G1
+     - With 10 pF on each rail port, each port is a 100 us RC behind its
+       10 MOhm: at tt_27c the ports enter their 1 % band 463 to 519 us after
+       ``EN``, the string's 35 to 47 nA pull VNRI 29 mV low at 30 us, and
+       VNRI re-enters its band at 273 us (252 us at ss_0c), while
+       ``settle_us`` reads 3.41 and 8.63 us.
+     - high
+     - Not mended in this step. The isolation keeps the servos from
+       charging the load, and ``OUT`` meets its row in both runs, but a probe
+       on a port still moves the bias for hundreds of microseconds. A
+       buffered observation port or a start-up boost of the servos' sources
+       is the lever. The bench prints each rail's distance at the end of
+       its runs.
+     - ``startup`` (``vbn_dev_mv``, ``vnr_dev_mv``, ``vl_dev_mv``);
+       ``doc/misses.md``, section 3.
+   * - G2
+     - VCM rises with a time constant of about 6 to 9 us, and the rails
+       follow it: unloaded they enter their 1 % band 26.5 to 28.3 us after
+       ``EN`` at tt_27c and 41 to 47 us at ff_85c, where ``VNR`` overshoots
+       to 365 mV against 87 mV. A 30 mV step 20 us after ``EN`` at ff_85c
+       overshoots by 5.5 mV, against 4.2 mV at 420 us.
+     - medium
+     - Not mended in this step. The row judges ``OUT``, which settles in
+       1.6 to 8.5 us. A faster VCM costs divider current (halving the
+       strings adds 60 nA) or a compensating capacitor matched to the
+       replicas' gates, which vary over the corners.
+     - ``startup``; ``doc/misses.md``, section 3.
+   * - G3
+     - With ``EN`` low the VCM switch leaked 43 nA through the divider at
+       fs_85c, and VCM floated to 216 mV (73 mV at ff_85c) instead of
+       resting at a rail. The power-down current is 137 nA to 2.54 uA at
+       tt_85c, ff_85c, fs_0c and fs_85c, and a header of 200 fingers of
+       10/4 um would drop 22 mV at sf_0c and leak 1.02 uA.
+     - medium
+     - A pull-down on the switch's side of the divider holds VCM at 3 mV at
+       fs_85c. The switch's leakage stays in the power-down current. The
+       larger header is listed with the attempts (``doc/ota.md``, section
+       17); its drop is that of the 64-finger header that missed the UGF
+       at ss_0c.
+     - ``powerdown``; ``tests/ota.rs``.
+   * - G4
+     - With ``EN`` high the switches added 3.9 % to the quiescent current at
+       fs_85c (8.834 against 8.504 uA), mostly the inverter's PMOS of
+       1/0.35 um leaking 378 nA with its gate at ``VDD``.
+     - medium
+     - The inverter's PMOS is drawn at L = 4 um; the block draws 8.46 uA at
+       fs_85c.
+     - ``op`` (``iq_ua`` at fs_85c).
+   * - G5
+     - ``startup`` and ``powerdown`` read nets inside the cell (``xdut.vbni``,
+       ``xdut.vdda``). With those nets renamed, as an extraction could, the
+       print line that held the judged figure printed nothing.
+     - low
+     - Each bench prints its judged figure on its own line, from port
+       voltages and currents and ``OUT``, and the rails' and VDDA's figures
+       apart.
+     - ``tests/test_startup.py`` (stand-ins without the cell's nets).

@@ -4,7 +4,7 @@ cliff-tiles is a Rust library of SKY130 analog layout primitives, from which a 0
 
 ## 1. Status
 
-The primitive library is complete (v0.1). The common-centroid pair, the guard ring, the deep-n-well tub, the ratioed mirror, the resistor pair and the MiM pair are built at three sizes each, and `signoff run signoff/primitives.toml` ends in SIGNOFF PASS for all eighteen cells (`doc/primitives.md`). Every systematic row of the pair, mirror, resistor and MiM benches is met at every corner. The guard ring and the tub have no bench of their own, and the planted fault `tub_without_dnw` must fail their LVS. The gm/ID lookup tables of both lvt devices at the eleven corners (`doc/lut.md`), the sizing library (`doc/sizing.md`) and the study of the bulk rails' range (`doc/bias_range.md`) are built. The study finds that the rails stay inside 0.05 to 0.55 V at every corner at L = 4 um and about 22 nA/um, with the junction share under 1 % when the fingers are at least 10 um wide. The OTA's schematic is built (steps 6 to 10): `tiles ota` sizes `ota_core` and its bias cell `ota_bias` from the tables and writes `views/ota.spice`, and `signoff run signoff/ota.toml` judges its operating-point, loop, rejection, noise, distortion, start-up and power-down benches at the eleven corners on that netlist (`doc/ota.md`). Every bench feeds `IREF` with 27.5 nA, the one value for every corner, temperature and sample. Stage 2 turns X1 and X2 into `OUT` through a PMOS mirror. The loop bench breaks the buffer's loop with Tian's probe, and a test checks it against Middlebrook's injection at tt_27c. A hand model of the gain and the UGF from the `.op` conductances (`benches/hand_model.py`) agrees with the bench in both, and the planted faults `cc_quarter` and `m6_shrink` are caught. `make crossings` runs the benches outside CI at the crossings of slow and fast transistors with supply and passives (`doc/crossings.md`). The run ends in SIGNOFF OPEN: gain, UGF, phase margin and start-up are met at every corner, the quiescent current at ten corners (missed at ff_85c, where the level shift runs out of range) and CMRR at four, the input noise meets its stretch row, the power-down current meets its stretch row at seven corners and the THD misses it, and every row without a bench or a layout yet stands as a row of `signoff/pending`, which CI prints. The project's servo check (`benches/servo/servo.py`, run in the tests) breaks each of the bias cell's three rail loops at its error amplifier and requires 60 deg of phase margin at every corner, with and without 10 pF on each rail. The project's operating-point check (`benches/opcheck/opcheck.py`, run in the tests) judges the rails, the level of X, the stages' conductance ratios and the rails' junction share at every corner, also with the resistors at their temperature's value; its misses are listed in `doc/misses.md`.
+The primitive library is complete (v0.1). The common-centroid pair, the guard ring, the deep-n-well tub, the ratioed mirror, the resistor pair and the MiM pair are built at three sizes each, and `signoff run signoff/primitives.toml` ends in SIGNOFF PASS for all eighteen cells (`doc/primitives.md`). Every systematic row of the pair, mirror, resistor and MiM benches is met at every corner. The guard ring and the tub have no bench of their own, and the planted fault `tub_without_dnw` must fail their LVS. The gm/ID lookup tables of both lvt devices at the eleven corners (`doc/lut.md`), the sizing library (`doc/sizing.md`) and the study of the bulk rails' range (`doc/bias_range.md`) are built. The study finds that the rails stay inside 0.05 to 0.55 V at every corner at L = 4 um and about 22 nA/um, with the junction share under 1 % when the fingers are at least 10 um wide. The OTA's schematic is built (steps 6 to 10): `tiles ota` sizes `ota_core` and its bias cell `ota_bias` from the tables and writes `views/ota.spice`, and `signoff run signoff/ota.toml` judges its operating-point, loop, rejection, noise, distortion, start-up and power-down benches at the eleven corners on that netlist (`doc/ota.md`). Every bench feeds `IREF` with 27.5 nA, the one value for every corner, temperature and sample. Stage 2 turns X1 and X2 into `OUT` through a PMOS mirror. The loop bench breaks the buffer's loop with Tian's probe, and a test checks it against Middlebrook's injection at tt_27c. A hand model of the gain and the UGF from the `.op` conductances (`benches/hand_model.py`) agrees with the bench in both, and the planted faults `cc_quarter` and `m6_shrink` are caught. `make crossings` runs the benches outside CI at the crossings of slow and fast transistors with supply and passives (`doc/crossings.md`). The run ends in SIGNOFF OPEN: gain, UGF, phase margin and start-up are met at every corner, the quiescent current at ten corners (missed at ff_85c, where the level shift runs out of range) and CMRR at four, the input noise meets its stretch row, and the power-down current and the THD meet theirs at seven corners each, and every row without a bench or a layout yet stands as a row of `signoff/pending`, which CI prints. The project's servo check (`benches/servo/servo.py`, run in the tests) breaks each of the bias cell's three rail loops at its error amplifier and requires 60 deg of phase margin at every corner, with and without 10 pF on each rail. The project's operating-point check (`benches/opcheck/opcheck.py`, run in the tests) judges the rails, the level of X, the stages' conductance ratios and the rails' junction share at every corner, also with the resistors at their temperature's value; its misses are listed in `doc/misses.md`.
 
 | Cell | Device | W per finger | L | Fingers per device |
 |---|---|---|---|---|

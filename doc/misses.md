@@ -55,3 +55,5 @@ The weaknesses below are known and have no case that fails yet.
 | `resistors_m` layout | A random layout fault drawn at the design review after steps 6 to 8 (seed 20261228) removed one of about a dozen mcons on a resistor head of `resistors_m`, and `signoff run signoff/primitives.toml` still ended in SIGNOFF PASS (the review record, section 7; not run here). The loss changes that head's resistance by well under 1 Ohm against hundreds of kOhm. By the review, the contact test (`tests/contacts.rs`, which counts the contacts of GDS files it writes itself) catches the same loss when the builder drops a contact, and the fault survives because no check reads the built GDS after the build. | a test that counts the mcons of every resistor head in the built GDS against the count the builder drew |
 | OTA | Gain and UGF are judged on the netlist whose resistors keep their 25 C value (design review R32). With the resistors scaled to 85 C, a reviewer's decks gave 59.71 dB at tt_85c and 59.55 dB and 0.990 MHz at ss_85c with high resistors and capacitors, under the rows (design review F2). | the `loop` bench on `ota_tc85.spice` at the 85 C corners |
 | OTA bias cell | VCM hangs from a PMOS switch of two 10/1 um fingers, which drops about 4 mV at the divider's 60 nA at sf_0c, so VCM stands 2 mV under `VDD`/2 there (0.298 V), and the replicas bias the core for an input 2 mV lower than the datasheet's (design review T4). No row or check reads VCM. | an operating-point check criterion on VCM at every corner |
+| OTA bias cell | With 10 pF on a rail port, the port lags its rail with a time constant of 100 us, and the current through the 10 MOhm string pulls the servo's own net by up to 38 mV (VNRI re-enters its 1 % band 273 us after `EN` at tt_27c, in the fresh review's runs). The `startup` row judges `OUT` alone, which settles in 8.54 us at the worst (design review G1). | the `startup` bench's rails' distances (`vnr_dev_mv` 24.7 to 37.9 mV at seven corners, 30 us after `EN`), or the set-up run to 600 us |
+| OTA bias cell | Unloaded, the rails follow VCM's time constant of about 6 to 9 us and enter their 1 % band 26.5 to 28.3 us after `EN` at tt_27c and 41 to 47 us at ff_85c, where `VNR` overshoots to 365 mV against 87 mV (design review G2). | a step of the buffer 20 us after `EN` against one at 420 us at ff_85c (5.5 against 4.2 mV of overshoot in the review's runs) |

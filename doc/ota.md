@@ -2,7 +2,7 @@
 
 The OTA is a 0.6 V two-stage pseudo-differential amplifier with bulk-biased lvt NMOS and bulk-on-gate lvt PMOS, after the thesis "Design and TCAD Simulation of a ULV/P OTA" (sections Topology and Ultra-Low-Voltage Design Technique). The cell `ota` holds the core `ota_core` and the bias cell `ota_bias`, which servoes the three NMOS bulk rails `VBN`, `VL` and `VNR` from one reference current. Both are sized by `src/ota/design.rs` from the gm/ID and junction tables of `lut/` and written by `tiles ota --out build`, whose output is committed as `views/ota.spice`. The matched groups are instances of the primitives' own subcircuits, written from the same descriptions that will draw them.
 
-Every figure in this note comes from the design of commit c00742a, except where a figure names another. The design figures were printed by `build/target/release/tiles ota --out build`. The operating points and the check's figures come from `python3 benches/opcheck/opcheck.py OUT --netlist plain` and `--netlist tc` (section 6), the benches' figures and the mismatch samples from `signoff run signoff/ota.toml` on a clone of that commit, all on the schematic netlist.
+The figures of sections 6, 8.1, 12 (the table), 14, 15, 16 and 17 come from step 10's design, commits 335e04b and 8cc1d5c, each named where it is given. The other figures come from step 9's design, commit c00742a, and were not run again, except where a figure names another. The design figures were printed by `build/target/release/tiles ota --out build`. The operating points and the check's figures come from `python3 benches/opcheck/opcheck.py OUT --netlist plain` and `--netlist tc` (section 6), the benches' figures and the mismatch samples from `signoff run signoff/ota.toml` on a clone of that commit, all on the schematic netlist.
 
 ## 1. Ports
 
@@ -34,7 +34,7 @@ The bias cell holds the three servo loops.
 
 `IREF` enters an NMOS diode of one 10 um finger, which four equal fingers mirror into the PMOS diode that sets PB, the gate and n-well of every PMOS source, so each PMOS source finger carries 0.11 uA. VCM is taken from a divider of two matched res_xhigh_po strings of 5 MOhm, whose top is switched to `VDD` by two PMOS fingers of 10/1 um gated by ENB. With `EN` low, VCM rests at `VSS` through the lower string, and when `EN` rises it reaches 0.3 V with a time constant of about 9 us, set by the replicas' gates. The `VL` servo's dominant pole is a 10.9 pF MiM capacitor from `VL` to VDDA (six units of 30 um). Tied to VDDA, it lifts `VL` as the header closes, so `VL` settles from above, where its error amplifier sinks many times the 0.22 uA that its source gives. The three rails reach the ports `VBN`, `VNR` and `VL` through 10 MOhm strings (eight strips of 169.5 um each), so that a servo need not charge an observation load of 10 pF on its port. The port then follows its rail with a time constant of 100 us, and while it lags, the string's current pulls the rail by up to about a tenth of the lag (section 16). The core and the bias cell use the rails' own nets, VBNI, VNRI and VLI.
 
-The enable logic is an inverter from `EN` to ENB, a PMOS header from `VDD` to the internal supply VDDA (96 fingers of 10/1 um, n-well on `VDD`), and NMOS pull-downs on every high-impedance node of the core and the bias cell. With `EN` low, `IREF` still flows to `VSS` through its diode, and no path through R1, R2, Rc or the VCM divider remains. Every device with a terminal on `VDD` is a PMOS switch with its n-well on `VDD` that `EN` low opens (`tests/ota.rs`). With `EN` high the switches add no current beyond the header's drop: with the header replaced by a short and the pull-downs removed, the `op` bench's quiescent current was 0.03 to 1.67 % higher at the eleven corners (ss_0c the most), because the header's drop lowers VDDA by a few millivolts (runs outside the tests at commit c00742a, with the header of eight 10/0.35 um fingers, whose drop at sf_0c is about the same as the kept header's, section 17).
+The enable logic is an inverter from `EN` to ENB, a PMOS header from `VDD` to the internal supply VDDA (96 fingers of 10/1 um, n-well on `VDD`), and NMOS pull-downs on every high-impedance node of the core and the bias cell. With `EN` low, `IREF` still flows to `VSS` through its diode, and no path through R1, R2, Rc or the VCM divider remains. Every device with a terminal on `VDD` is a PMOS switch with its n-well on `VDD` that `EN` low opens (`tests/ota.rs`). With `EN` high the switches must add no more than 1 % to the quiescent current. The inverter's PMOS is off then, and at L = 0.35 um it leaked 0.38 uA at fs_85c, 3.9 % of the block's current (design review G4), so it is drawn at L = 4 um: the block then draws 8.46 uA at fs_85c, against 8.50 uA with every switch replaced by a short in the review's decks, because the header's drop lowers VDDA by a few millivolts. At commit c00742a, with step 9's header of eight 10/0.35 um fingers, whose drop at sf_0c is about the same as the kept header's (section 17), the shorted switches gave 0.03 to 1.67 % more current at the eleven corners (runs outside the tests).
 
 ## 3. Design Choices
 
@@ -95,7 +95,7 @@ The design code sizes for the binding rows of the specification, with CL = 2 pF.
 | Output pole | at the UGF target at every corner, with Cc = C_X1 | 1.53 MHz at tt_27c, with C_X1 = 0.93 pF |
 | Stage 1 cross-coupled ratio | at most 0.65 at tt_27c | 0.65 |
 | Stage 2 cross-coupled ratio | at most 0.5 at its strongest corner | 0.36 at sf_85c |
-| Quiescent current | at most 10 uA | 7.93 uA, junction currents included |
+| Quiescent current | at most 10 uA | 7.89 uA, junction currents included |
 
 The gain and the phase margin are measured by the loop bench of step 7, and the figures above are the design code's only.
 
@@ -190,7 +190,7 @@ The level shift must sink what VX needs to hold X at VCM. That need follows the 
 
 The design keeps 8.5 um, which meets gain, UGF and phase margin at every corner and misses the current at ff_85c alone. Attempt 1 shows that a gate-driven trim takes `VL` near VCM at every corner. It needs a loop whose operating point a simulator finds from any start, for example with the gate driven through a divider or with its own clamp, which is left for step 10 with the servo's redesign. The row `quiescent_current/schematic` stands in `signoff/pending` with the figure of ff_85c (design review R39).
 
-Over 40 mismatch samples at tt_27c the quiescent current spreads from 5.88 to 10.59 uA, and only samples 10 and 14, whose stage 1 is latched, draw more than 10 uA. The offset spreads 1.61 mV rms, inside the 3 mV stretch row.
+Over 40 mismatch samples at tt_27c (commit 8cc1d5c) the quiescent current spreads from 6.21 to 9.79 uA, so the row holds in every sample, the latched sample 27 included (9.34 uA). The offset spreads 1.27 mV rms, inside the 3 mV stretch row.
 
 The `op` bench also runs at 0.2 V and 0.4 V input, where the figures are not judged. The input pair has no tail, so its current follows the input level.
 
@@ -220,41 +220,41 @@ Every device with 10 um fingers, whose width is the tables' own, is inside 3 %. 
 
 The `loop` bench (`benches/loop.sp`) runs the OTA as a unity-gain buffer with `INP` at 0.3 V, 2 pF at `OUT` and `IREF` from its own 0.6 V source, as in the `op` bench. The loop is broken between `OUT` and `INN` by Tian's probe, a 0 V source in series with the loop and a current source into `OUT`. Two AC runs, one with each injection, give the voltage and current loop gains Tv and Ti, which are combined into T = (Tv Ti - 1)/(Tv + Ti + 2), so the loading of `OUT` by `INN` is kept. `gain_db` is |T| at 0.1 Hz in dB with the sign of the real part of T there, so a flipped loop around a latched stage prints a negative gain (design review R2). `ugf_mhz` is the first falling crossing of 0 dB and `pm_deg` is 180 deg plus the continuous phase of T there. The bench then repeats at 0.2 V and 0.4 V input and prints the same figures under their own names, which are not judged. A measure that fails at 0.3 V voids the run. At 0.2 and 0.4 V the buffer can be latched or never reach unity gain, so the UGF and phase margin measures there are listed in the bench's `may_fail`.
 
-The figures at every corner, from `signoff run signoff/ota.toml` on the schematic netlist of commit c00742a (a clone, on four cores), are given in the table below. A figure marked none was not measured, because T never falls through 0 dB below 100 MHz.
+The figures at every corner, from `signoff sim signoff/ota.toml op loop rejection startup powerdown --schematic --samples 40` on the netlist of commit 8cc1d5c, are given in the table below. A figure marked none was not measured, because T never falls through 0 dB below 100 MHz.
 
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Gain at 0.2 V (dB) | UGF at 0.2 V (MHz) | PM at 0.2 V (deg) | Gain at 0.4 V (dB) | UGF at 0.4 V (MHz) | PM at 0.4 V (deg) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27c | 62.40 | 1.392 | 65.9 | -32.95 | 0.095 | 87.3 | 60.99 | 0.778 | -18.7 |
-| tt_0c | 62.04 | 1.331 | 63.8 | -187.53 | none | none | 61.73 | 0.735 | -34.0 |
-| tt_85c | 62.19 | 1.412 | 71.2 | -126.50 | none | none | 48.91 | 0.674 | -1.7 |
-| ss_0c | 60.46 | 1.017 | 64.7 | -36.33 | 0.069 | 87.4 | 61.06 | 0.573 | -61.1 |
-| ss_85c | 62.24 | 1.148 | 76.2 | -34.91 | 0.091 | 89.1 | 50.94 | 0.749 | 6.6 |
-| ff_0c | 61.14 | 1.451 | 61.8 | 55.04 | none | none | 61.84 | 0.813 | -40.9 |
-| ff_85c | 76.10 | 2.082 | 75.2 | -27.94 | 0.131 | 87.1 | 49.82 | 0.878 | 5.3 |
-| sf_0c | 62.38 | 1.387 | 64.1 | 63.53 | none | none | 45.97 | 0.025 | 42.1 |
-| sf_85c | 63.26 | 1.422 | 71.7 | -139.52 | none | none | 53.30 | 1.010 | 4.6 |
-| fs_0c | 61.44 | 1.081 | 66.8 | -169.54 | none | none | 60.72 | 0.633 | -59.8 |
-| fs_85c | 66.54 | 1.126 | 83.6 | -22.64 | 0.077 | 85.6 | 31.37 | 0.902 | 29.5 |
+| tt_27c | 62.47 | 1.410 | 65.3 | -32.92 | 0.097 | 87.4 | 61.09 | 0.816 | -19.8 |
+| tt_0c | 62.06 | 1.347 | 63.2 | -186.97 | none | none | 61.84 | 0.761 | -29.9 |
+| tt_85c | 62.31 | 1.434 | 70.7 | -32.56 | 0.117 | 88.8 | 48.80 | 0.695 | -1.0 |
+| ss_0c | 60.27 | 1.011 | 63.6 | -180.27 | none | none | 61.21 | 0.507 | -49.2 |
+| ss_85c | 62.34 | 1.163 | 75.7 | -34.82 | 0.092 | 89.2 | 50.89 | 0.759 | 4.4 |
+| ff_0c | 61.21 | 1.469 | 61.4 | -181.59 | none | none | 61.91 | 0.837 | -38.4 |
+| ff_85c | 73.98 | 2.091 | 74.0 | -27.88 | 0.133 | 87.2 | 49.49 | 0.869 | 2.3 |
+| sf_0c | 61.98 | 1.427 | 61.3 | -191.91 | none | none | 39.07 | 0.007 | 71.4 |
+| sf_85c | 63.25 | 1.430 | 71.4 | -139.30 | none | none | 53.31 | 1.016 | 2.6 |
+| fs_0c | 61.32 | 1.084 | 66.0 | -26.45 | 0.064 | 85.5 | 60.75 | 0.620 | -54.9 |
+| fs_85c | 66.08 | 1.128 | 82.9 | -115.08 | none | none | 31.87 | 0.934 | 27.9 |
 
 The table below gives the four binding rows of this step at 0.3 V input with the margin of each to its limit, from the same run. A negative margin is a miss.
 
 | Corner | Gain (dB) | Margin (dB) | UGF (MHz) | Margin | PM (deg) | Margin (deg) | Iq (uA) | Margin (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27c | 62.40 | +2.40 | 1.392 | +39.2 % | 65.9 | +10.9 | 7.61 | +2.39 |
-| tt_0c | 62.04 | +2.04 | 1.331 | +33.1 % | 63.8 | +8.8 | 7.13 | +2.87 |
-| tt_85c | 62.19 | +2.19 | 1.412 | +41.2 % | 71.2 | +16.2 | 8.52 | +1.48 |
-| ss_0c | 60.46 | +0.46 | 1.017 | +1.7 % | 64.7 | +9.7 | 5.99 | +4.01 |
-| ss_85c | 62.24 | +2.24 | 1.148 | +14.8 % | 76.2 | +21.2 | 7.44 | +2.56 |
-| ff_0c | 61.14 | +1.14 | 1.451 | +45.1 % | 61.8 | +6.8 | 7.70 | +2.30 |
-| ff_85c | 76.10 | +16.10 | 2.082 | +108.2 % | 75.2 | +20.2 | 12.60 | -2.60 |
-| sf_0c | 62.38 | +2.38 | 1.387 | +38.7 % | 64.1 | +9.1 | 7.49 | +2.51 |
-| sf_85c | 63.26 | +3.26 | 1.422 | +42.2 % | 71.7 | +16.7 | 8.52 | +1.48 |
-| fs_0c | 61.44 | +1.44 | 1.081 | +8.1 % | 66.8 | +11.8 | 6.37 | +3.63 |
-| fs_85c | 66.54 | +6.54 | 1.126 | +12.6 % | 83.6 | +28.6 | 8.93 | +1.07 |
+| tt_27c | 62.47 | +2.47 | 1.410 | +41.0 % | 65.3 | +10.3 | 7.60 | +2.40 |
+| tt_0c | 62.06 | +2.06 | 1.347 | +34.7 % | 63.2 | +8.2 | 7.11 | +2.89 |
+| tt_85c | 62.31 | +2.31 | 1.434 | +43.4 % | 70.7 | +15.7 | 8.50 | +1.50 |
+| ss_0c | 60.27 | +0.27 | 1.011 | +1.1 % | 63.6 | +8.6 | 5.89 | +4.11 |
+| ss_85c | 62.34 | +2.34 | 1.163 | +16.3 % | 75.7 | +20.7 | 7.42 | +2.58 |
+| ff_0c | 61.21 | +1.21 | 1.469 | +46.9 % | 61.4 | +6.4 | 7.69 | +2.31 |
+| ff_85c | 73.98 | +13.98 | 2.091 | +109.1 % | 74.0 | +19.0 | 12.24 | -2.24 |
+| sf_0c | 61.98 | +1.98 | 1.427 | +42.7 % | 61.3 | +6.3 | 7.39 | +2.61 |
+| sf_85c | 63.25 | +3.25 | 1.430 | +43.0 % | 71.4 | +16.4 | 8.48 | +1.52 |
+| fs_0c | 61.32 | +1.32 | 1.084 | +8.4 % | 66.0 | +11.0 | 6.28 | +3.72 |
+| fs_85c | 66.08 | +6.08 | 1.128 | +12.8 % | 82.9 | +27.9 | 8.46 | +1.54 |
 
-Gain, UGF and phase margin are met at every corner. The thinnest margins are at ss_0c, 0.46 dB of gain and 1.7 % of UGF, where the nfet's gm/ID is highest but its current, set through `VBN` at the edge of its window, is lowest. The quiescent current is missed at ff_85c alone (section 6.1).
+Gain, UGF and phase margin are met at every corner. The thinnest margins are at ss_0c, 0.27 dB of gain and 1.1 % of UGF, where the nfet's gm/ID is highest but its current, set through `VBN` at the edge of its window, is lowest. Step 10's header of 96 fingers of 10/1 um took 0.19 dB and 0.6 % of those margins against step 9's (section 17). The quiescent current is missed at ff_85c alone (section 6.1).
 
-Over the 40 mismatch samples at tt_27c, the gain spreads from 57.31 to 77.37 dB with 12 samples under 60 dB, besides samples 10 and 14, whose stage 1 is latched and whose loops are flipped (-78.64 and -77.23 dB). The UGF spreads from 0.982 MHz (sample 34) to 2.340 MHz, and the phase margin from 57.4 to 70.1 deg, so the phase margin row is met in every sample.
+Over the 40 mismatch samples at tt_27c, the gain spreads from 58.18 to 83.68 dB with 9 samples under 60 dB, besides sample 27, whose stage 1 is latched and whose loop is flipped (-93.59 dB). The UGF spreads from 1.030 MHz (sample 33) to 2.010 MHz, and the phase margin from 59.1 to 72.3 deg, so the UGF and phase margin rows are met in every sample. The mismatch draws are taken device by device in the netlist's order, so adding or removing a device changes every sample's draw: on step 9's netlist samples 10 and 14 were latched, on commit 335e04b's none was and the worst gain was 58.47 dB, and on this one sample 27 is. About one sample in forty latches, whichever the draw.
 
 At 0.2 V input the buffer is latched or its loop is flipped at every corner, and at 0.4 V the phase margin is negative at seven corners. These figures are not judged (design review R14), and the `step` and `thd` benches cross the range.
 
@@ -307,23 +307,23 @@ The `op` and `loop` benches at the crossings of the plan's section 6.3 are in `d
 
 ## 12. Rejection
 
-The `rejection` bench (`benches/rejection.sp`) closes the buffer's loop at DC from `OUT` to `INN` through 1e12 H, which holds the operating point, and opens it at AC through 1 F at `INN`. In that one set-up three AC runs at 1 kHz give the differential gain (over the measured v(`INP`) - v(`INN`)), the gain from a common-mode signal on both inputs and the gain from `VDD`, all to `OUT`, with `INP` at 0.3 V and 2 pF at `OUT`. `cmrr_db` is the differential gain over the common-mode gain and `psrr_db` the differential gain over the supply gain, both in dB, so good rejection is positive. The figures below are from `signoff run signoff/ota.toml` on the schematic netlist, on a clone of commit c00742a, with Y2 from the operating-point check (section 6).
+The `rejection` bench (`benches/rejection.sp`) closes the buffer's loop at DC from `OUT` to `INN` through 1e12 H, which holds the operating point, and opens it at AC through 1 F at `INN`. In that one set-up three AC runs at 1 kHz give the differential gain (over the measured v(`INP`) - v(`INN`)), the gain from a common-mode signal on both inputs and the gain from `VDD`, all to `OUT`, with `INP` at 0.3 V and 2 pF at `OUT`. `cmrr_db` is the differential gain over the common-mode gain and `psrr_db` the differential gain over the supply gain, both in dB, so good rejection is positive. The figures below are from `signoff sim` on the netlist of commit 8cc1d5c (section 8.1), with Y2 from the operating-point check (section 6).
 
 | Corner | CMRR (dB) | PSRR (dB) | Y2 (V) |
 |---|---|---|---|
-| tt_27c | 62.69 | 68.98 | 0.301 |
-| tt_0c | 81.79 | 61.57 | 0.266 |
-| tt_85c | 51.00 | 60.14 | 0.375 |
-| ss_0c | 76.29 | 53.08 | 0.213 |
-| ss_85c | 59.84 | 73.38 | 0.317 |
-| ff_0c | 56.93 | 75.35 | 0.325 |
-| ff_85c | 43.59 | 40.57 | 0.411 |
-| sf_0c | 56.24 | 52.66 | 0.152 |
-| sf_85c | 87.12 | 61.14 | 0.266 |
-| fs_0c | 48.37 | 52.73 | 0.380 |
-| fs_85c | 28.59 | 35.16 | 0.479 |
+| tt_27c | 62.36 | 70.81 | 0.303 |
+| tt_0c | 77.92 | 62.02 | 0.268 |
+| tt_85c | 50.92 | 60.02 | 0.376 |
+| ss_0c | 91.69 | 53.50 | 0.217 |
+| ss_85c | 59.56 | 86.48 | 0.319 |
+| ff_0c | 56.84 | 85.85 | 0.326 |
+| ff_85c | 43.36 | 40.42 | 0.414 |
+| sf_0c | 58.81 | 52.70 | 0.154 |
+| sf_85c | 81.57 | 61.67 | 0.269 |
+| fs_0c | 48.36 | 52.43 | 0.382 |
+| fs_85c | 28.29 | 34.91 | 0.482 |
 
-CMRR is met at tt_27c, tt_0c, ss_0c and sf_85c (62.69 to 87.12 dB) and missed at the seven other corners, down to 28.59 dB at fs_85c. Stage 1 has no tail, so X's common mode follows the input's, and the mirror of stage 2 rejects it only as far as its two sides match. Y2, the mirror's diode, stands at `OUT`'s level only where the mirror's VSG is near 0.3 V. The three corners where Y2 stands highest above `OUT` (0.375 to 0.479 V at tt_85c, ff_85c and fs_85c) give the three lowest figures (28.59 to 51.00 dB), and sf_85c, where Y2 is at 0.266 V, gives the highest. At sf_0c, where Y2 is at 0.152 V, M10S keeps only 0.15 V across it and CMRR is 56.24 dB. PSRR, a stretch row of 50 dB, is missed at ff_85c and fs_85c (40.57 and 35.16 dB).
+CMRR is met at tt_27c, tt_0c, ss_0c and sf_85c (62.36 to 91.69 dB) and missed at the seven other corners, down to 28.29 dB at fs_85c. Stage 1 has no tail, so X's common mode follows the input's, and the mirror of stage 2 rejects it only as far as its two sides match. Y2, the mirror's diode, stands at `OUT`'s level only where the mirror's VSG is near 0.3 V. The corners where Y2 stands highest above `OUT` (0.376 to 0.482 V at tt_85c, ff_85c, fs_0c and fs_85c) give the four lowest figures (28.29 to 50.92 dB). At sf_0c, where Y2 is at 0.154 V, M10S keeps only 0.15 V across it and CMRR is 58.81 dB. PSRR, a stretch row of 50 dB, is missed at ff_85c and fs_85c (40.42 and 34.91 dB).
 
 Three variants of this step were run with the rejection bench at the eleven corners (`signoff sim signoff/ota.toml op loop rejection --schematic --samples 0`, outside the tests, M7 and M8 then on 5 um fingers), and none met the row at every corner.
 
@@ -335,7 +335,7 @@ Three variants of this step were run with the rejection bench at the eleven corn
 
 Holding X at its level (attempt 2) leaves fs_85c where it was, so the level shift is not the cause there. A mirror whose diode follows `OUT`'s level over the corners, or a stage 1 with less common-mode gain, is the lever, and the row stays in `signoff/pending` with its figure.
 
-Over the 40 mismatch samples at tt_27c, CMRR spreads from 35.59 dB (sample 30) to 79.98 dB (sample 8), with three samples at 60 dB or more. The `cmrr_mismatch` row is expected to miss (design review R3), and its study belongs to step 12 (`unbuilt:ota:study:cmrr_mismatch`).
+Over the 40 mismatch samples at tt_27c (commit 8cc1d5c), CMRR spreads from 37.24 dB (sample 12) to 73.26 dB, with six samples at 60 dB or more, and sample 27, whose stage 1 is latched, reads -5.99 dB. The `cmrr_mismatch` row is expected to miss (design review R3), and its study belongs to step 12 (`unbuilt:ota:study:cmrr_mismatch`).
 
 A second calculation compares one draw's CMRR with gm over delta-gm of the input pair (pytest `tests/test_cmrr_hand.py`, `benches/cmrr_hand.py`). It runs the bench at tt_27c with mismatch on and the seeds of samples 1 to 3, which give the same draws as the sign-off's samples (42.70, 45.03 and 52.70 dB in both), and compares the draw whose pair has the largest delta-gm over gm, seed 1, within 3 dB. The bench gives 42.70 dB against 27.80 dB from the pair's gm over delta-gm (4.07 %), +14.90 dB, a listed miss. Seed 2, with a delta-gm of 0.65 %, agrees within 1.26 dB. As in step 8, X, VX and VCMC follow the input common mode, so the other matched pairs of stage 1 convert it too, and the formula of design review R3 holds only for the input pair's share.
 
@@ -374,27 +374,38 @@ The sum is 87.61 nV/rtHz against 88.96 nV/rtHz from the bench, -1.5 %, on the ne
 
 ## 14. Distortion
 
-The `thd` bench (`benches/thd.sp`) drives the buffer's `INP` with a 1 kHz sine of 200 mVpp around 0.3 V, with 2 pF at `OUT`. The transient uses gear integration with the step held at 50 ns, runs for 1.5 ms, and keeps the period from 0.5 to 1.5 ms, which is written on a uniform grid. The step must stay that fine because `OUT` carries oscillations near 0.7 MHz (below). At a 1 us step, gear damps them out and reads 0.32 % at tt_27c instead of 16 %, and trap stopped with its timestep too small. With a step of 25, 50 and 100 ns, tt_27c reads 16.1 %, 16.3 to 16.45 % and 16.3 to 16.7 %. In runs of 3 ms the periods from 1 to 2 ms and from 2 to 3 ms agreed within 0.2 points at every corner but fs_0c, where they read 23.97 and 23.49 %. In runs of 2 ms at commit d809603 (`signoff sim` of the bench with `tran 50n 2m 0.5m 50n` at the eleven corners, each record read over both windows by the functions of `benches/thd/thd.py`), the periods from 0.5 to 1.5 ms and from 1 to 2 ms read the same THD within 0.05 points at every corner: 16.327 and 16.323 % at tt_27c, 23.950 and 23.970 % at fs_0c, and the widest difference, 0.042 points, at tt_0c. These were runs outside the tests. So the bench keeps the period after 0.5 ms, which cuts its run by a quarter against the period after 1 ms. The post script `benches/thd/thd.py` projects the record on the fundamental and its harmonics 2 to 10 over its whole periods, and prints `thd_pct`, the root sum square of harmonics 2 to 10 over the fundamental. It also prints `residual_mv`, the peak of `OUT` less its mean and harmonics 1 to 10, which shows an oscillation. It refuses a missing or garbled record, uneven steps, a record that is not a whole number of periods, and fewer than 100 points a period. Its tests cover a pure sine (under 0.01 %), a planted 1 % third and second harmonic (1 % within 0.05) and each refusal (pytest `tests/test_thd.py`).
+The `thd` bench (`benches/thd.sp`) drives the buffer's `INP` with a 1 kHz sine of 200 mVpp around 0.3 V, with 2 pF at `OUT`. The transient uses gear integration with the step held at 100 ns, runs for 1.5 ms, and keeps the period from 0.5 to 1.5 ms, which is written on a uniform grid. The post script `benches/thd/thd.py` projects the record on the fundamental and its harmonics 2 to 10 over its whole periods, and prints `thd_pct`, the root sum square of harmonics 2 to 10 over the fundamental. It also prints `residual_mv`, the peak of `OUT` less its mean and harmonics 1 to 10, which shows an oscillation. It refuses a missing or garbled record, uneven steps, a record that is not a whole number of periods, and fewer than 100 points a period. Its tests cover a pure sine (under 0.01 %), a planted 1 % third and second harmonic (1 % within 0.05) and each refusal (pytest `tests/test_thd.py`).
 
-The THD and the residual below are from `signoff run signoff/ota.toml` on a clone of commit c00742a, at the eleven corners on the schematic netlist.
+The step was chosen again for step 10's design. `OUT` still carries an oscillation near the top of the sine at some corners (0.9 MHz at tt_27c and 0.62 MHz at ss_0c), and gear damps it when the step is coarse, so the step must stay fine. The table below gives `thd_pct` at four corners with steps from 25 ns to 1 us (runs of the bench on the netlist of commit 335e04b outside the tests, one thread each).
+
+| Corner | 25 ns | 50 ns | 100 ns | 200 ns | 1 us |
+|---|---|---|---|---|---|
+| tt_27c | 0.3996 | 0.3961 | 0.3861 | 0.3863 | 0.3876 |
+| ss_0c | 0.7828 | 0.7948 | 0.7799 | 0.7274 | 0.2800 |
+| ff_85c | 1.3023 | 1.3023 | 1.3023 | 1.3023 | 1.3023 |
+| fs_85c | 8.4213 | 8.4213 | 8.4213 | 8.4214 | 8.4221 |
+
+At 100 ns the bench reads within 0.015 points of the run at half the step at each of the four corners, while 200 ns reads 0.053 points low at ss_0c and 1 us loses the oscillation. The step is therefore 100 ns, which halves the bench's run against 50 ns (48 to 64 s a corner on one core, against 94 to 121 s). Step 8's runs of 2 ms showed the periods from 0.5 to 1.5 ms and from 1 to 2 ms reading the same THD within 0.05 points at every corner (commit d809603), so the bench keeps the period after 0.5 ms.
+
+The THD and the residual below are from `signoff run signoff/ota.toml` at commit 335e04b, at the eleven corners on the schematic netlist.
 
 | Corner | THD (%) | Residual at `OUT` (mV) |
 |---|---|---|
-| tt_27c | 3.75 | 88.3 |
-| tt_0c | 5.60 | 98.6 |
-| tt_85c | 2.52 | 53.1 |
-| ss_0c | 15.39 | 59.5 |
-| ss_85c | 2.82 | 73.3 |
-| ff_0c | 2.52 | 90.3 |
-| ff_85c | 1.28 | 0.0 |
-| sf_0c | 11.90 | 54.3 |
-| sf_85c | 1.22 | 35.8 |
-| fs_0c | 3.41 | 90.7 |
-| fs_85c | 8.32 | 0.5 |
+| tt_27c | 0.39 | 20.9 |
+| tt_0c | 0.33 | 24.3 |
+| tt_85c | 0.64 | 0.0 |
+| ss_0c | 0.78 | 26.3 |
+| ss_85c | 0.39 | 0.0 |
+| ff_0c | 0.66 | 29.8 |
+| ff_85c | 1.30 | 0.0 |
+| sf_0c | 2.92 | 31.7 |
+| sf_85c | 0.19 | 0.0 |
+| fs_0c | 1.49 | 34.6 |
+| fs_85c | 8.42 | 0.6 |
 
-The stretch row of 1 % is missed at every corner, from 1.22 % at sf_85c to 15.39 % at ss_0c. The residual is 35.8 to 98.6 mV at nine corners and under 1 mV at ff_85c and fs_85c, so `OUT` carries an oscillation at those nine corners. The `VL` servo oscillated in step 8's design (section 15), and its swing was not measured again on the mirror form. In step 8's design, with `OUT` taken from one side of a copied stage 1, the same bench read 1.89 to 23.95 %, and holding `VL` through 1 Ohm cut it to 1.4 to 5.6 % at the corners where the servo oscillated (runs of 3 ms outside the tests at commit 7a039e3). Those runs were not repeated on the mirror form.
+The stretch row of 1 % is met at seven corners, from 0.19 % at sf_85c, and missed at ff_85c (1.30 %), fs_0c (1.49 %), sf_0c (2.92 %) and fs_85c (8.42 %). Step 9's design, whose `VL` servo oscillated, read 1.22 to 15.39 %. The residual of 20.9 to 34.6 mV at the six corners at 0 C and 27 C is the buffer's own oscillation at the top of the sine, where the input pair has no tail and its gm rises steeply, and the `loop` bench's phase margin at 0.4 V input is negative at five of those corners (section 8.1). At the 85 C corners the residual is under 1 mV, and the distortion there is static: at fs_85c the buffer's offset at 0.4 V input is 46.8 mV (the `op` bench's `offset_mv_cm400`, commit 8cc1d5c), so the top of the sine is flattened.
 
-A second method checks the script at tt_27c (pytest `tests/test_thdcheck.py`, `benches/thd/thdcheck.py`). ngspice's `fourier` refuses a record of exactly one period ("wavelength longer than time span"), so the check runs the bench's deck with the record kept from 0.45 ms, adds `fourier` on `OUT`, which takes the record's last period, and gives the script that same period, from 0.5 to 1.5 ms, cut from the record. `benches/thd/thdcheck.py` on the files of commit fc72874 gives 16.3265 % from both, against a bound of 5 %. Both read the same samples, so the check catches an error in the script's harmonics, scaling or window, not one of the simulation; the step and window runs above cover the simulation. An earlier form of the check, with runs of 3 ms and the script over the last two periods, agreed with `fourier` within 1 % at every corner.
+A second method checks the script at tt_27c (pytest `tests/test_thdcheck.py`, `benches/thd/thdcheck.py`). ngspice's `fourier` refuses a record of exactly one period ("wavelength longer than time span"), so the check runs the bench's deck with the record kept from 0.45 ms, adds `fourier` on `OUT`, which takes the record's last period, and gives the script that same period, from 0.5 to 1.5 ms, cut from the record. With the 100 ns step both read 0.3861 % at tt_27c on the netlist of commit 335e04b, against a bound of 5 %. Both read the same samples, so the check catches an error in the script's harmonics, scaling or window, not one of the simulation; the step runs above cover the simulation.
 
 ## 15. Servo Loops
 
@@ -422,25 +433,25 @@ The second calculation compares the `VL` loop's unity-gain frequency at tt_27c w
 
 ## 16. Start-up
 
-The `startup` bench (`benches/startup.sp`) runs the unity-gain buffer with `INP` at 0.3 V and 2 pF on `OUT`, `IREF` on throughout and `EN` rising at 1 us. The final value of `OUT` comes from a separate operating point with `EN` high, and the run is void when it lies more than 30 mV from `INP`. `settle_us` is the time from the `EN` edge to the last entry of `OUT` into the 1 % band around that value, the later of two runs of 31 us, one with the rail ports unloaded and one with 10 pF on each. A run that ends with `OUT` outside its band, or that finds no entry, is void. The bench also prints each run's figure and each rail's largest distance from its operating point at the end of the runs, watched at the servo's own nets. The table below gives the figures of the sign-off on the netlist of commit f894ec8.
+The `startup` bench (`benches/startup.sp`) runs the unity-gain buffer with `INP` at 0.3 V and 2 pF on `OUT`, `IREF` on throughout and `EN` rising at 1 us. The final value of `OUT` comes from a separate operating point with `EN` high, and the run is void when it lies more than 30 mV from `INP`. `settle_us` is the time from the `EN` edge to the last entry of `OUT` into the 1 % band around that value, the later of two runs of 31 us, one with the rail ports unloaded and one with 10 pF on each. A run that ends with `OUT` outside its band, or that finds no entry, is void. The bench also prints each run's figure and each rail's largest distance from its operating point at the end of the runs, watched at the servo's own nets. The table below gives the bench's figures from `signoff sim` on the netlist of commit 8cc1d5c (section 8.1).
 
 | Corner | `settle_us` (us) | Unloaded (us) | 10 pF (us) | `VBN` end (mV) | `VNR` end (mV) | `VL` end (mV) |
 |---|---|---|---|---|---|---|
-| tt_27c | 3.41 | 3.14 | 3.41 | 13.7 | 29.5 | 2.3 |
-| tt_0c | 4.00 | 4.00 | 3.67 | 17.2 | 34.7 | 1.6 |
-| tt_85c | 3.90 | 3.90 | 3.85 | 4.9 | 14.0 | 4.5 |
-| ss_0c | 8.53 | 6.50 | 8.53 | 15.8 | 36.1 | 2.0 |
-| ss_85c | 7.17 | 6.49 | 7.17 | 5.9 | 20.9 | 4.8 |
-| ff_0c | 3.17 | 3.17 | 2.88 | 17.2 | 31.2 | 2.8 |
-| ff_85c | 1.45 | 1.39 | 1.45 | 3.5 | 5.5 | 0.9 |
+| tt_27c | 3.43 | 3.16 | 3.43 | 13.7 | 29.5 | 2.3 |
+| tt_0c | 3.86 | 3.86 | 3.73 | 17.2 | 34.7 | 1.6 |
+| tt_85c | 4.20 | 4.13 | 4.20 | 4.8 | 13.8 | 4.7 |
+| ss_0c | 8.54 | 6.51 | 8.54 | 15.8 | 36.1 | 2.0 |
+| ss_85c | 7.29 | 6.61 | 7.29 | 5.9 | 20.8 | 4.8 |
+| ff_0c | 3.19 | 3.19 | 2.88 | 17.2 | 31.1 | 2.8 |
+| ff_85c | 2.98 | 2.79 | 2.98 | 3.5 | 4.8 | 1.1 |
 | sf_0c | 5.20 | 4.80 | 5.20 | 13.4 | 26.4 | 2.3 |
-| sf_85c | 4.29 | 4.25 | 4.29 | 5.1 | 2.9 | 7.7 |
-| fs_0c | 4.29 | 4.08 | 4.29 | 15.6 | 37.9 | 5.3 |
-| fs_85c | 1.95 | 1.92 | 1.95 | 8.7 | 25.9 | 19.2 |
+| sf_85c | 4.40 | 4.40 | 4.30 | 5.1 | 3.0 | 7.7 |
+| fs_0c | 4.28 | 4.07 | 4.28 | 15.6 | 37.9 | 5.2 |
+| fs_85c | 1.61 | 1.59 | 1.61 | 8.2 | 24.7 | 19.8 |
 
-The row is met at every corner, 8.53 us at ss_0c at the worst against 20 us. Over the 40 mismatch samples at tt_27c `settle_us` spreads from 3.29 to 3.64 us (sample 7), so `startup_mismatch` is met too.
+The row is met at every corner, 8.54 us at ss_0c at the worst against 20 us. Over the 40 mismatch samples at tt_27c `settle_us` spreads from 3.32 to 3.70 us (sample 27, the latched one), so `startup_mismatch` is met too.
 
-`OUT` settles before the rails do. In the unloaded run at tt_27c, `OUT` enters its band at 3.1 us, while `VBN`, `VNR` and `VL` come within 2 mV of their operating points 31 to 32 us after the edge (a run outside the sign-off). VCM rises from `VSS` with a time constant of about 9 us, set by the divider's 2.5 MOhm and the replicas' gates, and each rail follows it. The buffer's output does not wait for them, because its offset moves by only microvolts when `VBN` moves by 0.1 V, and by under 3 mV when `VL` lies anywhere from 0 to 0.35 V at tt_27c (operating points with the rail held by a source, outside the tests). A `VL` above its operating point, in contrast, raises X and can saturate stage 2 (at tt_27c, `VL` held 30 mV high left `OUT` at `VSS` in one operating point), which is why `VL` is brought down onto its value from above by the strong side of its error amplifier. With 10 pF on the ports, a port lags its rail with a time constant of 100 us, and the current through its 10 MOhm pulls the rail by up to a tenth of the lag, which is the 13 to 38 mV of `VBN` and `VNR` in the table. Without the isolation, the rails charged their 10 pF from their 0.11 to 0.22 uA sources, and `OUT` had not settled 39 us after the edge at tt_27c and sf_0c (runs outside the tests).
+`OUT` settles before the rails do. In the unloaded run at tt_27c, `OUT` enters its band at 3.1 us, while `VBN`, `VNR` and `VL` come within 2 mV of their operating points 31 to 32 us after the edge (a run outside the sign-off). VCM rises from `VSS` with a time constant of about 9 us, set by the divider's 2.5 MOhm and the replicas' gates, and each rail follows it. The buffer's output does not wait for them, because its offset moves by only microvolts when `VBN` moves by 0.1 V, and by under 3 mV when `VL` lies anywhere from 0 to 0.35 V at tt_27c (operating points with the rail held by a source, outside the tests). A `VL` above its operating point, in contrast, raises X and can saturate stage 2 (at tt_27c, `VL` held 30 mV high left `OUT` at `VSS` in one operating point), which is why `VL` is brought down onto its value from above by the strong side of its error amplifier. With 10 pF on the ports, a port lags its rail with a time constant of 100 us, and the current through its 10 MOhm, 35 to 47 nA at first, pulls the rail by up to a tenth of the lag, which is the 13 to 38 mV of `VBN` and `VNR` in the table. The fresh review of step 10 ran the bench's set-up to 600 us: at tt_27c the ports enter their 1 % band 463 to 519 us after `EN`, and VNRI, the servo's own net, re-enters its band at 273 us (252 us at ss_0c). Unloaded, the rails enter their bands 26.5 to 28.3 us after `EN` at tt_27c and 41 to 47 us at ff_85c, following VCM, and at ff_85c `VNR` overshoots to 365 mV against its final 87 mV. A 30 mV step of the buffer 20 us after `EN` at ff_85c overshoots by 5.5 mV, against 4.2 mV for the same step at 420 us (design review G1 and G2). The row judges `OUT` alone and is met, but the bias is still moving for tens of microseconds unloaded and for hundreds with a probe on a port, and both are listed weaknesses. Without the isolation, the rails charged their 10 pF from their 0.11 to 0.22 uA sources, and `OUT` had not settled 39 us after the edge at tt_27c and sf_0c (runs outside the tests).
 
 A first version of the bias cell's start-up was tried on the way. With the VCM divider of 20 MOhm halves switched at its foot, VCM started at `VDD`, every replica gate was high, X stood at VDDA and `OUT` stayed at 0.08 V for 25 us at tt_27c. With the divider switched at its top and VCM rising from `VSS`, every replica approaches its bias from below.
 
@@ -448,23 +459,23 @@ The second calculation compares `settle_us` at tt_27c with the slowest servo's c
 
 ## 17. Power-down
 
-The `powerdown` bench (`benches/powerdown.sp`) holds `EN` low and prints `ipd_na`, the current from `VDD` and `IREF`. `IREF` is 27.5 nA at every corner and flows to `VSS` through its diode, and the rest is leakage, nearly all of it the header's. The table below gives the figures of the sign-off on the netlist of commit f894ec8, with VDDA as the header leaves it.
+The `powerdown` bench (`benches/powerdown.sp`) holds `EN` low and prints `ipd_na`, the current from `VDD` and `IREF`. `IREF` is 27.5 nA at every corner and flows to `VSS` through its diode, and the rest is leakage, nearly all of it the header's. The table below gives the bench's figures from `signoff sim` on the netlist of commit 8cc1d5c, with VDDA as the header leaves it.
 
 | Corner | `ipd_na` (nA) | VDDA (mV) |
 |---|---|---|
 | tt_27c | 30.2 | 50.6 |
 | tt_0c | 27.8 | 50.4 |
-| tt_85c | 137.3 | 59.8 |
+| tt_85c | 137.4 | 59.8 |
 | ss_0c | 27.6 | 73.1 |
 | ss_85c | 42.4 | 55.4 |
 | ff_0c | 31.5 | 49.3 |
-| ff_85c | 767.6 | 70.8 |
-| sf_0c | 27.6 | 104.1 |
+| ff_85c | 768.5 | 70.8 |
+| sf_0c | 27.6 | 104.0 |
 | sf_85c | 31.7 | 54.2 |
 | fs_0c | 52.5 | 51.7 |
-| fs_85c | 2539.2 | 105.1 |
+| fs_85c | 2549.3 | 105.3 |
 
-The stretch row of 50 nA is met at seven corners and missed at tt_85c, ff_85c, fs_0c and fs_85c, 2.54 uA at fs_85c at the worst. The header must supply the block's current with little drop at sf_0c, and its off current at fs_85c grows with the same width. The table below gives the header's drop at 7.6 uA at sf_0c and its off current at fs_85c with 0.6 V across it, from one operating point of the header alone at each corner (runs outside the tests), and, where it was run, the gain and UGF of the whole block at ss_0c, the corner where they are closest to their rows.
+The stretch row of 50 nA is met at seven corners and missed at tt_85c, ff_85c, fs_0c and fs_85c, 2.55 uA at fs_85c at the worst, of which 2.47 uA flow through the header and 43 nA through the VCM divider's switch, which a pull-down holds at `VSS` (design review G3). The header must supply the block's current with little drop at sf_0c, and its off current at fs_85c grows with the same width. The table below gives the header's drop at 7.6 uA at sf_0c and its off current at fs_85c with 0.6 V across it, from one operating point of the header alone at each corner (runs outside the tests), and, where it was run, the gain and UGF of the whole block at ss_0c, the corner where they are closest to their rows.
 
 | Header | Drop at sf_0c (mV) | Off current at fs_85c (uA) | Gain, UGF at ss_0c |
 |---|---|---|---|
@@ -475,8 +486,9 @@ The stretch row of 50 nA is met at seven corners and missed at tt_85c, ff_85c, f
 | 96 fingers of 10/1 um, kept | 13.6 | 2.57 | 60.28 dB, 1.012 MHz |
 | two stacked rows of 96 fingers of 10/1 um | 33.3 | 1.12 | not run |
 | 96 fingers of 10/4 um | cannot supply 7.6 uA | 0.46 | not run |
+| 200 fingers of 10/4 um, from the fresh review | 22 | 1.02 | not run |
 
-At equal drop the off current falls about fivefold from L = 0.35 um to L = 1 um and little beyond, and a stacked header gives about the same drop-times-leakage as a single one of twice the length. An lvt header of any of these forms leaks at least twenty times the row at fs_85c, so the stretch row stays unmet with the kept header's 2.54 uA. The kept header trades leakage for the margins of gain and UGF at ss_0c, which are 0.28 dB and 1.2 %.
+At equal drop the off current falls about fivefold from L = 0.35 um to L = 1 um and little beyond, and a stacked header gives about the same drop-times-leakage as a single one of twice the length. An lvt header of any of these forms leaks at least twenty times the row at fs_85c, so the stretch row stays unmet with the kept header's 2.55 uA. The kept header trades leakage for the margins of gain and UGF at ss_0c, which are 0.27 dB and 1.1 % on the netlist of commit 8cc1d5c (section 8.1).
 
 ## 18. Not Covered
 
