@@ -52,7 +52,8 @@ views: tiles
 # The first takes the files named below, the second every other file, so a
 # new file is never left out. The files that run `signoff extract` into
 # build/extracted (mim, mirror and resistor benches) stay in the second.
-# The split gave 346 s and 327 s on one core each at commit d809603.
+# The split gave 346 s and 327 s on one core each at commit d809603, and
+# 356 s and 465 s at commit 7b2bd75 (doc/ci.rst, section 1).
 PYTEST       := PYTHONPATH=$(PYLIB) $(PYTHON) -m pytest -q -p no:cacheprovider
 PYTEST_FIRST := tests/test_thdcheck.py tests/test_lut_interpolation.py \
                 tests/test_lut.py tests/test_ota_design.py tests/test_opcheck.py \

@@ -7,12 +7,11 @@ CI Budget
 
 The CI job (``.ci/run``) prints the time of each stage, and every budget must
 hold on a machine of 2 cores. The job was run on a fresh clone of commit
-2c23138 (step 9, stage 2 in the mirror form) with an empty ``HOME`` under
-``taskset -c 0,1`` on an otherwise idle machine, and its stage times are
-listed below. Its OTA sign-off ended in SIGNOFF FAIL, because the planted
-fault ``m6_shrink`` was built with the other fault's binary (section 2); the
-next commit mends ``.ci/run``, and its run is named in the closing note of
-step 9.
+7b2bd75 (step 10, with the ``startup`` and ``powerdown`` benches and the servo
+check) with an empty ``HOME`` under ``taskset -c 0,1`` on an otherwise idle
+machine, and its stage times are listed below. It ended ``9 passed, 0
+failed``; the OTA sign-off ended in SIGNOFF OPEN with only the rows of
+``signoff/pending`` open, and the primitives' sign-off in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -25,27 +24,28 @@ step 9.
      - 3 s
      -
    * - build (crates fetched and built)
-     - 57 s
+     - 56 s
      -
    * - views (``tiles primitives`` and ``tiles ota``)
      - 0 s
      - 10 s
-   * - tests (187 Rust tests; pytest as two processes side by side, 661
-       cases passed and 22 listed misses, 406 s and 361 s)
-     - 421 s
+   * - tests (195 Rust tests; pytest as two processes side by side, 789
+       cases passed and 28 listed misses, 356 s for the named files and
+       465 s for the rest)
+     - 478 s
      -
    * - ``signoff run signoff/ota.toml``, the schematic at eleven corners with
-       the ``op``, ``loop``, ``rejection``, ``noise`` and ``thd`` benches and
-       40 mismatch samples of ``op``, ``loop`` and ``rejection`` (836 s), and
-       two faults (55 s)
-     - 892 s
+       the ``op``, ``loop``, ``rejection``, ``noise``, ``thd``, ``startup``
+       and ``powerdown`` benches and 40 mismatch samples of ``op``, ``loop``,
+       ``rejection`` and ``startup`` (669 s), and two faults (65 s)
+     - 735 s
      - 25 min
    * - ``signoff run signoff/primitives.toml``, eighteen cells, four
        benches and one fault
-     - 51 s
+     - 37 s
      - 6 min
    * - whole job
-     - 1424 s
+     - 1309 s
      - 45 min, never more than 60 min
 
 The build stage is the compilation of the crate and its dependencies, and the
@@ -54,13 +54,14 @@ the pair, mirror, resistor and MiM benches with planted errors, one
 extraction each for the resistor and MiM hand values, one corner of the bias
 range study, the grid node of every table's corner, the junction checks, the
 OTA's design check at eleven corners, its operating-point check at eleven
-corners on two netlists, its enable transient, the loop bench against
+corners on two netlists, its enable transient, the servo check's loops at
+eleven corners, the start-up tests with their hand estimate, the loop bench against
 Middlebrook's injection, the hand model, the noise sum and the CMRR check at
 tt_27c, and the THD check's one run of 1.5 ms at tt_27c (150 s on one core).
 ``make test`` runs pytest as two processes, one with the files named in the
 ``Makefile`` and one with every other file, so both cores carry ngspice runs;
 on one core each the split gave 346 s and 327 s of test time at commit
-d809603.
+d809603, and 356 s and 465 s in the run above.
 
 2. The Faults' Builds
 =====================
@@ -81,6 +82,17 @@ clone of commit c00742a, the same design, run without the export, caught it
 
 3. Earlier Runs
 ===============
+
+The job on a fresh clone of commit 2c23138 (step 9, stage 2 in the mirror
+form) took 1424 s: 3 s of set-up, 57 s of build, 421 s of tests (187 Rust
+tests; 661 cases passed and 22 listed misses, 406 s and 361 s in the two
+pytest processes), 892 s in the OTA sign-off (836 s of benches, 55 s of
+faults) and 51 s in the primitives' sign-off. Its OTA sign-off ended in
+SIGNOFF FAIL, because the planted fault ``m6_shrink`` was built with the
+other fault's binary (section 2). A run on a fresh clone of commit 8cc1d5c
+(step 10 before its docs) gave 3 s of set-up, 56 s of build and 710 s of
+tests on a machine whose session ended before the sign-off stages had run,
+so its whole time is not known.
 
 The job on a fresh clone of commit c11f842, step 8 with the shorter ``thd``
 run and pytest as two processes, took 1402 s: 362 s of tests and 942 s in the
