@@ -492,7 +492,17 @@ fn iref_is_mirrored_up_to_pb() {
     assert_eq!(reference[0].2, mirror[0].2);
     assert_eq!(reference[0].3, mirror[0].3);
     assert!(design.iref < 50e-9, "IREF {} nA", design.iref * 1e9);
-    assert!((design.pb_current() - design.iref * ota::design::REF_MIRROR as f64).abs() < 1e-15);
+    // PB's diode carries half of one M9 finger's current, the unit that
+    // sizes every PMOS source finger
+    let m9 = design.device("M9");
+    let half_unit = m9.current / m9.fingers as f64 / 2.0;
+    let pb = design.iref * ota::design::REF_MIRROR as f64;
+    assert!(
+        (pb - half_unit).abs() < 1e-3 * half_unit,
+        "PB {} nA, half unit {} nA",
+        pb * 1e9,
+        half_unit * 1e9
+    );
 }
 
 #[test]

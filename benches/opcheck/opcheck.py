@@ -136,18 +136,24 @@ def netlist_of(kind, corner, spice=SPICE):
 # Netlist
 # ----------------------------------------------------------------------------
 
+def logical_lines(text):
+    """The lines of a netlist with each continuation line (+) joined to the
+    line before it."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def read_cells(text):
     """Every subcircuit of a netlist: {name: (ports, [element words])}, all
     in lower case as ngspice reads them."""
     cells = {}
     current = None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
+    for line in logical_lines(text):
         words = line.lower().split()
         if not words or words[0].startswith("*"):
             continue

@@ -77,16 +77,6 @@ class CheckError(Exception):
 # Broken netlist
 # ----------------------------------------------------------------------------
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def dut_nets(deck_text):
     """Nets of the deck's xdut line, in the order of the ports of ota."""
     found = [line.split() for line in deck_text.splitlines() if line.lower().startswith("xdut ")]
@@ -185,7 +175,7 @@ def rewrite_bias(text, moves, added):
     of the cell's .ends."""
     lines = []
     inside = False
-    for line in logical_lines(text):
+    for line in opcheck.logical_lines(text):
         words = line.split()
         head = [word.lower() for word in words[:2]]
         if head[:1] == [".subckt"]:

@@ -230,11 +230,6 @@ impl Design {
     pub fn servo_cap_farads(&self) -> f64 {
         self.servo_cap_units as f64 * mim_unit_farads(MAX_MIM_UNIT)
     }
-
-    /// Current of one PMOS source finger at PB.
-    pub fn pb_current(&self) -> f64 {
-        self.iref * REF_MIRROR as f64
-    }
 }
 
 /// Temperature coefficients of res_xhigh_po on the kit's model card, per K

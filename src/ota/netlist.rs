@@ -35,8 +35,10 @@ pub const BIAS_PORTS: [&str; 11] = [
     "VDD", "VSS", "EN", "IREF", "VDDA", "ENB", "VBN", "VNR", "VL", "VCM", "PB",
 ];
 
-/// Enable switches: the header and the inverter at L = 0.35 um, the
-/// pull-downs at L = 1 um to keep their leakage low.
+/// Enable switches: the header and the VCM divider's switch at L = 1 um,
+/// whose leakage sets the power-down current, the inverter's PMOS at
+/// L = 4 um, because it is off with EN high, its NMOS at L = 0.35 um, and
+/// the pull-downs at L = 1 um to keep their leakage low.
 const HEADER_FINGER: f64 = 10.0;
 const HEADER_FINGERS: u32 = 96;
 const HEADER_L: f64 = 1.0;
