@@ -1063,7 +1063,7 @@ corners, and found F1 to F4.
 
 Step 10 made the bias cell's three servo loops stable, brought ``IREF`` under
 the power-down row and built the ``startup`` and ``powerdown`` benches. T1 to
-T6 are faults that its runs showed. One fresh reviewer then read the plan's
+T7 are faults that its runs showed. One fresh reviewer then read the plan's
 requirements and the change of step 10 (the design code, the netlist and the
 two benches), ran decks of its own, and found G1 to G5.
 
@@ -1130,6 +1130,12 @@ two benches), ran decks of its own, and found G1 to G5.
      - None in this step. It is R39's range of the level shift and M11's
        density (``doc/ota.md``, sections 6.1 and 15).
      - ``tests/test_servo.py`` (listed misses).
+   * - T7
+     - At ss 0 C and 0.57 V the buffer of commit 02c9799 does not settle
+       after ``EN``, because ``VL`` stands at its ceiling.
+     - high
+     - None in this step. Listed in OTA Crossings, row C1.
+     - ``startup`` at that crossing, outside CI.
    * - G1
      - With 10 pF on each rail port, each port is a 100 us RC behind its
        10 MOhm: at tt_27c the ports enter their 1 % band 463 to 519 us after

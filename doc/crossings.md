@@ -19,7 +19,7 @@ The last two split the passives crossing at ss 0 C into its resistor and capacit
 
 ## 2. Figures at 0.3 V Input
 
-The table below gives the judged figures and the rails. X's level is given against 0.3 V. `IREF` comes from a source at `VDD`, so at 0.57 V it is still 0.11 uA.
+The table below gives the judged figures and the rails from the run on commit c00742a. The crossings were not run again on step 10's design, apart from what row C1 gives. X's level is given against 0.3 V. In that run `IREF` came from a source at `VDD`, 0.11 uA also at 0.57 V.
 
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Iq (uA) | Offset (mV) | `VBN` (V) | `VNR` (V) | `VL` (V) | X level (mV) | Y2 (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ The rows below are missed at a crossing. None is mended here. They stand as rows
 
 | No. | Crossing | Row | Figure | Cause |
 |---|---|---|---|---|
-| C1 | ss_0c_v057 | gain, UGF, phase margin | 54.62 dB, 0.268 MHz, 12.6 deg | `VL` stands at 0.551 V, 19 mV under `VDD`, so the level shift has no range left, X sits 103 mV under 0.3 V and stage 2, gated by X, carries a fraction of its current (3.74 uA in all) |
+| C1 | ss_0c_v057 | gain, UGF, phase margin, settling after `EN` | 54.62 dB, 0.268 MHz, 12.6 deg on commit c00742a. On the netlist of commit 02c9799 the buffer does not settle after `EN` (the `startup` set-up with 10 pF on each rail port, outside the tests) | `VL` stands at 0.551 V, 19 mV under `VDD`, so the level shift has no range left, X sits 103 mV under 0.3 V and stage 2, gated by X, carries a fraction of its current (3.74 uA in all, commit c00742a). The cause is the same on commit 02c9799 (OTA Design Note, section 6.1) |
 | C2 | ff_85c_v057 | gain, phase margin | 57.96 dB, 52.6 deg | X 34 mV under 0.3 V with `VL` at 0.078 V and `VNR` at 0.137 V |
 | C3 | ss_0c_rclow, ss_0c_rlow | gain, UGF at ss_0c_rlow, phase margin at ss_0c_rclow | 55.85 dB, 0.820 MHz, 52.5 deg | `VL` at 0.532 V near its ceiling with R1 low, X 9 mV low, stage 2's level low (Y2 at 0.216 V) |
 | C4 | ss_0c_clow | phase margin | 53.9 deg | not diagnosed; the operating point, gain and UGF equal those of ss_0c, where the phase margin is 64.7 deg, so the low capacitors are the cause |

@@ -49,7 +49,7 @@ The weaknesses below are known and have no case that fails yet.
 | bias range study | R1, the PMOS source into VX and the NPN's area scaling are idealised, and the junction share is taken from the MOS model's junction alone. The drawn pairs of section 9 were run at 21, 22 and 25 nA/um only, and `VL` was not run with drawn fingers (`doc/bias_range.md`, section 10). | the replica bias cell of step 6 at fs_85c and fs_0c, with its own source and the drawn diffusion |
 | extraction | Magic gives a second diffusion of the same net `as=0 ps=0`, and the kit's model then computes a junction far larger than the drawn one: a 3.75/4 nfet with `as=0 ps=0` on its source draws 137 nA from its bulk at 0.5 V forward bias at fs_0c, against 0.40 nA with the drawn `as=0.525 ps=4.03` (one ngspice operating point, outside the tests). In the pairs this falls on the dummies' second diffusions, which sit on the drain; a device with both diffusions on a forward-biased source would carry it at full bias. The sizing library refuses a perimeter shorter than the width for this reason. | the bulk current of each rail on the extracted OTA against the schematic at fs_0c (step 12) |
 | OTA | In step 7's design, at ss 0 C with low resistance and capacitance, ngspice's default operating point had `VL` at 0.037 V and X 142 mV low, and a `.nodeset` gave another. The mirror form's run at that crossing did not show it, but which point the OTA reaches from `EN` rising is not known (`doc/crossings.md`). | the `startup` bench at ss_0c with low resistance and capacitance |
-| OTA | At ss 0 C and 0.57 V `VL` stands 19 mV under `VDD`, X is 103 mV low and the phase margin is 12.6 deg (`doc/crossings.md`, row C1). The crossings are not judged by `signoff run`. | `make crossings`, outside CI |
+| OTA | At ss 0 C and 0.57 V `VL` stands 19 mV under `VDD`, X is 103 mV low and the phase margin is 12.6 deg on commit c00742a. On the netlist of commit 02c9799 the buffer does not settle after `EN` there (OTA Crossings, row C1). The crossings are not judged by `signoff run`. | `make crossings` and the `startup` bench at that crossing, outside CI |
 | OTA noise | The hand sum agrees with the `noise` bench within 1.5 % at tt_27c, but group by group its thermal part (2q Id) is 0.50 to 1.56 times the model's (`tnoimod` = 1), and the errors partly cancel (`doc/ota.md`, section 13). | the hand sum at a corner where the PMOS groups' share is larger, for example ss_85c |
 | OTA | With M6 gated by `VL`, the operating points of the OTA did not converge reliably in ngspice (design review S1). The kept design is bulk-driven, and no case shows whether it has a second operating point at a corner not run. | `op` at every corner from more than one starting point, for example from the 0.2 and 0.4 V points |
 | `resistors_m` layout | A random layout fault drawn at the design review after steps 6 to 8 (seed 20261228) removed one of about a dozen mcons on a resistor head of `resistors_m`, and `signoff run signoff/primitives.toml` still ended in SIGNOFF PASS (the review record, section 7; not run here). The loss changes that head's resistance by well under 1 Ohm against hundreds of kOhm. By the review, the contact test (`tests/contacts.rs`, which counts the contacts of GDS files it writes itself) catches the same loss when the builder drops a contact, and the fault survives because no check reads the built GDS after the build. | a test that counts the mcons of every resistor head in the built GDS against the count the builder drew |

@@ -10,9 +10,9 @@ The ports of `ota` are listed in the table below.
 
 | Port | Direction | Function |
 |---|---|---|
-| `VDD` | power | 0.6 V supply |
+| `VDD` | power | 0.6 V supply. Gain, UGF and phase margin are met at 0.6 V with `IREF` at 27.5 nA, with 0.27 dB of gain and 1.1 % of UGF to spare at ss_0c (section 8.1), and are missed at ss 0 C and 0.57 V (OTA Crossings, row C1) |
 | `VSS` | ground | ground and p-substrate |
-| `INP`, `INN` | input | non-inverting and inverting inputs |
+| `INP`, `INN` | input | non-inverting and inverting inputs, held at 0.3 V (VCM), where every row is judged. At 0.4 V the loop's phase margin is negative at six corners, and at 0.2 V stage 1 is latched or the loop flipped at every corner (section 8.1) |
 | `OUT` | output | stage 2 output that follows `INP` |
 | `EN` | input | enable, high is on |
 | `IREF` | input | reference current into the bias cell, 27.5 nA at every corner, temperature and sample, on also while `EN` is low |
@@ -256,7 +256,7 @@ Gain, UGF and phase margin are met at every corner. The thinnest margins are at 
 
 Over the 40 mismatch samples at tt_27c, the gain spreads from 58.18 to 83.68 dB with 9 samples under 60 dB, besides sample 27, whose stage 1 is latched and whose loop is flipped (-93.59 dB). The UGF spreads from 1.030 MHz (sample 33) to 2.010 MHz, and the phase margin from 59.1 to 72.3 deg, so the UGF and phase margin rows are met in every sample. The mismatch draws are taken device by device in the netlist's order, so adding or removing a device changes every sample's draw: on step 9's netlist samples 10 and 14 were latched, on commit 335e04b's none was and the worst gain was 58.47 dB, and on this one sample 27 is. About one sample in forty latches, whichever the draw.
 
-At 0.2 V input the buffer is latched or its loop is flipped at every corner, and at 0.4 V the phase margin is negative at seven corners. These figures are not judged (design review R14), and the `step` and `thd` benches cross the range.
+At 0.2 V input the buffer is latched or its loop is flipped at every corner, and at 0.4 V the phase margin is negative at six corners. These figures are not judged (design review R14), and the `step` and `thd` benches cross the range.
 
 ### 8.2 Stage 2 in the Mirror Form
 
@@ -303,7 +303,7 @@ Two planted faults are patches in `tests/faults/`, listed in `signoff/ota.toml`,
 
 ## 11. Crossings
 
-The `op` and `loop` benches at the crossings of the plan's section 6.3 are in `doc/crossings.md`, run on the mirror form. At ss 0 C and 0.57 V, `VL` runs out of range at the top, X sits 103 mV low and the loop gives 54.62 dB, 0.268 MHz and 12.6 deg. At ss 0 C with low resistance the gain is 55.85 dB, and with low capacitance the phase margin is 53.9 deg. At ff 85 C with high resistance and capacitance the current is 10.37 uA. The crossings are not judged by `signoff run`.
+The `op` and `loop` benches at the crossings of the plan's section 6.3 are in `doc/crossings.md`, run on the mirror form of commit c00742a, whose figures are given here. At ss 0 C and 0.57 V, `VL` runs out of range at the top, X sits 103 mV low and the loop gives 54.62 dB, 0.268 MHz and 12.6 deg. On the netlist of commit 02c9799 the buffer does not settle after `EN` at that crossing (OTA Crossings, row C1). At ss 0 C with low resistance the gain is 55.85 dB, and with low capacitance the phase margin is 53.9 deg. At ff 85 C with high resistance and capacitance the current is 10.37 uA. The crossings are not judged by `signoff run`.
 
 ## 12. Rejection
 
@@ -402,6 +402,8 @@ The THD and the residual below are from `signoff run signoff/ota.toml` at commit
 | sf_85c | 0.19 | 0.0 |
 | fs_0c | 1.49 | 34.6 |
 | fs_85c | 8.42 | 0.6 |
+
+These figures hold for the 1 kHz sine only, and an input held near 0.4 V leaves `OUT` oscillating at the corners where the loop's phase margin there is negative (section 8.1).
 
 The stretch row of 1 % is met at seven corners, from 0.19 % at sf_85c, and missed at ff_85c (1.30 %), fs_0c (1.49 %), sf_0c (2.92 %) and fs_85c (8.42 %). Step 9's design, whose `VL` servo oscillated, read 1.22 to 15.39 %. The residual of 20.9 to 34.6 mV at the six corners at 0 C and 27 C is the buffer's own oscillation at the top of the sine, where the input pair has no tail and its gm rises steeply, and the `loop` bench's phase margin at 0.4 V input is negative at five of those corners (section 8.1). At the 85 C corners the residual is under 1 mV, and the distortion there is static: at fs_85c the buffer's offset at 0.4 V input is 46.8 mV (the `op` bench's `offset_mv_cm400`, commit 8cc1d5c), so the top of the sine is flattened.
 
