@@ -1134,8 +1134,8 @@ two benches), ran decks of its own, and found G1 to G5.
      - At ss 0 C and 0.57 V the buffer of commit 02c9799 does not settle
        after ``EN``, because ``VL`` stands at its ceiling.
      - high
-     - None in this step. Listed in OTA Crossings, row C1.
-     - ``startup`` at that crossing, outside CI.
+     - None in this step (OTA Crossings, row C1).
+     - ``make crossings`` (``loop``), outside CI.
    * - G1
      - With 10 pF on each rail port, each port is a 100 us RC behind its
        10 MOhm: at tt_27c the ports enter their 1 % band 463 to 519 us after
